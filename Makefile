@@ -1,0 +1,42 @@
+# OR neuron views from source, and the tests with sign-off.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZES := designs/or_neuron/sizes.toml
+CELLS := or_branch or_refbank
+VENV := .venv
+SWATHSIZER := $(VENV)/bin/swathsizer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
+
+.PHONY: all netlists layouts test clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+
+# PYTHON ENVIRONMENT
+$(SWATHSIZER): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# NETLISTS
+$(NETLISTS) &: $(SIZES) $(wildcard swathsizer/*.py swathsizer/templates/*.j2) $(SWATHSIZER)
+	$(SWATHSIZER) netlist $(SIZES) --out build/netlist
+
+# LAYOUTS
+build/gds/%.gds: $(SIZES) layout/%.tcl $(LAYOUT_SOURCES) build/netlist/%.spice
+	@mkdir -p build/log
+	CELL=$* SIZES=$(SIZES) OUT=$(CURDIR)/build magic -dnull -noconsole -rcfile $(MAGICRC) \
+		layout/draw.tcl > build/log/$*.layout.log 2>&1 || (tail -5 build/log/$*.layout.log; exit 1)
+	test -s $@
+
+# TESTS
+test: all
+	$(VENV)/bin/pytest -q tests
+	signoff run signoff/or_neuron.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,242 @@
+import math
+import os
+import tomllib
+from pathlib import Path
+
+import jinja2
+from jinja2 import meta, nodes
+
+from swathsizer.spice import multiplied_instances
+
+KIT = "sky130"
+DEVICES = ("nfet_01v8", "pfet_01v8")
+GROUP_KEYS = ("device", "w", "l", "fingers", "series")
+COUNTS = ("fingers", "series")
+
+# LIMITS IN UM
+MINIMUM_W = 0.42
+MINIMUM_L = 0.15
+# The kit's models end at L = 20.2 um and the project caps every device at 20 um.
+MAXIMUM_L = 20.0
+
+# The branch copies and their PMOS references must keep the same fraction to 0.5 %.
+RATIO_TOLERANCE = 0.005
+# One bank unit in or_refbank is two fingers of unit.w.
+FINGERS_PER_UNIT = 2
+
+TEMPLATE_SUFFIX = ".spice.j2"
+
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.PackageLoader("swathsizer", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    autoescape=False,
+)
+
+
+class NetlistError(Exception):
+    pass
+
+
+# TEMPLATES
+
+def cell_templates():
+    """Template name of each cell that has one, keyed by cell name."""
+    return {
+        name.removesuffix(TEMPLATE_SUFFIX): name
+        for name in ENVIRONMENT.list_templates()
+        if name.endswith(TEMPLATE_SUFFIX)
+    }
+
+
+def template_groups(template_name):
+    """Groups a template reads, each mapped to the counts (fingers, series) it reads of the group."""
+    source, _, _ = ENVIRONMENT.loader.get_source(ENVIRONMENT, template_name)
+    tree = ENVIRONMENT.parse(source)
+    groups = meta.find_undeclared_variables(tree) - {"source"}
+    counted = {group: set() for group in groups}
+    for node in tree.find_all(nodes.Getattr):
+        if node.attr in COUNTS and isinstance(node.node, nodes.Name) and node.node.name in counted:
+            counted[node.node.name].add(node.attr)
+    return {group: counted[group] for group in sorted(groups)}
+
+
+# READING
+
+def read_sizes(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: sizes file does not exist") from None
+    except IsADirectoryError:
+        raise NetlistError(f"{path}: sizes file is a directory") from None
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read sizes file, {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path}: sizes file is not valid TOML, not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{path}: sizes file is not valid TOML, {error}") from None
+
+
+# CHECKS
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_group(cell, group, table, counted):
+    where = f"{cell}.{group}"
+    if not isinstance(table, dict):
+        raise NetlistError(f"{where} must be a table")
+    unknown = sorted(set(table) - set(GROUP_KEYS))
+    if unknown:
+        raise NetlistError(f"{where} has unknown key {unknown[0]} (keys are {', '.join(GROUP_KEYS)})")
+    required = ("device", "w", "l", *sorted(counted))
+    for key in required:
+        if key not in table:
+            raise NetlistError(f"{where} has no {key}")
+
+    device = table["device"]
+    if device not in DEVICES:
+        raise NetlistError(f"{where}.device is {device!r} but must be one of {', '.join(DEVICES)}")
+    for key in ("w", "l"):
+        if not is_number(table[key]) or table[key] <= 0:
+            raise NetlistError(f"{where}.{key} is {table[key]!r} but must be a positive number in um")
+    counts = {}
+    for key in COUNTS:
+        count = table.get(key, 1)
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise NetlistError(f"{where}.{key} is {count!r} but must be a positive integer")
+        if key not in counted and count != 1:
+            raise NetlistError(f"{where}.{key} is {count} but the {cell} template does not read it")
+        counts[key] = count
+
+    w, l = table["w"], table["l"]
+    if l > MAXIMUM_L:
+        raise NetlistError(f"{where}.l is {l} um, above the {MAXIMUM_L:g} um limit")
+    if l < MINIMUM_L:
+        raise NetlistError(f"{where}.l is {l} um, below the kit minimum of {MINIMUM_L:g} um")
+    if w < MINIMUM_W:
+        raise NetlistError(f"{where}.w is {w} um, below the kit minimum of {MINIMUM_W:g} um")
+    return {"device": device, "w": w, "l": l, **counts}
+
+
+def check_cell(cell, table, groups):
+    if not isinstance(table, dict):
+        raise NetlistError(f"{cell} must be a table of groups")
+    unknown = sorted(set(table) - set(groups))
+    if unknown:
+        raise NetlistError(f"{cell}.{unknown[0]} is not a group of the {cell} template")
+    checked = {}
+    for group, counted in groups.items():
+        if group not in table:
+            raise NetlistError(f"{cell} has no group {group}")
+        checked[group] = check_group(cell, group, table[group], counted)
+    return checked
+
+
+def check_or_branch(branch, refbank):
+    # Finger patterns
+    if branch["mirror"]["fingers"] % 4:
+        raise NetlistError(
+            f"or_branch.mirror.fingers is {branch['mirror']['fingers']} "
+            "but must be a multiple of 4 for the ABBA pattern in units of two fingers"
+        )
+
+    # Copy and reference ratios
+    if refbank is None:
+        raise NetlistError("or_branch.references is sized against or_refbank.unit, and there is no or_refbank table")
+    mirror, copies, references = branch["mirror"], branch["copies"], branch["references"]
+    unit = refbank["unit"]
+    if not math.isclose(copies["l"], mirror["l"], rel_tol=1e-9):
+        raise NetlistError(f"or_branch.copies.l is {copies['l']} um but must equal or_branch.mirror.l, {mirror['l']} um")
+    if not math.isclose(references["l"], unit["l"], rel_tol=1e-9):
+        raise NetlistError(f"or_branch.references.l is {references['l']} um but must equal or_refbank.unit.l, {unit['l']} um")
+    copy_ratio = copies["w"] * copies["fingers"] / (mirror["w"] * mirror["fingers"])
+    reference_ratio = references["w"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
+    mismatch = abs(copy_ratio / reference_ratio - 1)
+    if mismatch > RATIO_TOLERANCE:
+        raise NetlistError(
+            f"or_branch copies are {copy_ratio:.4g} of the diode but references are {reference_ratio:.4g} "
+            f"of a bank unit, {100 * mismatch:.2f} % apart where at most {100 * RATIO_TOLERANCE:g} % is allowed"
+        )
+
+
+def check_sizes(sizes, cells=None):
+    """Checks the whole sizes file and returns the checked groups of each cell to write."""
+    templates = cell_templates()
+    if "kit" not in sizes:
+        raise NetlistError(f"no kit given, and it must be kit = \"{KIT}\"")
+    if sizes["kit"] != KIT:
+        raise NetlistError(f"kit {sizes['kit']!r} is not supported, as swathsizer sizes for {KIT} only")
+    for key in sizes:
+        if key != "kit" and key not in templates:
+            raise NetlistError(f"{key} is not a cell with a template (cells are {', '.join(sorted(templates))})")
+
+    present = [cell for cell in sorted(templates) if cell in sizes]
+    if cells is None:
+        cells = present
+    for cell in cells:
+        if cell not in templates:
+            raise NetlistError(f"no template for cell {cell} (cells are {', '.join(sorted(templates))})")
+        if cell not in sizes:
+            raise NetlistError(f"the sizes file has no table for cell {cell}")
+    if not cells:
+        raise NetlistError(f"the sizes file has no table for any cell (cells are {', '.join(sorted(templates))})")
+
+    # Every cell in the file, written or not
+    checked = {cell: check_cell(cell, sizes[cell], template_groups(templates[cell])) for cell in present}
+    if "or_branch" in checked:
+        check_or_branch(checked["or_branch"], checked.get("or_refbank"))
+    return {cell: checked[cell] for cell in dict.fromkeys(cells)}
+
+
+# WRITING
+
+def render(cell, groups, source):
+    template = ENVIRONMENT.get_template(cell_templates()[cell])
+    text = template.render(source=source, **groups)
+    multiplied = multiplied_instances(text)
+    if multiplied:
+        raise NetlistError(f"{cell} netlist gives instance {multiplied[0]} an m= multiplier where every finger must be its own instance")
+    return text
+
+
+def build_netlists(sizes_path, cells=None):
+    """Netlist text of each cell, keyed by cell name, after checking the whole sizes file."""
+    sizes_path = Path(sizes_path)
+    sizes = read_sizes(sizes_path)
+    try:
+        checked = check_sizes(sizes, cells)
+    except NetlistError as error:
+        raise NetlistError(f"{sizes_path}: {error}") from None
+    return {cell: render(cell, groups, sizes_path.as_posix()) for cell, groups in checked.items()}
+
+
+def write_netlists(netlists, out):
+    """Writes every netlist or none, and returns the written paths."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise NetlistError(f"output {out} is not a directory")
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise NetlistError(f"cannot make output directory {out}, {error.strerror}") from None
+
+    # Temporary files first so that a failed write leaves no netlist behind
+    staged = []
+    try:
+        for cell, text in netlists.items():
+            path = out / f"{cell}.spice"
+            temporary = out / f".{cell}.spice.partial"
+            staged.append((temporary, path))
+            temporary.write_text(text)
+    except OSError as error:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise NetlistError(f"cannot write into {out}, {error.strerror}") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)
+    return [path for _, path in staged]

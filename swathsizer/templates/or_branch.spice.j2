@@ -1,0 +1,83 @@
+* or_branch, written by swathsizer netlist from {{ source }}; do not edit
+{%- macro fet(name, count, d, g, s, b, group) %}
+{%- for k in range(1, count + 1) %}
+X{{ name }}_{{ k }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro chain(name, count, d, g, s, b, group) %}
+{%- for k in range(1, count + 1) %}
+X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro inverter(name, a, out, n, p) %}
+{{- fet(name ~ "N", 1, out, a, "vss", "vss", n) }}
+{{- fet(name ~ "P", 1, out, a, "vdd", "vdd", p) }}
+{%- endmacro %}
+{%- macro nand(name, a, b, out) %}
+{{- fet(name ~ "N1", 1, out ~ "_stack", a, "vss", "vss", logic_n) }}
+{{- fet(name ~ "N2", 1, out, b, out ~ "_stack", "vss", logic_n) }}
+{{- fet(name ~ "P1", 1, out, a, "vdd", "vdd", logic_p) }}
+{{- fet(name ~ "P2", 1, out, b, "vdd", "vdd", logic_p) }}
+{%- endmacro %}
+{%- macro nor(name, a, b, out) %}
+{{- fet(name ~ "N1", 1, out, a, "vss", "vss", logic_n) }}
+{{- fet(name ~ "N2", 1, out, b, "vss", "vss", logic_n) }}
+{{- fet(name ~ "P1", 1, out ~ "_stack", a, "vdd", "vdd", logic_p) }}
+{{- fet(name ~ "P2", 1, out, b, out ~ "_stack", "vdd", logic_p) }}
+{%- endmacro %}
+{#- A steering pair is driven make-before-break from a select a and its copy a_d two gates later:
+    the switch that turns on follows the earlier edge and the one that turns off the later. #}
+{%- macro drive(name, a, a_d, on_n, off_n, on_p, off_p) %}
+{{- nor(name ~ "NOR", a, a_d, on_p) }}
+{{- inverter(name ~ "ON", on_p, on_n, logic_n, logic_p) }}
+{{- nand(name ~ "NAND", a, a_d, off_n) }}
+{{- inverter(name ~ "OFF", off_n, off_p, logic_n, logic_p) }}
+{%- endmacro %}
+
+.subckt or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss
+
+* INPUT DIODE AND OUTPUT COPY
+{{- fet("D", mirror.fingers, "sum", "sum", "vss", "vss", mirror) }}
+{{- fet("O", mirror.fingers, "no", "sum", "vss", "vss", mirror) }}
+{{- fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
+
+* COMPARATOR AND OR-SUM COPIES
+{{- fet("C", copies.fingers, "ca", "sum", "vss", "vss", copies) }}
+{{- fet("S", copies.fingers, "ns", "sum", "vss", "vss", copies) }}
+{{- fet("DUMMYC", 2, "vss", "vss", "vss", "vss", copies) }}
+
+* REFERENCE COPIES ON THE BANK GATE
+{{- chain("PC", references.series, "pc", "bank", "vdd", "vdd", references) }}
+{{- chain("PS", references.series, "ps", "bank", "vdd", "vdd", references) }}
+{{- fet("DUMMYP", 2, "vdd", "vdd", "vdd", "vdd", references) }}
+{{- fet("K", 1, "ca", "vcasp", "pc", "vdd", cascode) }}
+
+* COMPARATOR CLAMPS
+{{- fet("CLN", 1, "vdd", "clamp_low", "ca", "vss", clamp_n) }}
+{{- fet("CLP", 1, "vss", "clamp_high", "ca", "vdd", clamp_p) }}
+
+* COMPARATOR INVERTERS
+{{- inverter("I1", "ca", "s_a", inverter_n, inverter_p) }}
+{{- inverter("I2", "s_a", "s_ab", inverter_n, inverter_p) }}
+
+* OR-SUM STEERING
+{{- inverter("I3", "s_ab", "s_a_late", logic_n, logic_p) }}
+{{- drive("SUM", "s_a", "s_a_late", "sum_on_n", "sum_off_n", "sum_on_p", "sum_off_p") }}
+{{- fet("SNC", 1, "co", "sum_on_n", "ns", "vss", switch_n) }}
+{{- fet("SND", 1, "co_dump", "sum_off_n", "ns", "vss", switch_n) }}
+{{- fet("SPC", 1, "co", "sum_on_p", "ps", "vdd", switch_p) }}
+{{- fet("SPD", 1, "co_dump", "sum_off_p", "ps", "vdd", switch_p) }}
+
+* OUTPUT STEERING
+{{- inverter("G1", "g", "g_b", logic_n, logic_p) }}
+{{- inverter("G2", "g_b", "g_late", logic_n, logic_p) }}
+{{- drive("OUT", "g", "g_late", "out_on_n", "out_off_n", "out_on_p", "out_off_p") }}
+{{- fet("ONY", 1, "y", "out_on_n", "no", "vss", switch_n) }}
+{{- fet("OND", 1, "y_dump", "out_off_n", "no", "vss", switch_n) }}
+{{- fet("OPY", 1, "y", "out_on_p", "ref", "vdd", switch_p) }}
+{{- fet("OPD", 1, "y_dump", "out_off_p", "ref", "vdd", switch_p) }}
+
+* POWER-DOWN
+{{- fet("PDN", 1, "sum", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDP", 1, "ca", "en", "vdd", "vdd", powerdown_p) }}
+.ends

@@ -1,0 +1,208 @@
+import re
+import subprocess
+import sys
+import tomllib
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from swathsizer.command import main
+from swathsizer.netlist import check_sizes, read_sizes
+from swathsizer.spice import multiplied_instances, read_instances, subcircuit_ports
+
+REPO = Path(__file__).resolve().parents[1]
+SIZES = "designs/or_neuron/sizes.toml"
+
+# Group that sizes each instance name prefix
+BRANCH_GROUPS = {
+    "D": "mirror", "O": "mirror", "DUMMYM": "mirror",
+    "C": "copies", "S": "copies", "DUMMYC": "copies",
+    "PC": "references", "PS": "references", "DUMMYP": "references",
+    "K": "cascode",
+    "CLN": "clamp_n", "CLP": "clamp_p",
+    "I1N": "inverter_n", "I2N": "inverter_n", "I1P": "inverter_p", "I2P": "inverter_p",
+    "SNC": "switch_n", "SND": "switch_n", "ONY": "switch_n", "OND": "switch_n",
+    "SPC": "switch_p", "SPD": "switch_p", "OPY": "switch_p", "OPD": "switch_p",
+    "PDN": "powerdown_n", "PDP": "powerdown_p",
+}
+REFBANK_GROUPS = {
+    "DA": "unit", "DB": "unit", "R1": "unit", "R2": "unit", "R3": "unit", "R4": "unit",
+    "T": "unit", "DUMMY": "unit", "PU": "pullup",
+}
+
+
+@pytest.fixture(autouse=True)
+def in_repo(monkeypatch):
+    monkeypatch.chdir(REPO)
+
+
+def committed_text():
+    return (REPO / SIZES).read_text()
+
+
+def edited(text, table, key, value=None):
+    """The sizes text with key set to value in [table], or dropped when value is None."""
+    lines = text.splitlines()
+    start = lines.index(f"[{table}]")
+    for index in range(start + 1, len(lines)):
+        if lines[index].startswith("["):
+            break
+        if lines[index].split("=")[0].strip() == key:
+            if value is None:
+                del lines[index]
+            else:
+                lines[index] = f"{key} = {value}"
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no {key} in [{table}]")
+
+
+def run_netlist(sizes, out, capsys, *extra):
+    code = main(["netlist", str(sizes), "--out", str(out), *extra])
+    return code, capsys.readouterr().err
+
+
+def prefix(name):
+    return name[1:].rsplit("_", 1)[0]
+
+
+# COMMITTED SIZES
+
+def test_committed_sizes_write_both_netlists(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    code, error = run_netlist(SIZES, out, capsys)
+    assert (code, error) == (0, "")
+    assert sorted(path.name for path in out.iterdir()) == ["or_branch.spice", "or_refbank.spice"]
+
+    sizes = tomllib.loads(committed_text())
+    branch = read_instances((out / "or_branch.spice").read_text())
+    refbank = read_instances((out / "or_refbank.spice").read_text())
+
+    mirror = sizes["or_branch"]["mirror"]
+    diode_and_copy = [instance for instance in branch if prefix(instance.name) in ("D", "O")]
+    assert len(diode_and_copy) == 2 * mirror["fingers"]
+    assert {(instance.w, instance.l) for instance in diode_and_copy} == {(mirror["w"], mirror["l"])}
+
+    fingers = {group: table.get("fingers", table.get("series", 1)) for group, table in sizes["or_branch"].items()}
+    expected = {name: fingers[group] for name, group in BRANCH_GROUPS.items()}
+    expected.update(DUMMYM=2, DUMMYC=2, DUMMYP=2)
+    assert Counter(prefix(instance.name) for instance in branch) == expected
+    assert Counter(prefix(instance.name) for instance in refbank) == {
+        "DA": 4, "DB": 4, "R1": 2, "R2": 2, "R3": 2, "R4": 2, "T": 2, "DUMMY": 2, "PU": 1,
+    }
+
+    for cell, instances, groups in (("or_branch", branch, BRANCH_GROUPS), ("or_refbank", refbank, REFBANK_GROUPS)):
+        for instance in instances:
+            group = sizes[cell][groups[prefix(instance.name)]]
+            assert instance.model == f"sky130_fd_pr__{group['device']}", instance.name
+            assert (instance.w, instance.l) == (group["w"], group["l"]), instance.name
+
+
+def test_no_instance_carries_multiplier(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys)[0] == 0
+    for path in out.iterdir():
+        text = path.read_text()
+        assert multiplied_instances(text) == []
+        instance_lines = [line for line in text.splitlines() if line.startswith("X")]
+        assert instance_lines
+        assert not [line for line in instance_lines if re.search(r"\bm\s*=", line, re.IGNORECASE)]
+
+
+def test_port_lists(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys)[0] == 0
+    ports = subcircuit_ports((out / "or_branch.spice").read_text())
+    ports.update(subcircuit_ports((out / "or_refbank.spice").read_text()))
+    assert " ".join(["or_branch", *ports["or_branch"]]) == (
+        "or_branch sum y y_dump co co_dump ref g g_b s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss"
+    )
+    assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank bank r1 r2 r3 r4 t en vdd"
+
+
+def test_one_cell_only(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys, "--cell", "or_refbank")[0] == 0
+    assert [path.name for path in out.iterdir()] == ["or_refbank.spice"]
+
+
+def test_module_entry_point(tmp_path):
+    out = tmp_path / "netlist"
+    result = subprocess.run(
+        [sys.executable, "-m", "swathsizer.command", "netlist", SIZES, "--out", str(out)],
+        cwd=REPO, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert (out / "or_branch.spice").read_text().startswith(f"* or_branch, written by swathsizer netlist from {SIZES};")
+
+
+# LENGTH LIMIT
+
+def test_length_at_limit_passes(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(edited(committed_text(), "or_branch.cascode", "l", "20.0"))
+    code, error = run_netlist(sizes, tmp_path / "netlist", capsys)
+    assert (code, error) == (0, "")
+    cascode = [instance for instance in read_instances((tmp_path / "netlist" / "or_branch.spice").read_text()) if instance.name == "XK_1"]
+    assert cascode[0].l == 20.0
+
+
+def test_length_past_limit_refused(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(edited(committed_text(), "or_branch.cascode", "l", "20.01"))
+    out = tmp_path / "netlist"
+    code, error = run_netlist(sizes, out, capsys)
+    assert code == 2
+    assert error.startswith("swathsizer: ") and error.count("\n") == 1
+    assert "or_branch.cascode.l" in error and "20.01" in error
+    assert not out.exists()
+
+
+# REFUSED SIZES FILES
+
+REFUSALS = {
+    "garbled": (lambda text: text.replace('device = "nfet_01v8"', 'device = nfet_01v8', 1), ["not valid TOML"]),
+    "missing key": (lambda text: edited(text, "or_branch.mirror", "l"), ["or_branch.mirror has no l"]),
+    "nokit": (lambda text: text.replace('kit = "sky130"', 'kit = "nokit"'), ["'nokit'"]),
+    "copies 10 % wide": (lambda text: edited(text, "or_branch.copies", "w", "0.825"), ["copies", "references", "0.5 %"]),
+    "narrow": (lambda text: edited(text, "or_branch.inverter_n", "w", "0.4"), ["or_branch.inverter_n.w", "0.42"]),
+    "short": (lambda text: edited(text, "or_branch.switch_n", "l", "0.1"), ["or_branch.switch_n.l", "0.15"]),
+    "mirror fingers": (lambda text: edited(text, "or_branch.mirror", "fingers", "6"), ["or_branch.mirror.fingers", "multiple of 4"]),
+    "series on a single device": (lambda text: edited(text, "or_branch.cascode", "l", "1.0\nseries = 2"), ["or_branch.cascode.series", "does not read"]),
+    "copies length": (lambda text: edited(text, "or_branch.copies", "l", "10.0"), ["or_branch.copies.l", "or_branch.mirror.l"]),
+    "bad device": (lambda text: edited(text, "or_refbank.pullup", "device", '"pfet_03v3"'), ["or_refbank.pullup.device"]),
+}
+
+
+@pytest.mark.parametrize("change, words", REFUSALS.values(), ids=REFUSALS.keys())
+def test_refused_sizes_write_nothing(tmp_path, capsys, change, words):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(change(committed_text()))
+    out = tmp_path / "netlist"
+    code, error = run_netlist(sizes, out, capsys)
+    assert code == 2
+    assert error.startswith(f"swathsizer: {sizes}") and error.count("\n") == 1
+    for word in words:
+        assert word in error
+    assert not out.exists()
+
+
+def test_missing_sizes_file(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    code, error = run_netlist(tmp_path / "absent.toml", out, capsys)
+    assert code == 2
+    assert error.startswith("swathsizer: ") and "absent.toml" in error and "does not exist" in error
+    assert not out.exists()
+
+
+def test_unknown_cell(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    code, error = run_netlist(SIZES, out, capsys, "--cell", "or_nothing")
+    assert code == 2
+    assert "no template for cell or_nothing" in error
+    assert not out.exists()
+
+
+def test_ratio_check_passes_committed_sizes():
+    checked = check_sizes(read_sizes(REPO / SIZES))
+    assert list(checked) == ["or_branch", "or_refbank"]

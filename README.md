@@ -1,0 +1,20 @@
+# swathsizer
+
+swathsizer sizes current-mode Łukasiewicz neurons on SKY130 (nfet_01v8 and pfet_01v8) from a requirement file. It writes each block's netlist from templates, draws its layout with Magic's SKY130 device generators, and proves the block with `signoff`. The users are a sensor-hub group that needs always-off, wake-on-event fuzzy rule evaluation.
+
+The first block is the 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20), with power-down. Its input branch (`or_branch`) and reference bank (`or_refbank`) are drawn now. The AND neuron, a beta-multiplier I_ref reference with start-up and 4-bit trim, and an AND-OR logic processor follow. `doc/or_neuron_cells.md` describes the two cells and `doc/design_review.rst` the review findings and where each is covered.
+
+## Set-up
+
+    make          # builds the OR neuron views from source into build/
+    make test     # every test, then signoff run signoff/or_neuron.toml
+
+`make` creates a Python virtual environment in `.venv` and installs the package into it on first use.
+
+## Sign-off
+
+The project needs the `signoff` command on PATH, with Magic, Netgen, ngspice, xschem and the sky130A kit under `$PDK_ROOT`. `make test` runs `signoff run signoff/or_neuron.toml` whole and fails when it fails. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the one list of what is not met yet.
+
+## Packages
+
+`.ci/run` installs these Debian packages: make, python3, python3-venv. `make` installs these Python packages from PyPI into `.venv`: numpy, scipy, pandas, jinja2 and spicelib (the tool's dependencies) and pytest (the tests).
