@@ -25,7 +25,18 @@ BRANCH_GROUPS = {
     "SNC": "switch_n", "SND": "switch_n", "ONY": "switch_n", "OND": "switch_n",
     "SPC": "switch_p", "SPD": "switch_p", "OPY": "switch_p", "OPD": "switch_p",
     "PDN": "powerdown_n", "PDP": "powerdown_p",
+    "I3N": "logic_n", "I3P": "logic_p", "G1N": "logic_n", "G1P": "logic_p", "G2N": "logic_n", "G2P": "logic_p",
 }
+# Make-before-break drives of the OR-sum and output pairs
+for pair in ("SUM", "OUT"):
+    for gate in ("NOR", "NAND"):
+        for device in ("N1", "N2"):
+            BRANCH_GROUPS[pair + gate + device] = "logic_n"
+        for device in ("P1", "P2"):
+            BRANCH_GROUPS[pair + gate + device] = "logic_p"
+    for inverter in ("ON", "OFF"):
+        BRANCH_GROUPS[pair + inverter + "N"] = "logic_n"
+        BRANCH_GROUPS[pair + inverter + "P"] = "logic_p"
 REFBANK_GROUPS = {
     "DA": "unit", "DB": "unit", "R1": "unit", "R2": "unit", "R3": "unit", "R4": "unit",
     "T": "unit", "DUMMY": "unit", "PU": "pullup",
@@ -115,7 +126,7 @@ def test_port_lists(tmp_path, capsys):
     ports = subcircuit_ports((out / "or_branch.spice").read_text())
     ports.update(subcircuit_ports((out / "or_refbank.spice").read_text()))
     assert " ".join(["or_branch", *ports["or_branch"]]) == (
-        "or_branch sum y y_dump co co_dump ref g g_b s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss"
+        "or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss"
     )
     assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank bank r1 r2 r3 r4 t en vdd"
 
@@ -206,3 +217,24 @@ def test_unknown_cell(tmp_path, capsys):
 def test_ratio_check_passes_committed_sizes():
     checked = check_sizes(read_sizes(REPO / SIZES))
     assert list(checked) == ["or_branch", "or_refbank"]
+
+
+def test_reference_copies_are_series_chains(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys)[0] == 0
+    nodes = {instance.name: instance.nodes for instance in read_instances((out / "or_branch.spice").read_text())}
+    assert nodes["XPC_1"] == ("pc_1", "bank", "vdd", "vdd")
+    assert nodes["XPC_2"] == ("pc", "bank", "pc_1", "vdd")
+    assert nodes["XPS_2"] == ("ps", "bank", "ps_1", "vdd")
+
+
+def test_steering_pairs_are_driven_make_before_break(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys)[0] == 0
+    nodes = {instance.name: instance.nodes for instance in read_instances((out / "or_branch.spice").read_text())}
+    # the switch to co turns on from the early select, the dump switch turns off from both
+    assert nodes["XSNC_1"][1] == "sum_on_n" and nodes["XSND_1"][1] == "sum_off_n"
+    assert {nodes["XSUMNORN1_1"][1], nodes["XSUMNORN2_1"][1]} == {"s_a", "s_a_late"}
+    assert nodes["XSUMNORN1_1"][0] == "sum_on_p" and nodes["XSUMONN_1"][:2] == ("sum_on_n", "sum_on_p")
+    assert nodes["XSUMNANDN2_1"][0] == "sum_off_n" and nodes["XSUMOFFN_1"][:2] == ("sum_off_p", "sum_off_n")
+    assert nodes["XOPY_1"][1] == "out_on_p" and nodes["XOPD_1"][1] == "out_off_p"
