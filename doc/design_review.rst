@@ -1,0 +1,130 @@
+Design review
+=============
+
+The OR neuron plan was reviewed before design work started, and a second review of the plan followed. Each finding below is in the project's own words, with the case that fails, what was done, and the test or run that covers it. Where that test is not built yet, the table says so and names the step that builds it. Figures name the run that made them.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - A reference copy whose pair is switched open falls into triode. When its switch closes, it puts tens of fC on the bank gate, every active reference moves by 4 to 5 %, and the gate recovers too slowly for the 500 ns decision row.
+     - serious
+     - No copy is switched open. Each pair steers to its destination or to a dump node. The comparator reference is cascoded and its node clamped (second review, case 3). Pairs are driven make-before-break (finding N2 below).
+     - The project row ``decision_settling_bank_kick`` (``benches/or_branch/kick.sp``) on one branch and the bank at 15 corners after extraction. The ``decision`` bench of the whole neuron is not built yet. Step 4 builds it.
+   * - 2
+     - The plain mirror sized for 0.30 % mismatch settles in about 1.3 µs with its output pole, against 500 ns.
+     - serious
+     - Two candidate topologies, plain and buffered gate, solved together by the sizing tool at four corners before layout.
+     - Not built yet. Step 2 of the tool (sizing) builds the feasibility report and the settling prediction held to a transient.
+   * - 3
+     - Waking from power-down, a 6 to 9 pF bank charged by 1 µA alone takes 8 to 11 µs, and the ``sum`` and ``y`` nodes add their own charge and tail.
+     - serious
+     - Every node on the wake path is budgeted as charge time plus tail. The replica assist is dropped. The buffered candidate drives the gate lines.
+     - Not built yet. Step 4 builds the ``wake`` bench, step 2 the wake equation.
+   * - 4
+     - The mismatch budget closed only at tt_27. At tt_m40 g_m/I_D is up to 1.29 times higher and 3σ reaches 4 to 4.5 %, and 20 samples scatter by 16 %.
+     - serious
+     - Budget at tt_m40 for a true 3σ of 3.2 %. L at most 20 µm per device, longer devices as series stacks.
+     - ``swathsizer netlist`` refuses L above 20 µm (``tests/test_netlist.py``, a case at 20.01 µm). The ``montecarlo`` bench is not built yet. Step 4 builds it.
+   * - 5
+     - The nfet_01v8 card multiplies its mismatch term by a width and length factor, 1.08 at 2/20 µm and 1.22 at 1/8 µm, so a fit or predictor on the bare coefficient is wrong by up to 22 %.
+     - serious
+     - Fit and predictor evaluate the card's own expression at each W and L.
+     - Not built yet. Step 1 (characterisation) builds the fit test, step 2 the prediction against an 800-sample run.
+   * - 6
+     - Sixteen of the 105 static points sit exactly on a threshold, where an undecided comparator puts ``y`` anywhere from 0 to 2·I_ref. Copies at the ``y`` voltage and diodes at their own V_GS differ by about 1.3 %.
+     - serious
+     - Hysteresis of about 0.5 % of I_ref on both comparators, steering from one decided s_OR, copies and diodes matched in V_DS.
+     - Not built yet. ``or_branch`` has no hysteresis, which its pending row says. Step 4 builds the ``static`` bench with the tie points kept.
+   * - 7
+     - The decision bench never flipped s_OR, so the slower decision was never timed.
+     - serious
+     - Steps across both thresholds, rising and falling, and the worst edge is reported.
+     - Not built yet. Step 4 builds the ``decision`` bench.
+   * - 8
+     - A doubled comparator reference moves the threshold out of the ramp, so the figure goes missing instead of failing.
+     - moderate
+     - The ramp runs to 2.25·I_ref.
+     - Not built yet. The planted fault ``comparator_ref_doubled`` comes with the ``decision`` bench.
+   * - 9
+     - Settling measured against the run's own last sample passes a run that ends at the wrong value.
+     - moderate
+     - Settling is measured against eq. (20) computed in the deck.
+     - Not built yet. Step 4 builds the measurement and its test.
+   * - 10
+     - A diode of four units in parallel against one-unit copies is a 4:1 mirror.
+     - moderate
+     - The diode is two units in series by two in parallel.
+     - ``or_refbank`` passes lvs with device sizes in ``signoff run``, and ``tests/test_netlist.py`` counts its devices. See finding N1 for the cost of the stack.
+   * - 11
+     - With NMOS inputs and a sunk output, one neuron cannot feed another without an extra mirror.
+     - moderate
+     - The AND neuron takes the complementary polarity, and the processor uses the merged form of eq. (33).
+     - Not built yet. The processor's top-level bench covers it.
+
+Second review of the plan
+-------------------------
+
+Each case was run in the shortest simulation that shows it, one block at one corner or three, with the first-number devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - S1
+     - A buffered-gate branch needs an NMOS follower, and the pin then sits at the mirror's V_GS plus the follower's. At x + w = 2·I_ref the pin reads 1.60 V at tt_27, 1.69 V at ss_m40 and 1.53 V at ff_85 (``benches/review/run benches/review/input_pin_buffered.sp tt 27 ss -40 ff 85``). A front end on 1.8 V has no headroom left, and ideal bench sources hide it.
+     - serious
+     - None yet, since the candidate is not built. The rule is in the pending rows of sizing and benches: the follower adds no V_GS, and benches drive x and w from PMOS mirrors and bound the pin voltage.
+     - Not built yet. Steps 2 and 4.
+   * - S2
+     - At low y only the load discharges the output node. From I_ref/8 to 1 % of I_ref the load alone takes 699 ns at tt_27, 489 ns at ss_m40 and 881 ns at ff_85, with only its own capacitance on the node (``benches/review/run benches/review/low_y_tail.sp tt 27 ss -40 ff 85``). No edge of the planned benches ends below 0.375·I_ref.
+     - serious
+     - None yet. The pending rows of ``decision_settling`` and ``enable_to_valid`` require edges between 0 and I_ref/8, and the sizing row budgets the output node there.
+     - Not built yet. Steps 2 and 4.
+   * - S3
+     - A comparator copy that sinks nothing leaves its reference in triode, and a step of x + w from 0 kicks the bank gate. Without clamps, the kick bench reads a 4.94 % move of a bank reference at tt_27 on the schematic.
+     - serious
+     - Two followers clamp ``ca`` inside the rails and carry the difference current. With them the same run reads 0.008 %.
+     - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.104 % at sf_m40 in ``signoff run``. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
+
+Findings of this work
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - N1
+     - The diode of two units in series by two in parallel is not the structure of a one-unit copy, and each copy reads 3.7 % high at tt_27, 3.9 % at ss_m40 and 3.6 % at ff_85 (``benches/review/run benches/review/bank_ratio.sp tt 27 ss -40 ff 85``). Four active references put about 15 % of I_ref on ``y``.
+     - serious
+     - None yet. A diode of the copies' own structure reads within 0.02 % in the same run, but it gives the diode no more area than a copy, which the mismatch budget counted on. That trade changes the plan, so the sizing step decides it, with a reviewer.
+     - The ``static`` bench, not built yet (step 4). The pending row of ``static_error`` names the finding.
+   * - N2
+     - Driven by ``s_a`` and ``s_ab``, both switches of a steering pair are off around the crossing, because their sources sit near mid-supply. The OR-sum reference is then open, and the kick bench read 3.8 % at tt_27 on the schematic, with the unfiltered reference current, before the fix.
+     - serious
+     - Make-before-break drives from a select and its copy two gates later, for the OR-sum pair and the output pair.
+     - The project row ``decision_settling_bank_kick``, and ``tests/test_netlist.py`` on the drive's connections.
+   * - N3
+     - Copies in narrower fingers than their diode (0.75 against 1.5 µm, 1.0 against 4.0 µm) put the comparator threshold near 1.6·I_ref in a DC sweep at tt_27 made while drawing the cell, not in the project.
+     - serious
+     - Copies in the diode's finger width, and the PMOS references as series chains of bank fingers. The same sweep then switched between 0.875 and 1.0·I_ref at tt_27, ss_m40 and ff_85.
+     - ``swathsizer netlist`` refuses unequal copy and reference ratios. The threshold row comes with the ``decision`` bench (step 4).
