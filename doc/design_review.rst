@@ -1,7 +1,7 @@
 Design review
 =============
 
-The OR neuron plan was reviewed before design work started, and a second review of the plan followed. Each finding below is in the project's own words, with the case that fails, what was done, and the test or run that covers it. Where that test is not built yet, the table says so and names the step that builds it. Figures name the run that made them.
+The OR neuron plan had a review before design work started, and a second review of the plan followed. Each finding below is in the project's own words, with the case that fails, what was done, and the test or run that covers it. Where that test is not built yet, the table says so and names the step that builds it. Figures name the run that made them.
 
 Review of the plan
 ------------------

@@ -100,6 +100,19 @@ proc or_branch::drive {lower upper a late on_n off_n on_p off_p n p} {
     inverter n_list p_list $off_n $off_p $n $p
 }
 
+# A steering pair and its drive: the NMOS copy's drain and the PMOS reference's drain each go to
+# the destination or to the dump.
+proc or_branch::pair {lower upper select late name n_drain p_drain destination dump switch_n switch_p n p} {
+    upvar $lower n_list $upper p_list
+    drive n_list p_list $select $late ${name}_on_n ${name}_off_n ${name}_on_p ${name}_off_p $n $p
+    lassign $switch_n w l
+    lappend n_list [single nfet $w $l $n_drain ${name}_on_n $destination] \
+        [single nfet $w $l $n_drain ${name}_off_n $dump]
+    lassign $switch_p w l
+    lappend p_list [single pfet $w $l $p_drain ${name}_on_p $destination] \
+        [single pfet $w $l $p_drain ${name}_off_p $dump]
+}
+
 proc or_branch::draw {sizes} {
     foreach group {mirror copies references cascode inverter_n inverter_p switch_n switch_p
                    logic_n logic_p clamp_n clamp_p powerdown_n powerdown_p} {
@@ -135,18 +148,10 @@ proc or_branch::draw {sizes} {
 
     # STEERING
     inverter n_list p_list s_ab s_a_late $logic_n $logic_p
-    drive n_list p_list s_a s_a_late sum_on_n sum_off_n sum_on_p sum_off_p $logic_n $logic_p
-    lappend n_list [single nfet ${switch_n.w} ${switch_n.l} ns sum_on_n co] \
-        [single nfet ${switch_n.w} ${switch_n.l} ns sum_off_n co_dump]
-    lappend p_list [single pfet ${switch_p.w} ${switch_p.l} ps sum_on_p co] \
-        [single pfet ${switch_p.w} ${switch_p.l} ps sum_off_p co_dump]
+    pair n_list p_list s_a s_a_late sum ns ps co co_dump $switch_n $switch_p $logic_n $logic_p
     inverter n_list p_list g g_b $logic_n $logic_p
     inverter n_list p_list g_b g_late $logic_n $logic_p
-    drive n_list p_list g g_late out_on_n out_off_n out_on_p out_off_p $logic_n $logic_p
-    lappend n_list [single nfet ${switch_n.w} ${switch_n.l} no out_on_n y] \
-        [single nfet ${switch_n.w} ${switch_n.l} no out_off_n y_dump]
-    lappend p_list [single pfet ${switch_p.w} ${switch_p.l} ref out_on_p y] \
-        [single pfet ${switch_p.w} ${switch_p.l} ref out_off_p y_dump]
+    pair n_list p_list g g_late out no ref y y_dump $switch_n $switch_p $logic_n $logic_p
 
     set small_n [rows::segment ptap vss $n_list]
     set small_p [rows::segment ntap vdd $p_list]

@@ -322,7 +322,6 @@ proc rows::build {cell lower upper ports order} {
     set lower_right [expr {$x - $segment_gap}]
     # channel size
     set all_terminals $lower_terminals
-    set trial_upper {}
     foreach segment $upper {
         set segment [place_segment $segment 0.0 0.0 upper]
         set all_terminals [concat $all_terminals [dict get $segment terminals]]
