@@ -2,6 +2,7 @@
 
 namespace eval or_branch {}
 
+# ABBA order of units of two devices, for common centroid in one row.
 proc or_branch::pattern {a b units} {
     set order {}
     for {set i 0} {$i < 2 * $units} {incr i} {
@@ -9,7 +10,6 @@ proc or_branch::pattern {a b units} {
     }
     return $order
 }
-
 
 # Units of two fingers share their drain, and the ends carry a dummy each.
 proc or_branch::matched {type w l rail units} {
