@@ -42,6 +42,18 @@ def test_deck_without_figures_fails(tmp_path):
     assert code != 0 and "printed no figure" in output
 
 
+def test_deck_with_a_failed_measure_fails(tmp_path):
+    deck = tmp_path / "failed.sp"
+    deck.write_text('* failed\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho "good = 1.5"\necho "tail_ns = "\n.endc\n.end\n')
+    code, output = review(deck)
+    assert code != 0 and "without a number" in output
+
+
+def test_odd_corner_arguments_fail():
+    code, output = review(REPO / "benches/review/bank_ratio.sp", "tt", "27", "ss")
+    assert code != 0 and "pairs" in output
+
+
 # FIGURES AGAINST A SECOND SIMULATION OR A HAND CALCULATION
 
 def test_bank_ratio_against_source_currents(tmp_path):
