@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
 
-.PHONY: all netlists layouts test clean
+.PHONY: all netlists layouts test characterise clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -32,6 +32,19 @@ build/gds/%.gds: $(SIZES) layout/%.tcl $(LAYOUT_SOURCES) build/netlist/%.spice
 	CELL=$* SIZES=$(SIZES) OUT=$(CURDIR)/build magic -dnull -noconsole -rcfile $(MAGICRC) \
 		layout/draw.tcl > build/log/$*.layout.log 2>&1 || (tail -5 build/log/$*.layout.log; exit 1)
 	test -s $@
+
+# CHARACTERISATION
+# The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which only this target installs.
+PLOT_STAMP := $(VENV)/.plot
+
+$(PLOT_STAMP): pyproject.toml $(SWATHSIZER)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+	touch $@
+
+characterise: $(SWATHSIZER) $(PLOT_STAMP)
+	$(SWATHSIZER) characterise
+	$(SWATHSIZER) pelgrom
+	$(SWATHSIZER) report --plot doc/characterisation.png
 
 # TESTS
 test: all

@@ -34,12 +34,12 @@ Review of the plan
      - The mismatch budget closed only at tt_27. At tt_m40 g_m/I_D is up to 1.29 times higher and 3σ reaches 4 to 4.5 %, and 20 samples scatter by 16 %.
      - serious
      - Budget at tt_m40 for a true 3σ of 3.2 %. L at most 20 µm per device, longer devices as series stacks.
-     - ``swathsizer netlist`` refuses L above 20 µm (``tests/test_netlist.py``, a case at 20.01 µm). The ``montecarlo`` bench is not built yet. Step 4 builds it.
+     - ``swathsizer netlist`` refuses L above 20 µm (``tests/test_netlist.py``, a case at 20.01 µm). The characterisation tables cover the three tt temperatures, and in them g_m/I_D of nfet_01v8 at L = 20 µm and 1 nA per square is 1.28 times higher at tt_m40 than at tt_27 (``swathsizer characterise``, ``doc/characterisation.md``). The ``montecarlo`` bench is not built yet. Step 4 builds it.
    * - 5
      - The nfet_01v8 card multiplies its mismatch term by a width and length factor, 1.08 at 2/20 µm and 1.22 at 1/8 µm, so a fit or predictor on the bare coefficient is wrong by up to 22 %.
      - serious
      - Fit and predictor evaluate the card's own expression at each W and L.
-     - Not built yet. Step 1 (characterisation) builds the fit test, step 2 the prediction against an 800-sample run.
+     - ``swathsizer pelgrom`` holds each of seven sizes per device (800 pairs in tt_mm) to the card's expression, read from the model files, within 3 standard errors. The card form fits 3.357 mV·µm for nfet_01v8 against the card's 3.356, while a plain fit gives 3.970 with residuals from +32 % at 0.5/2 µm to −17 % at 16/20 µm (``data/sky130/pelgrom.toml``). ``tests/test_characterise.py`` checks the multiplier by hand at 2/20 and 1/8 µm. The prediction against an 800-sample mirror run is step 2.
    * - 6
      - Sixteen of the 105 static points sit exactly on a threshold, where an undecided comparator puts ``y`` anywhere from 0 to 2·I_ref. Copies at the ``y`` voltage and diodes at their own V_GS differ by about 1.3 %.
      - serious
@@ -128,3 +128,8 @@ Findings of this work
      - serious
      - Copies in the diode's finger width, and the PMOS references as series chains of bank fingers. The same sweep then switched between 0.875 and 1.0·I_ref at tt_27, ss_m40 and ff_85.
      - ``swathsizer netlist`` refuses unequal copy and reference ratios. The threshold row comes with the ``decision`` bench (step 4).
+   * - N4
+     - The g_m/I_D of pfet_01v8 has a shoulder between 1 nA and 1 µA per square at every tt temperature. An EKV form scaled on the table's own largest g_m/I_D and its half point reads 57 % high at 10 nA per square and 8 % low at 1 µA per square (L = 20 µm, V_DS = 0.9 V, tt_27, ``swathsizer characterise``). The bank's references sit in this range at the 10 nA and 100 nA stretch points.
+     - moderate
+     - The sizing reads g_m/I_D from the tables and uses the inversion column only as a label.
+     - The table points are held against separate operating points (``tests/test_characterise.py``). Step 2 holds its predictions against ngspice.

@@ -1,11 +1,16 @@
 import argparse
+import shlex
 import sys
 
 import jinja2
 
+from swathsizer import pelgrom, tables
+from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
 from swathsizer.netlist import NetlistError, build_netlists, write_netlists
+from swathsizer.ngspice import SimulationError, available_cores
 
 EXIT_ERROR = 2
+EXIT_UNMET = 1
 
 
 class UsageError(Exception):
@@ -16,6 +21,13 @@ class Parser(argparse.ArgumentParser):
     # Usage mistakes get the same one line on stderr as every other error.
     def error(self, message):
         raise UsageError(f"{message} (see {self.prog} --help)")
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
 
 
 def make_parser():
@@ -33,6 +45,30 @@ def make_parser():
         help="cell to write (default every cell with a template and a table in the sizes file)",
     )
     netlist.add_argument("--out", metavar="DIR", default="build/netlist", help="output directory (default build/netlist)")
+
+    characterise = commands.add_parser("characterise", help="sweep nfet_01v8 and pfet_01v8 and write g_m/I_D tables")
+    characterise.add_argument("--limits", metavar="FILE", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
+    characterise.add_argument("--corner", metavar="NAME", dest="corners", nargs="+", action="extend",
+                              help="corners to run (default every corner of the limits file)")
+    characterise.add_argument("--length", metavar="UM", dest="lengths", type=float, nargs="+", action="extend",
+                              help="single-segment lengths in um (default " + " ".join(f"{l:g}" for l in tables.LENGTHS) + ")")
+    characterise.add_argument("--no-stack", action="store_true", help="leave out the stack of two 20 um segments")
+    characterise.add_argument("--out", metavar="DIR", default="data/sky130", help="table directory (default data/sky130)")
+    characterise.add_argument("--work", metavar="DIR", default="build/characterise", help="run folders (default build/characterise)")
+    characterise.add_argument("--jobs", metavar="N", type=positive, help="parallel ngspice runs (default the cores available)")
+
+    fit = commands.add_parser("pelgrom", help="single-pair mismatch runs and the fit of the mismatch coefficient")
+    fit.add_argument("--samples", metavar="N", type=positive, default=pelgrom.SAMPLES,
+                     help=f"pairs per size (default {pelgrom.SAMPLES})")
+    fit.add_argument("--out", metavar="FILE", default="data/sky130/pelgrom.toml", help="results (default data/sky130/pelgrom.toml)")
+    fit.add_argument("--work", metavar="DIR", default="build/pelgrom", help="run folders (default build/pelgrom)")
+    fit.add_argument("--jobs", metavar="N", type=positive, help="parallel ngspice runs (default the cores available)")
+
+    report = commands.add_parser("report", help="write the characterisation report from the tables and the fit")
+    report.add_argument("--data", metavar="DIR", default="data/sky130", help="tables and fit (default data/sky130)")
+    report.add_argument("--limits", metavar="FILE", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
+    report.add_argument("--out", metavar="FILE", default="doc/characterisation.md", help="report (default doc/characterisation.md)")
+    report.add_argument("--plot", metavar="PNG", help="also draw the g_m/I_D plot (needs matplotlib)")
     return parser
 
 
@@ -40,14 +76,60 @@ def run_netlist(arguments):
     netlists = build_netlists(arguments.sizes, arguments.cells)
     for path in write_netlists(netlists, arguments.out):
         print(path)
+    return 0
+
+
+def run_characterise(arguments, argv):
+    corners = pick_corners(read_corners(arguments.limits), arguments.corners, arguments.limits)
+    lengths = tuple(arguments.lengths) if arguments.lengths else tables.LENGTHS
+    stacks = () if arguments.no_stack else tables.STACKS
+    jobs = arguments.jobs or available_cores()
+    paths, wall = tables.characterise(corners, arguments.out, arguments.work, lengths, stacks, jobs)
+    command = "swathsizer " + shlex.join(argv)
+    tables.write_manifest(arguments.out, command, corners, lengths, stacks, wall, jobs)
+    for path in paths:
+        print(path)
+    print(f"characterise: {len(paths)} tables in {wall:.0f} s on {jobs} jobs", file=sys.stderr)
+    return 0
+
+
+def run_pelgrom(arguments):
+    jobs = arguments.jobs or available_cores()
+    results, wall = pelgrom.pelgrom(arguments.work, samples=arguments.samples, jobs=jobs)
+    print(pelgrom.write_results(arguments.out, results, arguments.samples, wall, jobs))
+    for device, result in results.items():
+        print(f"pelgrom: {device} fitted {1e3 * result['fitted_coefficient']:.4g} mV um "
+              f"(card {1e3 * result['card_coefficient']:.4g}), plain {1e3 * result['plain_coefficient']:.4g} mV um",
+              file=sys.stderr)
+    missed = pelgrom.failures(results)
+    for line in missed:
+        print(f"pelgrom: unmet: {line}", file=sys.stderr)
+    return EXIT_UNMET if missed else 0
+
+
+def run_report(arguments):
+    from swathsizer import report
+
+    corners = read_corners(arguments.limits)
+    print(report.write_report(arguments.data, corners, arguments.out))
+    if arguments.plot:
+        print(report.write_plot(arguments.data, corners, arguments.plot))
+    return 0
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
         arguments = make_parser().parse_args(argv)
         if arguments.command == "netlist":
-            run_netlist(arguments)
-    except (UsageError, NetlistError, jinja2.TemplateError, OSError) as error:
+            return run_netlist(arguments)
+        if arguments.command == "characterise":
+            return run_characterise(arguments, argv)
+        if arguments.command == "pelgrom":
+            return run_pelgrom(arguments)
+        if arguments.command == "report":
+            return run_report(arguments)
+    except (UsageError, NetlistError, KitError, SimulationError, tables.TableError, jinja2.TemplateError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"swathsizer: {message}", file=sys.stderr)
         return EXIT_ERROR

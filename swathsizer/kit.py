@@ -1,0 +1,80 @@
+import os
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+KIT = "sky130"
+PDK = "sky130A"
+DEVICES = ("nfet_01v8", "pfet_01v8")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIMITS = "signoff/or_neuron.limits.toml"
+
+
+class KitError(Exception):
+    pass
+
+
+class Corner(NamedTuple):
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_library():
+    """The kit's combined ngspice library, which loads several times faster than the ngspice folder's."""
+    path = pdk_root() / PDK / "libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"no {PDK} model library at {path} (is PDK_ROOT right?)")
+    return path
+
+
+def read_limits(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise KitError(f"{path}: limits file does not exist") from None
+    except OSError as error:
+        raise KitError(f"{path}: cannot read limits file, {error.strerror}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{path}: limits file is not valid TOML, {error}") from None
+
+
+def check_kit(kit, where):
+    if kit != KIT:
+        raise KitError(f"{where}: kit {kit!r} is not supported, as swathsizer characterises {KIT} only")
+
+
+def read_corners(path=LIMITS):
+    """Corners of a limits file in file order, after checking its kit."""
+    limits = read_limits(path)
+    check_kit(limits.get("kit"), path)
+    corners = []
+    for index, table in enumerate(limits.get("corner", []), start=1):
+        try:
+            corner = Corner(str(table["name"]), table["process"], float(table["temp"]), float(table["vdd"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{path}: corner {index} lacks a name, process, temp or vdd ({error})") from None
+        if corner.process not in PROCESSES:
+            raise KitError(f"{path}: corner {corner.name} has process {corner.process!r}, not one of {', '.join(PROCESSES)}")
+        corners.append(corner)
+    if not corners:
+        raise KitError(f"{path}: no [[corner]] tables")
+    return corners
+
+
+def pick_corners(corners, names, path=LIMITS):
+    """The corners named, in the order given; every name must be in the limits file."""
+    if not names:
+        return list(corners)
+    known = {corner.name: corner for corner in corners}
+    for name in names:
+        if name not in known:
+            raise KitError(f"corner {name} is not in {path} (corners are {', '.join(known)})")
+    return [known[name] for name in dict.fromkeys(names)]

@@ -6,10 +6,11 @@ The first block is the 4-input OR neuron of "Łukasiewicz fuzzy logic networks a
 
 ## Set-up
 
-    make          # builds the OR neuron views from source into build/
-    make test     # every test, then signoff run signoff/or_neuron.toml
+    make                 # builds the OR neuron views from source into build/
+    make test            # every test, then signoff run signoff/or_neuron.toml
+    make characterise    # g_m/I_D tables and the Pelgrom fit into data/sky130/, and doc/characterisation.md
 
-`make` creates a Python virtual environment in `.venv` and installs the package into it on first use.
+`make` creates a Python virtual environment in `.venv` and installs the package into it on first use. `make characterise` runs the full sweeps at the 15 corners of `signoff/or_neuron.limits.toml` and the 800-sample mismatch runs, outside CI. `doc/characterisation.md` describes the tables and the fit.
 
 ## Sign-off
 
@@ -17,4 +18,4 @@ The project needs the `signoff` command on PATH, with Magic, Netgen, ngspice, xs
 
 ## Packages
 
-`.ci/run` installs these Debian packages: make, python3, python3-venv. `make` installs these Python packages from PyPI into `.venv`: numpy, scipy, pandas, jinja2 and spicelib (the tool's dependencies) and pytest (the tests).
+`.ci/run` installs these Debian packages: make, python3, python3-venv. `make` installs these Python packages from PyPI into `.venv`: numpy, scipy, pandas, jinja2 and spicelib (the tool's dependencies) and pytest (the tests). `make characterise` adds matplotlib for the report's plot.
