@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from swathsizer.kit import KitError
+from swathsizer.spice import statements
 
 ASSIGNMENT = re.compile(r"(?:^|(?<=\s))([A-Za-z_]\w*)\s*=(?!=)\s*")
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "abs": abs, "min": min, "max": max, "pow": pow}
@@ -16,19 +17,8 @@ class CardError(KitError):
 
 # READING THE MODEL FILES
 
-def statements(path):
-    """Logical lines of a SPICE file, comments dropped and continuations joined."""
-    lines = []
-    for raw in Path(path).read_text(errors="replace").splitlines():
-        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
-        stripped = line.lstrip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+def file_statements(path):
+    return statements(Path(path).read_text(errors="replace"))
 
 
 def assignments(text):
@@ -45,7 +35,7 @@ def section_files(library, section):
     """The .param text and included files of one .lib section, in order."""
     library = Path(library)
     inside, found, params, files = False, False, [], []
-    for line in statements(library):
+    for line in file_statements(library):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".lib" and len(words) == 2:
@@ -82,7 +72,7 @@ class Card:
 
     def _read(self, path):
         depth, mine = 0, False
-        for line in statements(path):
+        for line in file_statements(path):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":

@@ -33,17 +33,26 @@ def model_library():
     return path
 
 
-def read_limits(path):
+def read_toml(path, what, error=KitError):
+    """A TOML file as a dict, or error with a one-line reason naming the file and what it is."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise KitError(f"{path}: limits file does not exist") from None
-    except OSError as error:
-        raise KitError(f"{path}: cannot read limits file, {error.strerror}") from None
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{path}: limits file is not valid TOML, {error}") from None
+        raise error(f"{path}: {what} does not exist") from None
+    except IsADirectoryError:
+        raise error(f"{path}: {what} is a directory") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read {what}, {failure.strerror}") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: {what} is not valid TOML, not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: {what} is not valid TOML, {failure}") from None
+
+
+def read_limits(path):
+    return read_toml(path, "limits file")
 
 
 def check_kit(kit, where):

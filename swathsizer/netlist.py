@@ -1,15 +1,13 @@
 import math
 import os
-import tomllib
 from pathlib import Path
 
 import jinja2
 from jinja2 import meta, nodes
 
+from swathsizer.kit import DEVICES, KIT, read_toml
 from swathsizer.spice import multiplied_instances
 
-KIT = "sky130"
-DEVICES = ("nfet_01v8", "pfet_01v8")
 GROUP_KEYS = ("device", "w", "l", "fingers", "series")
 COUNTS = ("fingers", "series")
 
@@ -64,20 +62,7 @@ def template_groups(template_name):
 # READING
 
 def read_sizes(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise NetlistError(f"{path}: sizes file does not exist") from None
-    except IsADirectoryError:
-        raise NetlistError(f"{path}: sizes file is a directory") from None
-    except OSError as error:
-        raise NetlistError(f"{path}: cannot read sizes file, {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise NetlistError(f"{path}: sizes file is not valid TOML, not UTF-8 text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"{path}: sizes file is not valid TOML, {error}") from None
+    return read_toml(path, "sizes file", NetlistError)
 
 
 # CHECKS

@@ -164,8 +164,9 @@ def failures(results):
 def write_results(path, results, samples, wall_seconds, jobs):
     lines = [
         f"{GENERATED}; do not edit",
-        "# Pair sigma of the threshold difference in mV; coefficients in mV um for one device, sigma = A / sqrt(W L)",
-        "# (card form: times the card's geometry factor). Residuals are fractions of the fitted sigma.",
+        "# Sigmas are of a pair's threshold difference, in mV. A coefficient A is for one device, in mV um,",
+        "# with sigma = A / sqrt(W L), times the card's geometry factor in the card form. Residuals are fractions",
+        "# of the fitted sigma.",
         f'section = "{SECTION}"',
         f"temperature_c = {TEMPERATURE:g}",
         f"samples = {samples}",

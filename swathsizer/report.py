@@ -2,11 +2,11 @@ import math
 import tomllib
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from swathsizer import pelgrom, tables
 from swathsizer.kit import DEVICES
+from swathsizer.netlist import ENVIRONMENT
 
 TEMPLATE = "characterisation.md.j2"
 TEMPERATURES = ("tt_m40", "tt_27", "tt_85")
@@ -21,14 +21,6 @@ PLAN_POINTS = (
     ("pfet_01v8", "tt_27", 8.0, 20.0, 1.125e-6, {"gm_id_per_v": 6.6, "vgs_v": 1.32, "cgg_pf": 0.84}),
     ("pfet_01v8", "ss_m40", 8.0, 20.0, 2e-6, {"vgs_v": 1.49}),
 )
-
-ENVIRONMENT = jinja2.Environment(
-    loader=jinja2.PackageLoader("swathsizer", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    autoescape=False,
-)
-
 
 def read_manifest(folder):
     path = Path(folder) / tables.MANIFEST

@@ -16,7 +16,8 @@ SUFFIXES = {
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
 
 # A dollar sign opens a comment only when it stands alone, since extracted net names may hold one.
-INLINE_COMMENT = re.compile(r"(^|\s)\$(\s.*)?$")
+# A semicolon opens one anywhere, as in the kit's model files.
+INLINE_COMMENT = re.compile(r"(^|\s)\$(\s.*)?$|;.*$")
 
 
 class Instance(NamedTuple):

@@ -133,8 +133,8 @@ Measured by the commands themselves, from the first run started to the last run 
 
 | Command | Runs | Jobs | Wall time |
 |---|---|---|---|
-| `swathsizer characterise` | 30 | 8 | 27 s |
-| `swathsizer pelgrom` | 14 | 8 | 27 s |
+| `swathsizer characterise` | 30 | 8 | 26 s |
+| `swathsizer pelgrom` | 14 | 8 | 28 s |
 
 ## Not covered
 
