@@ -56,7 +56,6 @@ class Card:
     """Global parameters of a library section and the subcircuit of one device, read from the model files."""
 
     def __init__(self, library, section, device):
-        self.device = device
         self.subcircuit = f"sky130_fd_pr__{device}"
         params, files = section_files(library, section)
         self.globals = {}

@@ -4,7 +4,7 @@ import sys
 
 import jinja2
 
-from swathsizer import pelgrom, tables
+from swathsizer import pelgrom, report, tables
 from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
 from swathsizer.netlist import NetlistError, build_netlists, write_netlists
 from swathsizer.ngspice import SimulationError, available_cores
@@ -108,8 +108,6 @@ def run_pelgrom(arguments):
 
 
 def run_report(arguments):
-    from swathsizer import report
-
     corners = read_corners(arguments.limits)
     print(report.write_report(arguments.data, corners, arguments.out))
     if arguments.plot:

@@ -21,6 +21,13 @@ class Corner(NamedTuple):
     vdd: float
 
 
+def polarity(device):
+    """-1 for a PMOS device, which the decks drive with negative gate and drain, and 1 for an NMOS one."""
+    if device not in DEVICES:
+        raise KitError(f"device {device!r} is not one of {', '.join(DEVICES)}")
+    return -1 if device.startswith("p") else 1
+
+
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from swathsizer.card import Card
-from swathsizer.kit import DEVICES, KitError, model_library
+from swathsizer.kit import DEVICES, KitError, model_library, polarity
 from swathsizer.ngspice import Run, simulate_all
 
 SECTION = "tt_mm"
@@ -52,7 +52,7 @@ def pair_run(device, w, l, samples, seed_value, bias=BIAS):
     """One deck of independent pairs of a device in the kit's mismatch section, all at the same bias.
 
     Each device has a drain source of its own, so its current can be read beside its threshold."""
-    sign = -1 if device.startswith("p") else 1
+    sign = polarity(device)
     lines = [
         f"* {samples} pairs of {device} W = {w:g} um L = {l:g} um, written by swathsizer pelgrom",
         f".lib {model_library()} {SECTION}",

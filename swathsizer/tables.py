@@ -6,7 +6,7 @@ from typing import NamedTuple
 import numpy as np
 import pandas as pd
 
-from swathsizer.kit import DEVICES, model_library
+from swathsizer.kit import DEVICES, model_library, polarity
 from swathsizer.ngspice import Run, simulate_all
 
 # SWEEP PLAN
@@ -84,7 +84,7 @@ def sweep_run(device, corner, devices, width=WIDTH, drain_voltages=DRAIN_VOLTAGE
     """One deck that sweeps the gate of every length and drain voltage of one device at one corner.
 
     PMOS runs with its source and body at 0 and negative gate and drain, so every magnitude reads as the NMOS one."""
-    sign = -1 if device.startswith("p") else 1
+    sign = polarity(device)
     lines = [
         f"* {device} at {corner.name}, written by swathsizer characterise",
         f".lib {model_library()} {corner.process}",
@@ -167,7 +167,7 @@ def specific_current(density, gm_id):
 
 def sweep_rows(device, waves, devices, width=WIDTH, drain_voltages=DRAIN_VOLTAGES):
     """Table rows of one sweep run: every device, drain voltage and grid density that the sweep reaches."""
-    sign = -1 if device.startswith("p") else 1
+    sign = polarity(device)
     vgs_all = sign * waves["v(g)"]
     grid = density_grid()
     rows = []

@@ -12,7 +12,7 @@ import pytest
 from swathsizer import pelgrom, report, tables
 from swathsizer.card import Card, CardError
 from swathsizer.command import main
-from swathsizer.kit import KitError, model_library, pick_corners, read_corners
+from swathsizer.kit import KitError, model_library, pick_corners, polarity, read_corners
 from swathsizer.ngspice import Run, SimulationError, simulate, simulate_all
 
 REPO = Path(__file__).resolve().parents[1]
@@ -63,7 +63,7 @@ def test_weak_inversion_end_of_the_nfet_table_at_tt_27():
 def at_current(device, w, l, current, vds, corner="tt", temp=27):
     """A deck that finds the gate voltage for a drain current in a fine sweep of its own, then takes an
     operating point there."""
-    sign = -1 if device.startswith("p") else 1
+    sign = polarity(device)
     name = f"@m.xm.msky130_fd_pr__{device}"
     return (
         f"* at a current\n.lib {model_library()} {corner}\n.temp {temp}\n.option gmin=1e-15\n"
