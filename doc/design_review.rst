@@ -1,7 +1,7 @@
 Design review
 =============
 
-The OR neuron plan had a review before design work started, and a second review of the plan followed. Each finding below is in the project's own words, with the case that fails, what was done, and the test or run that covers it. Where that test is not built yet, the table says so and names the step that builds it. Figures name the run that made them.
+The OR neuron plan had a review before design work started, a second review of the plan followed, and the amended plan had a third. Each finding below is in the project's own words, with the case that fails, what was done, and the test or run that covers it. Where that test is not built yet, the table says so and names the step that builds it. Figures name the run that made them.
 
 Review of the plan
 ------------------
@@ -101,6 +101,66 @@ Each case was run in the shortest simulation that shows it, one block at one cor
      - Two followers clamp ``ca`` inside the rails and carry the difference current. With them the same run reads 0.008 %.
      - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.104 % at sf_m40 in ``signoff run``. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
 
+Third review: the amended plan
+------------------------------
+
+After the first cells were drawn, the plan was amended (regulated candidate, held output load, a bank diode of its copies' structure, a compact floorplan) and given to one reviewer, who worked by hand and with short ngspice probes on a behavioural OTA. The regulated input branch (``or_branch``) is now built, so rows R1, R2, R4 and R7 are covered by its runs. The branch figures below come from ``signoff run signoff/or_neuron.toml`` on the extracted cells at the 15 corners, unless they say the schematic, and from ``benches/review/run`` on the schematic netlist at tt_m40, tt_27, ss_m40 and ff_85.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - R0
+     - With a diode load of one reference unit on ``y``, the fall to ``y`` = 0 is set by the load's own tail, about C·n·U_T/I, whatever the neuron does.
+     - serious
+     - ``y`` drives a node held at V_Y with at most 100 fF, as the next stage's regulated input holds it.
+     - The branch benches hold ``y`` at V_R,n through a 0 V source (``benches/or_branch/step.sp``, ``kick.sp``). The ``decision`` and ``wake`` benches of the neuron are not built yet (steps 4 and 5). The deck of the diode-load tail, ``benches/review/low_y_tail.sp``, stays as the case that shows why.
+   * - R1
+     - A regulated branch whose gate line is only the copies' 0.67 pF goes into a limit cycle after a 0.875 to 1.125 µA step, because the R_z lead-lag adds at most about 37° when the gate line is three times the input device's gate.
+     - serious
+     - Explicit gate-line capacitance, four pfet_01v8 capacitors of 24/10 µm to ``vdd``, which give 3.5 to 6.2 pF with the copies over the four corners. The input device alone stays on the OTA output.
+     - ``benches/review/branch_loop.sp``: phase margin 40.6 to 66.3° at 0.125, 1.125 and 2·I_ref at the four corners. The ``step`` bench shows no limit cycle at the 15 corners. The margin measurement is held to a hand calculation in ``tests/test_review.py``.
+   * - R2
+     - Under trapezoidal integration the current of a source that holds a capacitive node alternates from step to step after a switch edge.
+     - serious
+     - Every transient bench uses gear (maxord 2).
+     - ``tests/test_integration.py``: after a steering edge the held source reads its operating point within 1 fA under gear and is off by 126 to 187 nA under the trapezoidal default.
+   * - R3
+     - ``signoff`` switches mismatch on for every device in a deck, so bench mirrors add their own error when the figure uses the applied currents.
+     - serious
+     - Pins are read through 0 V sources and figures use the delivered currents.
+     - The ``step`` bench reads x + w through ``VIN``. ``tests/test_step.py`` widens one bench unit by 5 % and the ratio figure stays within 2 %. The ``montecarlo`` bench is not built yet (step 4).
+   * - R4
+     - A step of x + w from 0 to 1.125·I_ref: the input node falls to 0 V, the OTA rails, and the copies then follow R_z·C_gate, 770 to 960 ns.
+     - serious
+     - A floor on the OTA output near the gate voltage for about 1 % of I_ref, a follower from ``sum`` onto the OTA output and a switch across R_z while ``sum`` stands a threshold above the gate line, and quarter-size comparator and OR-sum copies.
+     - Not met. The ``step`` bench gives 1.37 to 2.09 µs from 0 to 1.125·I_ref, and back to 0 it takes 3.7 µs at best and stays outside the band for the whole 4 µs at eleven corners. Finding N5 says why, and ``signoff/pending`` carries the row with its best figure.
+   * - R5
+     - A regulated bank whose OTA tail is a bank copy stays at zero current after ``en``.
+     - serious
+     - A start-up armed by ``en`` that pulls the bank gate until a bank copy passes about I_ref/4.
+     - Not built yet. The regulated bank is the next step, with its ``wake`` bench.
+   * - R6
+     - One voltage for V_R and V_Y leaves no room for both the NMOS copies' cascodes and the PMOS references'.
+     - moderate
+     - Separate V_R,n and V_R,p. The branch has its own ``vrn`` pin, 0.8 V in the benches, and ``y`` is held at V_R,n so that the output copy's cascode drain matches the input device's.
+     - The ``step`` bench's ratio row, 0.002 to 0.018 % with ``y`` at V_R,n. With ``y`` at 0.6 V instead, the ratio missed its 0.1 % at five hot or slow corners on the schematic (0.105 to 0.181 %). The ``static`` bench at both ends of the stated compliance range is not built yet (step 4).
+   * - R7
+     - At I_ref = 10 nA a fixed R_z no longer places the zero and the loop oscillates.
+     - moderate
+     - R_z is four fingers of a replica whose gate sits one replica V_GS above the OTA output at a current derived from the bank, so its conductance follows I_ref.
+     - ``benches/review/branch_step_10n.sp``: a 5 to 15 nA step at I_ref = 10 nA settles within 0.1 nA in 32.9 to 40.5 µs with no ripple in its last 100 µs at the four corners. Both figures are held to hand calculations in ``tests/test_review.py``.
+   * - R8
+     - A slow transient ramp that finds the threshold takes 1 to 2 minutes a corner on the extracted neuron.
+     - moderate
+     - Thresholds by DC sweeps from below and from above.
+     - Not built yet. The ``decision`` bench is step 4. ``.ci/run`` prints the CI time.
+
 Findings of this work
 ---------------------
 
@@ -133,3 +193,23 @@ Findings of this work
      - moderate
      - The sizing reads g_m/I_D from the tables and uses the inversion column only as a label.
      - The table points are held against separate operating points (``tests/test_characterise.py``). Step 2 holds its predictions against ngspice.
+   * - N5
+     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device (four fingers of 1/20 µm) has a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners, and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners the small steps take 320 to 1864 ns, the step from 0 takes 1.37 to 2.09 µs and the step back to 0 takes 3.7 µs at best. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
+     - serious
+     - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). The sizing step has to trade matching against speed, or the plan has to change, for example to an input held by its cascode with the mirror kept diode-connected, which needs a reviewer.
+     - The ``branch_settling`` row of ``signoff/or_neuron.toml``.
+   * - N6
+     - The ss model of nfet_01v8 at W/L = 0.42/20 µm stops ngspice at -40 °C with a negative pclm.
+     - moderate
+     - The degeneration devices of the OTA are 0.5 µm wide.
+     - Every ``step`` run at ss_m40. ``designs/or_neuron/sizes.toml`` says why the width is 0.5 µm.
+   * - N7
+     - A 20/0.15 µm pfet that pulled the gate line down leaked 13.6 nA at ff_85 with its gate at ``sum``. The leakage flowed in R_z and the output copy read 1.09 % off.
+     - serious
+     - Every helper acts on the OTA output, whose leakage the OTA absorbs, and nothing but the copies, the capacitors and the power-down switch touches the gate line.
+     - The ``step`` bench's ratio row at ff_85, now 0.005 %.
+   * - N8
+     - The replica that biases R_z sits one V_GS above the OTA output, near 1.7 V at fs_m40. Fed from a bank copy, that copy fell into triode in a step and moved the bank reference by 1.8 %.
+     - serious
+     - The replica is fed from a local PMOS mirror biased from the OTA's NMOS bias, and no bank copy in the branch has a drain that swings.
+     - The project row ``decision_settling_bank_kick``, 0.014 to 0.161 % at 15 corners on the extracted cells.

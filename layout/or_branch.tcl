@@ -2,66 +2,36 @@
 
 namespace eval or_branch {}
 
-# ABBA order of units of two devices, for common centroid in one row.
-proc or_branch::pattern {a b units} {
-    set order {}
-    for {set i 0} {$i < 2 * $units} {incr i} {
-        lappend order [lindex [list $a $b $b $a] [expr {$i % 4}]]
-    }
-    return $order
-}
-
-# Units of two fingers share their drain, and the ends carry a dummy each.
-proc or_branch::matched {type w l rail units} {
-    set strips [list $rail $rail]
-    set gates [list $rail]
-    foreach unit $units {
-        lassign $unit drain gate
-        lappend strips $drain $rail
-        lappend gates $gate $gate
-    }
-    lappend strips $rail
-    lappend gates $rail
-    return [rows::group $type $w $l $strips $gates]
-}
-
-# n fingers of one device on a shared source, with a dummy at the outer end: the dummy is first for
-# side left and last for side right.
-proc or_branch::flank {type w l rail drain gate n side} {
-    set strips [list $rail $rail]
-    set gates [list $rail]
-    for {set k 1} {$k <= $n} {incr k} {
-        lappend strips [expr {$k % 2 ? $drain : $rail}]
-        lappend gates $gate
-    }
-    if {$side eq "right"} {
-        set strips [lreverse $strips]
-        set gates [lreverse $gates]
+# A diffusion run from a rail strip: each piece is n fingers of one device, in units of two fingers
+# that share the drain. A piece of odd n ends on its drain.
+proc or_branch::run {type w l rail pieces} {
+    set strips [list $rail]
+    set gates {}
+    foreach piece $pieces {
+        lassign $piece drain gate n
+        for {set k 1} {$k <= $n} {incr k} {
+            lappend gates $gate
+            lappend strips [expr {$k % 2 ? $drain : $rail}]
+        }
     }
     return [rows::group $type $w $l $strips $gates]
 }
 
-# A series chain from the rail to the drain, its inner nodes named drain_1 and up, with a dummy at
-# the outer end.
-proc or_branch::chain {type w l rail drain gate n side} {
-    set strips [list $rail $rail]
-    set gates [list $rail]
-    for {set k 1} {$k < $n} {incr k} {
-        lappend strips ${drain}_$k
-    }
-    lappend strips $drain
-    for {set k 1} {$k <= $n} {incr k} {
-        lappend gates $gate
-    }
-    if {$side eq "right"} {
-        set strips [lreverse $strips]
-        set gates [lreverse $gates]
-    }
-    return [rows::group $type $w $l $strips $gates]
+# Element k of n of a series chain from the rail to the drain, its inner nodes named drain_1 and up
+# as the netlist template names them.
+proc or_branch::link {type w l rail drain gate k n} {
+    set source [expr {$k == 1 ? $rail : "${drain}_[expr {$k - 1}]"}]
+    set end [expr {$k == $n ? $drain : "${drain}_$k"}]
+    return [single $type $w $l $source $gate $end]
 }
 
 proc or_branch::single {type w l source gate drain} {
     return [rows::group $type $w $l [list $source $drain] [list $gate]]
+}
+
+# The upper row of a common-centroid array: the lower row turned end for end.
+proc or_branch::turned {groups {map {}}} {
+    return [lmap group [lreverse $groups] {rows::reversed $group $map}]
 }
 
 # LOGIC
@@ -114,48 +84,139 @@ proc or_branch::pair {lower upper select late name n_drain p_drain destination d
 }
 
 proc or_branch::draw {sizes} {
-    foreach group {mirror copies references cascode inverter_n inverter_p switch_n switch_p
-                   logic_n logic_p clamp_n clamp_p powerdown_n powerdown_p} {
+    foreach group {mirror copies cascode_n copy_cascode references bank_copy floor_copy ota_tail
+                   ota_pair ota_load degeneration zero_mirror zero gate_capacitor floor floor_diode slew_up bypass
+                   cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
+                   powerdown_n powerdown_p} {
         set $group [list [dict get $sizes or_branch.$group.w] [dict get $sizes or_branch.$group.l]]
         lassign [set $group] $group.w $group.l
     }
     set mirror_fingers [dict get $sizes or_branch.mirror.fingers]
     set copy_fingers [dict get $sizes or_branch.copies.fingers]
     set reference_series [dict get $sizes or_branch.references.series]
-
-    # MATCHED GROUPS
-    set units {}
-    foreach net [pattern sum no [expr {$mirror_fingers / 2}]] {
-        lappend units [list $net sum]
+    set degeneration_series [dict get $sizes or_branch.degeneration.series]
+    set zero_fingers [dict get $sizes or_branch.zero.fingers]
+    set capacitor_fingers [dict get $sizes or_branch.gate_capacitor.fingers]
+    if {$mirror_fingers % 2} {
+        error "or_branch: mirror.fingers $mirror_fingers is odd"
     }
-    set mirror [matched nfet ${mirror.w} ${mirror.l} vss $units]
-    set comparator_copy [flank nfet ${copies.w} ${copies.l} vss ca sum $copy_fingers left]
-    set sum_copy [flank nfet ${copies.w} ${copies.l} vss ns sum $copy_fingers right]
-    set matched_n [rows::segment ptap vss [list $mirror $comparator_copy $sum_copy]]
-    set comparator_reference [chain pfet ${references.w} ${references.l} vdd pc bank $reference_series left]
-    set sum_reference [chain pfet ${references.w} ${references.l} vdd ps bank $reference_series right]
-    set matched_p [rows::segment ntap vdd [list $comparator_reference $sum_reference]]
+
+    # MATCHED NMOS ARRAY
+    # The lower row is a dummy with half of M, then C, then half of O with a dummy, each on a
+    # diffusion of its own. The upper row is the same turned end for end with S for C, so that M and
+    # O have half their fingers in either row at mirrored places and C and S share the middle column.
+    set half [expr {$mirror_fingers / 2}]
+    set mirror_row [list \
+        [run nfet ${mirror.w} ${mirror.l} vss [list {vss vss 1} [list md fast $half]]] \
+        [run nfet ${copies.w} ${copies.l} vss [list [list cd gate $copy_fingers]]] \
+        [run nfet ${mirror.w} ${mirror.l} vss [list [list od gate $half] {vss vss 1}]]]
+    set matched_n [rows::matched ptap vss $mirror_row [turned $mirror_row {cd sd}]]
+
+    # MATCHED PMOS ARRAY
+    # The chains' odd elements fill the lower row and their even elements the upper row, each
+    # element a diffusion of its own. PC comes first in the lower row and PS in the upper, and each
+    # row is symmetric about the middle, so that both chains have the array's centroid in x and
+    # the same one in y. A dummy ends each row.
+    set dummy [single pfet ${references.w} ${references.l} vdd vdd vdd]
+    foreach row {1 2} {
+        set first [expr {$row == 1 ? "pc" : "ps"}]
+        set second [expr {$row == 1 ? "ps" : "pc"}]
+        set left {}
+        set right {}
+        for {set k $row} {$k <= $reference_series} {incr k 2} {
+            lappend left [link pfet ${references.w} ${references.l} vdd $first bank $k $reference_series]
+            set right [linsert $right 0 [rows::reversed \
+                [link pfet ${references.w} ${references.l} vdd $second bank $k $reference_series]]]
+        }
+        set reference_row($row) [concat [list $dummy] $left $right [list $dummy]]
+    }
+    set matched_p [rows::matched ntap vdd $reference_row(1) $reference_row(2)]
+
+    # REGULATION, NMOS
+    # bias diode, OTA tails and the two replica sinks, two fingers each on one diffusion
+    set tail_strips {vss}
+    foreach net {nb ta tb fast pz} {
+        lappend tail_strips $net vss
+    }
+    set zero_strips {vz fast}
+    for {set k 1} {$k <= $zero_fingers} {incr k} {
+        lappend zero_strips [expr {$k % 2 ? "gate" : "fast"}]
+    }
+    set degeneration_strips {ta}
+    for {set k 1} {$k < $degeneration_series} {incr k} {
+        lappend degeneration_strips tb_$k
+    }
+    lappend degeneration_strips tb
+    set cascodes [rows::segment ptap vss [list \
+        [single nfet ${cascode_n.w} ${cascode_n.l} md vcasn sum] \
+        [single nfet ${copy_cascode.w} ${copy_cascode.l} cd vcasn ca] \
+        [single nfet ${copy_cascode.w} ${copy_cascode.l} sd vcasn ns] \
+        [single nfet ${cascode_n.w} ${cascode_n.l} od vcasn no]]]
+    set zero_n [rows::segment ptap vss [list \
+        [single nfet ${slew_up.w} ${slew_up.l} fast sum vdd] \
+        [single nfet ${bypass.w} ${bypass.l} gate sum fast] \
+        [rows::group nfet ${zero.w} ${zero.l} $zero_strips [lrepeat [expr {$zero_fingers + 1}] vz]] \
+        [single nfet ${floor.w} ${floor.l} fast vfl vdd] \
+        [single nfet ${floor.w} ${floor.l} fl vfl vfl] \
+        [single nfet ${floor_diode.w} ${floor_diode.l} vss fl fl] \
+        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {gate vss vfl} {en_b en_b}] \
+        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {sum vss fast} {en_b en_b}] \
+        [single nfet ${powerdown_n.w} ${powerdown_n.l} vss en_b nb]]]
+    set ota_n [rows::segment ptap vss [list \
+        [rows::group nfet ${ota_tail.w} ${ota_tail.l} $tail_strips [lrepeat 10 nb]] \
+        [single nfet ${ota_pair.w} ${ota_pair.l} ta sense load] \
+        [single nfet ${ota_pair.w} ${ota_pair.l} tb vrn fast]]]
+    set degeneration [rows::segment ptap vss [list [rows::group nfet ${degeneration.w} ${degeneration.l} \
+        $degeneration_strips [lrepeat $degeneration_series vdd]]]]
+
+    # REGULATION, PMOS
+    set ota_p [rows::segment ntap vdd [list \
+        [rows::group pfet ${ota_load.w} ${ota_load.l} {load vdd fast} {load load}] \
+        [rows::group pfet ${zero_mirror.w} ${zero_mirror.l} {pz vdd vz} {pz pz}]]]
+    set bank_p [rows::segment ntap vdd [list \
+        [single pfet ${bank_copy.w} ${bank_copy.l} vdd bank nb] \
+        [single pfet ${floor_copy.w} ${floor_copy.l} vdd bank vfl]]]
+    # Each gate capacitor is drawn as split fingers of 1/split its width, in parallel.
+    set split 2
+    set capacitor [rows::segment ntap vdd [list \
+        [rows::group pfet [expr {${gate_capacitor.w} / $split}] ${gate_capacitor.l} \
+            [lrepeat [expr {$capacitor_fingers * $split + 1}] vdd] \
+            [lrepeat [expr {$capacitor_fingers * $split}] gate]]]]
 
     # COMPARATOR, CLAMPS AND POWER-DOWN
-    set n_list {}
-    set p_list [list [single pfet ${cascode.w} ${cascode.l} pc vcasp ca]]
-    lappend n_list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd]
-    lappend p_list [single pfet ${clamp_p.w} ${clamp_p.l} ca clamp_high vss]
-    lappend n_list [single nfet ${powerdown_n.w} ${powerdown_n.l} vss en_b sum]
-    lappend p_list [single pfet ${powerdown_p.w} ${powerdown_p.l} vdd en ca]
+    set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd]]
+    set p_list [list [single pfet ${cascode.w} ${cascode.l} pc vcasp ca] \
+        [single pfet ${clamp_p.w} ${clamp_p.l} ca clamp_high vss] \
+        [single pfet ${powerdown_p.w} ${powerdown_p.l} vdd en ca]]
     inverter n_list p_list ca s_a $inverter_n $inverter_p
     inverter n_list p_list s_a s_ab $inverter_n $inverter_p
+    set comparator [list [rows::segment ntap vdd $p_list] [rows::segment ptap vss $n_list]]
 
     # STEERING
+    # Each pair with its drive is a segment of NMOS and one of PMOS side by side, which keeps the
+    # spans of their nets short in the channel.
+    set n_list {}
+    set p_list {}
     inverter n_list p_list s_ab s_a_late $logic_n $logic_p
     pair n_list p_list s_a s_a_late sum ns ps co co_dump $switch_n $switch_p $logic_n $logic_p
+    set sum_steering [list [rows::segment ptap vss $n_list] [rows::segment ntap vdd $p_list]]
+    set n_list {}
+    set p_list {}
     inverter n_list p_list g g_b $logic_n $logic_p
     inverter n_list p_list g_b g_late $logic_n $logic_p
     pair n_list p_list g g_late out no ref y y_dump $switch_n $switch_p $logic_n $logic_p
+    set out_steering [list [rows::segment ntap vdd $p_list] [rows::segment ptap vss $n_list]]
 
-    set small_n [rows::segment ptap vss $n_list]
-    set small_p [rows::segment ntap vdd $p_list]
-    set ports {sum y y_dump co co_dump ref g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss}
-    return [rows::build or_branch [list $matched_n $small_n] [list $matched_p $small_p] $ports \
-        {vss sum no ns ca s_a s_ab co co_dump y y_dump g en_b clamp_low clamp_high vdd bank pc ps vcasp ref en}]
+    # FLOOR PLAN
+    # Bands from the bottom. Rows of short devices, whose stubs are dense, face rows of long ones.
+    set ports {sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high
+               en en_b vdd vss}
+    set bands [list \
+        [rows::band [list $matched_n] [list $cascodes] {}] \
+        [rows::band [list $matched_p] [list $ota_n $zero_n] [list $ota_p $bank_p]] \
+        [rows::band {} [concat $comparator $sum_steering $out_steering] \
+            [list $degeneration $capacitor]]]
+    return [rows::stack or_branch $bands $ports \
+        {vss md od cd sd fast gate vz vfl fl nb ta tb load sum vcasn ca ns no en_b s_a s_ab co co_dump
+         y y_dump g clamp_low clamp_high vdd bank pc ps vcasp ref en}]
 }

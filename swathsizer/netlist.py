@@ -140,12 +140,25 @@ def check_or_branch(branch, refbank):
     if not math.isclose(references["l"], unit["l"], rel_tol=1e-9):
         raise NetlistError(f"or_branch.references.l is {references['l']} um but must equal or_refbank.unit.l, {unit['l']} um")
     copy_ratio = copies["w"] * copies["fingers"] / (mirror["w"] * mirror["fingers"])
+
     reference_ratio = references["w"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
     mismatch = abs(copy_ratio / reference_ratio - 1)
     if mismatch > RATIO_TOLERANCE:
         raise NetlistError(
-            f"or_branch copies are {copy_ratio:.4g} of the diode but references are {reference_ratio:.4g} "
+            f"or_branch copies are {copy_ratio:.4g} of the input device but references are {reference_ratio:.4g} "
             f"of a bank unit, {100 * mismatch:.2f} % apart where at most {100 * RATIO_TOLERANCE:g} % is allowed"
+        )
+
+    # Quarter cascodes at the density of the input device's cascode
+    cascode, copy_cascode = branch["cascode_n"], branch["copy_cascode"]
+    if not math.isclose(copy_cascode["l"], cascode["l"], rel_tol=1e-9):
+        raise NetlistError(f"or_branch.copy_cascode.l is {copy_cascode['l']} um but must equal or_branch.cascode_n.l, {cascode['l']} um")
+    cascode_ratio = copy_cascode["w"] / cascode["w"]
+    if abs(cascode_ratio / copy_ratio - 1) > RATIO_TOLERANCE:
+        raise NetlistError(
+            f"or_branch copy cascodes are {cascode_ratio:.4g} of the input cascode but copies are {copy_ratio:.4g} "
+            f"of the input device, {100 * abs(cascode_ratio / copy_ratio - 1):.2f} % apart where at most "
+            f"{100 * RATIO_TOLERANCE:g} % is allowed"
         )
 
 

@@ -12,6 +12,11 @@ REPO = Path(__file__).resolve().parents[1]
 SIZES = REPO / "designs/or_neuron/sizes.toml"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 CELLS = ("or_branch", "or_refbank")
+PORTS = {
+    "or_branch": "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b "
+    "vdd vss".split(),
+    "or_refbank": "bank r1 r2 r3 r4 t en vdd".split(),
+}
 
 
 def draw(cell, sizes, out):
@@ -39,6 +44,24 @@ def labels(mag_text):
     return found
 
 
+def extent(mag_text):
+    """Width and height in um of the shapes painted in a Magic cell, subcells left out."""
+    scale = 1.0
+    xs, ys = [], []
+    layer = None
+    for line in mag_text.splitlines():
+        if line.startswith("magscale "):
+            numerator, denominator = map(int, line.split()[1:3])
+            scale = 0.01 * numerator / denominator
+        elif line.startswith("<< "):
+            layer = line.split()[1]
+        elif line.startswith("rect ") and layer != "checkpaint":
+            x1, y1, x2, y2 = map(int, line.split()[1:5])
+            xs += [x1, x2]
+            ys += [y1, y2]
+    return (max(xs) - min(xs)) * scale, (max(ys) - min(ys)) * scale
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout")
@@ -52,6 +75,7 @@ def drawn(tmp_path_factory):
 def test_every_port_is_labelled_on_metal(drawn, cell):
     os.chdir(REPO)
     ports = subcircuit_ports(build_netlists("designs/or_neuron/sizes.toml", [cell])[cell])[cell]
+    assert ports == PORTS[cell], f"{cell}: the netlist's ports changed; redraw the cell and update PORTS"
     found = labels((drawn / "mag" / f"{cell}.mag").read_text())
     assert (drawn / "gds" / f"{cell}.gds").stat().st_size > 0
     for position, port in enumerate(ports, start=1):
@@ -60,6 +84,11 @@ def test_every_port_is_labelled_on_metal(drawn, cell):
         assert re.fullmatch(r"metal[1-5]", layer), f"{cell}: port {port} is labelled on {layer}"
         assert index == position, f"{cell}: port {port} is port {index}, not {position}"
     assert sorted(text for text, (_, index) in found.items() if index is not None) == sorted(ports)
+
+
+def test_branch_is_folded_to_three_to_one(drawn):
+    width, height = extent((drawn / "mag" / "or_branch.mag").read_text())
+    assert max(width, height) <= 3 * min(width, height), f"or_branch is {width:.1f} by {height:.1f} um"
 
 
 def test_layout_refuses_another_kit(tmp_path):

@@ -16,17 +16,24 @@ SIZES = "designs/or_neuron/sizes.toml"
 
 # Group that sizes each instance name prefix
 BRANCH_GROUPS = {
-    "D": "mirror", "O": "mirror", "DUMMYM": "mirror",
-    "C": "copies", "S": "copies", "DUMMYC": "copies",
+    "M": "mirror", "O": "mirror", "DUMMYM": "mirror", "KM": "cascode_n", "KO": "cascode_n",
+    "C": "copies", "S": "copies", "DUMMYC": "copies", "KC": "copy_cascode", "KS": "copy_cascode",
+    "BN": "bank_copy", "DN": "ota_tail", "TA": "ota_tail", "TB": "ota_tail", "ZN": "ota_tail", "ZS": "ota_tail",
+    "PA": "ota_pair", "PB": "ota_pair", "RD": "degeneration", "LA": "ota_load", "LB": "ota_load",
+    "ZP": "zero_mirror", "ZC": "zero_mirror", "ZR": "zero", "Z": "zero", "CG": "gate_capacitor",
+    "BF": "floor_copy", "FR": "floor", "FL": "floor", "FD": "floor_diode", "HU": "slew_up", "HB": "bypass",
     "PC": "references", "PS": "references", "DUMMYP": "references",
     "K": "cascode",
     "CLN": "clamp_n", "CLP": "clamp_p",
     "I1N": "inverter_n", "I2N": "inverter_n", "I1P": "inverter_p", "I2P": "inverter_p",
     "SNC": "switch_n", "SND": "switch_n", "ONY": "switch_n", "OND": "switch_n",
     "SPC": "switch_p", "SPD": "switch_p", "OPY": "switch_p", "OPD": "switch_p",
-    "PDN": "powerdown_n", "PDP": "powerdown_p",
+    "PDN": "powerdown_n", "PDP": "powerdown_p", "PDF": "powerdown_n", "PDG": "powerdown_n",
+    "PDV": "powerdown_n", "PDB": "powerdown_n",
     "I3N": "logic_n", "I3P": "logic_p", "G1N": "logic_n", "G1P": "logic_p", "G2N": "logic_n", "G2P": "logic_p",
 }
+# Instances of one group whose count the template fixes
+BRANCH_COUNTS = {"DN": 2, "TA": 2, "TB": 2, "ZN": 2, "ZS": 2, "ZR": 1, "DUMMYM": 2, "DUMMYC": 2, "DUMMYP": 4}
 # Make-before-break drives of the OR-sum and output pairs
 for pair in ("SUM", "OUT"):
     for gate in ("NOR", "NAND"):
@@ -90,13 +97,13 @@ def test_committed_sizes_write_both_netlists(tmp_path, capsys):
     refbank = read_instances((out / "or_refbank.spice").read_text())
 
     mirror = sizes["or_branch"]["mirror"]
-    diode_and_copy = [instance for instance in branch if prefix(instance.name) in ("D", "O")]
-    assert len(diode_and_copy) == 2 * mirror["fingers"]
-    assert {(instance.w, instance.l) for instance in diode_and_copy} == {(mirror["w"], mirror["l"])}
+    input_and_copy = [instance for instance in branch if prefix(instance.name) in ("M", "O")]
+    assert len(input_and_copy) == 2 * mirror["fingers"]
+    assert {(instance.w, instance.l) for instance in input_and_copy} == {(mirror["w"], mirror["l"])}
 
     fingers = {group: table.get("fingers", table.get("series", 1)) for group, table in sizes["or_branch"].items()}
     expected = {name: fingers[group] for name, group in BRANCH_GROUPS.items()}
-    expected.update(DUMMYM=2, DUMMYC=2, DUMMYP=2)
+    expected.update(BRANCH_COUNTS)
     assert Counter(prefix(instance.name) for instance in branch) == expected
     assert Counter(prefix(instance.name) for instance in refbank) == {
         "DA": 4, "DB": 4, "R1": 2, "R2": 2, "R3": 2, "R4": 2, "T": 2, "DUMMY": 2, "PU": 1,
@@ -126,7 +133,7 @@ def test_port_lists(tmp_path, capsys):
     ports = subcircuit_ports((out / "or_branch.spice").read_text())
     ports.update(subcircuit_ports((out / "or_refbank.spice").read_text()))
     assert " ".join(["or_branch", *ports["or_branch"]]) == (
-        "or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss"
+        "or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
     )
     assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank bank r1 r2 r3 r4 t en vdd"
 
@@ -175,12 +182,14 @@ REFUSALS = {
     "garbled": (lambda text: text.replace('device = "nfet_01v8"', 'device = nfet_01v8', 1), ["not valid TOML"]),
     "missing key": (lambda text: edited(text, "or_branch.mirror", "l"), ["or_branch.mirror has no l"]),
     "nokit": (lambda text: text.replace('kit = "sky130"', 'kit = "nokit"'), ["'nokit'"]),
-    "copies 10 % wide": (lambda text: edited(text, "or_branch.copies", "w", "0.825"), ["copies", "references", "0.5 %"]),
+    "copies 10 % wide": (lambda text: edited(text, "or_branch.copies", "w", "1.1"), ["copies", "references", "0.5 %"]),
     "narrow": (lambda text: edited(text, "or_branch.inverter_n", "w", "0.4"), ["or_branch.inverter_n.w", "0.42"]),
     "short": (lambda text: edited(text, "or_branch.switch_n", "l", "0.1"), ["or_branch.switch_n.l", "0.15"]),
     "mirror fingers": (lambda text: edited(text, "or_branch.mirror", "fingers", "6"), ["or_branch.mirror.fingers", "multiple of 4"]),
     "series on a single device": (lambda text: edited(text, "or_branch.cascode", "l", "1.0\nseries = 2"), ["or_branch.cascode.series", "does not read"]),
     "copies length": (lambda text: edited(text, "or_branch.copies", "l", "10.0"), ["or_branch.copies.l", "or_branch.mirror.l"]),
+    "copy cascode 1 % wide": (lambda text: edited(text, "or_branch.copy_cascode", "w", "0.505"), ["copy cascodes", "0.5 %"]),
+    "copy cascode length": (lambda text: edited(text, "or_branch.copy_cascode", "l", "1.0"), ["or_branch.copy_cascode.l", "or_branch.cascode_n.l"]),
     "bad device": (lambda text: edited(text, "or_refbank.pullup", "device", '"pfet_03v3"'), ["or_refbank.pullup.device"]),
 }
 
@@ -212,6 +221,12 @@ def test_unknown_cell(tmp_path, capsys):
     assert code == 2
     assert "no template for cell or_nothing" in error
     assert not out.exists()
+
+
+def test_copy_cascode_just_inside_the_ratio_passes(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(edited(committed_text(), "or_branch.copy_cascode", "w", "0.502"))
+    assert run_netlist(sizes, tmp_path / "netlist", capsys) == (0, "")
 
 
 def test_ratio_check_passes_committed_sizes():

@@ -1,6 +1,9 @@
+import cmath
+import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -113,3 +116,115 @@ def test_low_y_tail_against_a_hand_calculation(tmp_path):
     assert 10 < gmid < 30
     hand = 10e-12 / gmid * (1 / 10e-9 - 1 / 125e-9) * 1e9
     assert figures(output)["tail_ns"] == pytest.approx(hand, rel=0.2)
+
+
+# REGULATED BRANCH DECKS AGAINST HAND CALCULATIONS
+
+PORTS = "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
+
+
+def with_branch(tmp_path, deck_name, branch):
+    """A copy of a review deck that includes a behavioural branch in place of the built netlist."""
+    cell = tmp_path / "branch.spice"
+    cell.write_text(f".subckt or_branch {PORTS}\n{branch}.ends\n")
+    text = (REPO / "benches/review" / deck_name).read_text()
+    assert "REPO/build/netlist/or_branch.spice" in text
+    deck = tmp_path / deck_name
+    deck.write_text(text.replace("REPO/build/netlist/or_branch.spice", str(cell)))
+    return deck
+
+
+def test_loop_margin_against_a_hand_calculation(tmp_path):
+    # sense drives a one-pole transconductor into a, and a drives a sink on sum, whose own pole is
+    # R_S against C_S plus the deck's 50 fF, so the loop gain is two real poles with a DC gain of 100
+    g1, r1, c1, g2, rs, cs = 1e-4, 1e5, 1e-9, 1e-5, 1e6, 0.95e-12
+    branch = (
+        f"GONE 0 a sense vrn {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
+        f"GTWO sum 0 a 0 {g2}\nRS sum vrn {rs}\nCS sum vrn {cs}\nVPASS ref y 0\n"
+    )
+    code, output = review(with_branch(tmp_path, "branch_loop.sp", branch), "tt", "27")
+    assert code == 0, output
+    reported = figures(output)
+
+    def loop(omega):
+        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
+
+    # the unity crossing by bisection on the log axis
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    margin = 180 + math.degrees(cmath.phase(loop(crossing)))
+    assert 20 < margin < 70
+    for name in ("low", "mid", "high"):
+        assert reported[f"margin_{name}_deg"] == pytest.approx(margin, abs=0.5)
+        assert reported[f"crossing_{name}_mhz"] == pytest.approx(crossing / (2 * math.pi) / 1e6, rel=0.01)
+
+
+def test_ten_nanoamp_step_against_a_hand_calculation(tmp_path):
+    # the copy follows x + w through a 20 us lag with a 2 pA sine on top, so it settles within 0.1 nA
+    # of 15 nA after tau ln(10 nA / 0.1 nA) and swings 4 pA at the end
+    tau, sine = 20e-6, 2e-12
+    branch = (
+        "VREAD sum vrn 0\nBTARGET target 0 V = i(VREAD) * 1e9\nRLAG target lag 1k\n"
+        f"CLAG lag 0 {tau / 1e3}\nBCOPY y 0 I = v(lag) * 1e-9\nISINE y 0 SIN(0 {sine} 100k)\nVPASS ref y 0\n"
+    )
+    code, output = review(with_branch(tmp_path, "branch_step_10n.sp", branch), "tt", "27")
+    assert code == 0, output
+    reported = figures(output)
+    assert reported["settle_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.03)
+    assert reported["ripple_pa"] == pytest.approx(2 * sine * 1e12, rel=0.03)
+
+
+def test_review_deck_without_a_built_branch_fails(tmp_path):
+    text = (REPO / "benches/review/branch_loop.sp").read_text()
+    deck = tmp_path / "branch_loop.sp"
+    deck.write_text(text.replace("REPO/build/netlist/or_branch.spice", str(tmp_path / "absent.spice")))
+    code, output = review(deck, "tt", "27")
+    assert code != 0 and "printed no figure" in output
+
+
+def test_branch_poles_against_second_simulations(tmp_path):
+    code, output = review(REPO / "benches/review/branch_poles.sp", "tt", "27")
+    assert code == 0, output
+    reported = figures(output)
+    sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())["or_branch"]
+    mirror, zero = sizes["mirror"], sizes["zero"]
+    fast, drain, rz_gate = reported["fast_v"], reported["input_drain_v"], reported["rz_gate_v"]
+
+    # R_z: its fingers alone at the same bias, one millivolt either side of the source
+    fingers = "\n".join(
+        f"XZ{k} d vz s 0 sky130_fd_pr__nfet_01v8 W={zero['w']} L={zero['l']}" for k in range(zero["fingers"])
+    )
+    resistor = tmp_path / "resistor"
+    resistor.mkdir()
+    body = f"VS s 0 {fast}\nVZ vz 0 {fast + rz_gate}\nVD d 0 {fast}\n{fingers}"
+    deck = resistor / "second.sp"
+    deck.write_text(
+        f"* R_z alone\n{LIBRARY}{body}\n.control\ndc VD {fast - 1e-3} {fast + 1e-3} 1e-3\n"
+        'let r = 2e-3 / (i(vd)[0] - i(vd)[2])\necho "r = $&r"\n.endc\n.end\n'
+    )
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=resistor, capture_output=True, text=True).stdout
+    assert reported["rz_kohm"] == pytest.approx(figures(output)["r"] / 1e3, rel=0.02)
+
+    # input device: transconductance from a gate sweep and gate capacitance from an AC run
+    fingers = "\n".join(
+        f"XM{k} d g 0 0 sky130_fd_pr__nfet_01v8 W={mirror['w']} L={mirror['l']}" for k in range(mirror["fingers"])
+    )
+    device = tmp_path / "device"
+    device.mkdir()
+    deck = device / "second.sp"
+    deck.write_text(
+        f"* input device alone\n{LIBRARY}VG g 0 dc {fast} ac 1\nVD d 0 {drain}\n{fingers}\n.control\n"
+        f"dc VG {fast - 1e-3} {fast + 1e-3} 1e-3\nlet gm = (i(vd)[0] - i(vd)[2]) / 2e-3\n"
+        'echo "gm = $&gm"\nac lin 1 1k 1k\nlet c = imag(-i(vg)) / (2 * pi * 1e3)\necho "c = $&c"\n.endc\n.end\n'
+    )
+    output = figures(subprocess.run(["ngspice", "-b", deck.name], cwd=device, capture_output=True, text=True).stdout)
+    assert reported["gm_us"] == pytest.approx(output["gm"] * 1e6, rel=0.02)
+    assert reported["input_gate_pf"] == pytest.approx(output["c"] * 1e12, rel=0.02)
+
+    # the derived frequencies by hand from the reported figures
+    assert reported["transit_mhz"] == pytest.approx(reported["gm_us"] / reported["input_gate_pf"] / (2 * math.pi), rel=1e-3)
+    assert reported["zero_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["gate_line_pf"]), rel=1e-3)
+    assert reported["pole_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["input_gate_pf"]), rel=1e-3)

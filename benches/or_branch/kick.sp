@@ -10,8 +10,10 @@ VBENCH bench 0 1.8
 VEN en 0 {vdd}
 VENB en_b 0 0
 VG g 0 {vdd}
+VRN vrn 0 0.8
+VCASN vcasn 0 1.15
 VCASP vcasp 0 0.4
-VLOW clamp_low 0 0.9
+VLOW clamp_low 0 1.3
 VHIGH clamp_high 0 0.25
 * I_ref as a voltage, for the control script
 VIREF iref_value 0 {iref}
@@ -31,9 +33,9 @@ CFILTER filtered 0 20p
 
 * BRANCH
 IIN bench sum PWL(0 0 2u 0 2.01u {1.125*iref} 8u {1.125*iref} 8.01u 0)
-XBRANCH sum y y_dump co co_dump r1 g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss or_branch
-VY y 0 0.5
-VYD y_dump 0 0.5
+XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+VY y 0 0.8
+VYD y_dump 0 0.8
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 

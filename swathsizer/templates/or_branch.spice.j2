@@ -34,22 +34,68 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 {{- inverter(name ~ "OFF", off_n, off_p, logic_n, logic_p) }}
 {%- endmacro %}
 
-.subckt or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcasp clamp_low clamp_high en en_b vdd vss
+.subckt or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss
 
-* INPUT DIODE AND OUTPUT COPY
-{{- fet("D", mirror.fingers, "sum", "sum", "vss", "vss", mirror) }}
-{{- fet("O", mirror.fingers, "no", "sum", "vss", "vss", mirror) }}
+* INPUT DEVICE AND OUTPUT COPY
+{#- The input device's gate is the OTA output; the copies sit on the gate line behind R_z. #}
+{{- fet("M", mirror.fingers, "md", "fast", "vss", "vss", mirror) }}
+{{- fet("O", mirror.fingers, "od", "gate", "vss", "vss", mirror) }}
 {{- fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
+{{- fet("KM", 1, "sum", "vcasn", "md", "vss", cascode_n) }}
+{{- fet("KO", 1, "no", "vcasn", "od", "vss", cascode_n) }}
 
 * COMPARATOR AND OR-SUM COPIES
-{{- fet("C", copies.fingers, "ca", "sum", "vss", "vss", copies) }}
-{{- fet("S", copies.fingers, "ns", "sum", "vss", "vss", copies) }}
+{{- fet("C", copies.fingers, "cd", "gate", "vss", "vss", copies) }}
+{{- fet("S", copies.fingers, "sd", "gate", "vss", "vss", copies) }}
 {{- fet("DUMMYC", 2, "vss", "vss", "vss", "vss", copies) }}
+{{- fet("KC", 1, "ca", "vcasn", "cd", "vss", copy_cascode) }}
+{{- fet("KS", 1, "ns", "vcasn", "sd", "vss", copy_cascode) }}
+
+* BIAS FROM THE BANK
+{{- fet("BN", 1, "nb", "bank", "vdd", "vdd", bank_copy) }}
+{{- fet("DN", 2, "nb", "nb", "vss", "vss", ota_tail) }}
+
+* OTA, DEGENERATED SO THAT ITS TAIL SETS THE SLEW AND NOT ITS TRANSCONDUCTANCE
+{{- fet("TA", 2, "ta", "nb", "vss", "vss", ota_tail) }}
+{{- fet("TB", 2, "tb", "nb", "vss", "vss", ota_tail) }}
+{{- fet("PA", 1, "load", "sense", "ta", "vss", ota_pair) }}
+{{- fet("PB", 1, "fast", "vrn", "tb", "vss", ota_pair) }}
+{{- chain("RD", degeneration.series, "tb", "vdd", "ta", "vss", degeneration) }}
+{{- fet("LA", 1, "load", "load", "vdd", "vdd", ota_load) }}
+{{- fet("LB", 1, "fast", "load", "vdd", "vdd", ota_load) }}
+
+* TRACKING ZERO
+{#- R_z is fingers of the replica, whose gate sits one replica V_GS above the OTA output at a quarter
+    of I_ref, so R_z follows I_ref. Two sinks return the replica's current. The replica's gate swings
+    near vdd in a large step and its feed leaves saturation, so the feed is a local PMOS mirror and
+    not a bank copy, whose gate would take the charge. #}
+{{- fet("ZN", 2, "pz", "nb", "vss", "vss", ota_tail) }}
+{{- fet("ZP", 1, "pz", "pz", "vdd", "vdd", zero_mirror) }}
+{{- fet("ZC", 1, "vz", "pz", "vdd", "vdd", zero_mirror) }}
+{{- fet("ZR", 1, "vz", "vz", "fast", "vss", zero) }}
+{{- fet("Z", zero.fingers, "gate", "vz", "fast", "vss", zero) }}
+{{- fet("ZS", 2, "fast", "nb", "vss", "vss", ota_tail) }}
+
+* GATE-LINE CAPACITANCE
+{{- fet("CG", gate_capacitor.fingers, "vdd", "gate", "vdd", "vdd", gate_capacitor) }}
+
+* FLOOR OF THE OTA OUTPUT, NEAR THE GATE VOLTAGE FOR 1 % OF I_REF
+{{- fet("BF", 1, "vfl", "bank", "vdd", "vdd", floor_copy) }}
+{{- fet("FR", 1, "vfl", "vfl", "fl", "vss", floor) }}
+{{- fet("FD", 1, "fl", "fl", "vss", "vss", floor_diode) }}
+{{- fet("FL", 1, "vdd", "vfl", "fast", "vss", floor) }}
+
+* SLEW HELP WHILE SUM IS FAR ABOVE V_R
+{#- A follower from sum charges the OTA output and a switch bypasses R_z, both only once sum stands a
+    threshold above the gate line. They act on the OTA output, so their leakage is the OTA's to
+    absorb and never flows in R_z. #}
+{{- fet("HU", 1, "vdd", "sum", "fast", "vss", slew_up) }}
+{{- fet("HB", 1, "fast", "sum", "gate", "vss", bypass) }}
 
 * REFERENCE COPIES ON THE BANK GATE
 {{- chain("PC", references.series, "pc", "bank", "vdd", "vdd", references) }}
 {{- chain("PS", references.series, "ps", "bank", "vdd", "vdd", references) }}
-{{- fet("DUMMYP", 2, "vdd", "vdd", "vdd", "vdd", references) }}
+{{- fet("DUMMYP", 4, "vdd", "vdd", "vdd", "vdd", references) }}
 {{- fet("K", 1, "ca", "vcasp", "pc", "vdd", cascode) }}
 
 * COMPARATOR CLAMPS
@@ -79,5 +125,9 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 
 * POWER-DOWN
 {{- fet("PDN", 1, "sum", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDF", 1, "fast", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDG", 1, "gate", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDV", 1, "vfl", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDB", 1, "nb", "en_b", "vss", "vss", powerdown_n) }}
 {{- fet("PDP", 1, "ca", "en", "vdd", "vdd", powerdown_p) }}
 .ends

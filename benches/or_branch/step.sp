@@ -1,0 +1,168 @@
+* or_branch steps of x + w, settling of the output copy and its ratio to x + w
+* x + w comes from bench PMOS units of I_ref/8 on their own supply, each group steered between the
+* pin and a dump held at V_R,n, so the edge is the branch's and not a bench mirror's turn-on. The
+* delivered current is read through VIN and the output copy through VY, with an ideal I_ref on the
+* branch's reference pin. Eight segments of 4 us hold 7, 9, 7, 9, 0, 9, 15 and 16 units; the steps
+* timed are 7 to 9, 9 to 7, 9 to 0, 0 to 9 and 15 to 16. Each is settled when the output copy stays
+* within 1 % of I_ref of its value in a separate operating point at the final input. The ratio
+* figure is the worst |output copy - x + w| at 1, 8 and 16 units, in % of I_ref.
+
+.param vb = 1.8
+.param seg = 4u
+.param edge = 2n
+.param vr = 0.8
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VBENCH bench 0 {vb}
+VEN en 0 {vdd}
+VENB en_b 0 0
+VG g 0 {vdd}
+VRN vrn 0 {vr}
+VCASN vcasn 0 1.15
+VCASP vcasp 0 0.4
+VLOW clamp_low 0 1.3
+VHIGH clamp_high 0 0.25
+* I_ref as a voltage, for the control script
+VIREF iref_value 0 {iref}
+
+* BANK GATE, A DIODE OF ONE BANK UNIT
+IBANK bank 0 {iref}
+XBANK1 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
+XBANK2 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
+
+* BRANCH
+* 50 fF stands for the x and w pins of the neuron and the upstream outputs on them
+VIN pin sum 0
+CPIN sum 0 50f
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+IREFPIN bench ref {iref}
+VY y 0 {vr}
+VYD y_dump 0 {vr}
+VCO co 0 0.9
+VCOD co_dump 0 0.9
+
+* X + W IN UNITS OF I_REF/8, GROUPS OF 1, 1, 2, 4 AND 8
+IUNIT bd 0 {iref/8}
+XUNIT bd bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+VDUMP dump 0 {vr}
+XU1_1 s1 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XON1 pin c1 s1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XOFF1 dump d1 s1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XU1b_1 s1b bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XON1b pin c1b s1b bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XOFF1b dump d1b s1b bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XU2_1 s2 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU2_2 s2 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XON2 pin c2 s2 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XOFF2 dump d2 s2 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XU4_1 s4 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU4_2 s4 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU4_3 s4 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU4_4 s4 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XON4 pin c4 s4 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XOFF4 dump d4 s4 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XU8_1 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_2 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_3 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_4 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_5 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_6 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_7 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XU8_8 s8 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
+XON8 pin c8 s8 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+XOFF8 dump d8 s8 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
+VC1 c1 0 dc {vb} PWL(0 0 {4*seg} 0 {4*seg+edge} {vb} {5*seg} {vb} {5*seg+edge} 0)
+VD1 d1 0 dc 0 PWL(0 {vb} {4*seg} {vb} {4*seg+edge} 0 {5*seg} 0 {5*seg+edge} {vb})
+VC1b c1b 0 dc {vb} PWL(0 {vb} {7*seg} {vb} {7*seg+edge} 0)
+VD1b d1b 0 dc 0 PWL(0 0 {7*seg} 0 {7*seg+edge} {vb})
+VC2 c2 0 dc {vb} PWL(0 0 {1*seg} 0 {1*seg+edge} {vb} {2*seg} {vb} {2*seg+edge} 0 {3*seg} 0 {3*seg+edge} {vb} {6*seg} {vb} {6*seg+edge} 0)
+VD2 d2 0 dc 0 PWL(0 {vb} {1*seg} {vb} {1*seg+edge} 0 {2*seg} 0 {2*seg+edge} {vb} {3*seg} {vb} {3*seg+edge} 0 {6*seg} 0 {6*seg+edge} {vb})
+VC4 c4 0 dc {vb} PWL(0 0 {1*seg} 0 {1*seg+edge} {vb} {2*seg} {vb} {2*seg+edge} 0 {3*seg} 0 {3*seg+edge} {vb} {6*seg} {vb} {6*seg+edge} 0)
+VD4 d4 0 dc 0 PWL(0 {vb} {1*seg} {vb} {1*seg+edge} 0 {2*seg} 0 {2*seg+edge} {vb} {3*seg} {vb} {3*seg+edge} 0 {6*seg} 0 {6*seg+edge} {vb})
+VC8 c8 0 dc {vb} PWL(0 {vb} {1*seg} {vb} {1*seg+edge} 0 {2*seg} 0 {2*seg+edge} {vb} {3*seg} {vb} {3*seg+edge} 0 {4*seg} 0 {4*seg+edge} {vb} {5*seg} {vb} {5*seg+edge} 0)
+VD8 d8 0 dc 0 PWL(0 0 {1*seg} 0 {1*seg+edge} {vb} {2*seg} {vb} {2*seg+edge} 0 {3*seg} 0 {3*seg+edge} {vb} {4*seg} {vb} {4*seg+edge} 0 {5*seg} 0 {5*seg+edge} {vb})
+
+.control
+set noaskquit
+
+* FINAL VALUES FROM OPERATING POINTS
+* Units on: groups 8, 4, 2 and 1 by binary digits, and the second 1 for the sixteenth.
+foreach units 0 1 7 8 9 16
+  let n = $units
+  let extra = floor(n / 16)
+  let m = n - extra
+  let on1 = m - 2 * floor(m / 2)
+  let on2 = floor(m / 2) - 2 * floor(m / 4)
+  let on4 = floor(m / 4) - 2 * floor(m / 8)
+  let on8 = floor(m / 8)
+  let level = 1.8 * (1 - on1)
+  alter vc1 dc = $&level
+  let level = 1.8 * on1
+  alter vd1 dc = $&level
+  let level = 1.8 * (1 - extra)
+  alter vc1b dc = $&level
+  let level = 1.8 * extra
+  alter vd1b dc = $&level
+  let level = 1.8 * (1 - on2)
+  alter vc2 dc = $&level
+  let level = 1.8 * on2
+  alter vd2 dc = $&level
+  let level = 1.8 * (1 - on4)
+  alter vc4 dc = $&level
+  let level = 1.8 * on4
+  alter vd4 dc = $&level
+  let level = 1.8 * (1 - on8)
+  alter vc8 dc = $&level
+  let level = 1.8 * on8
+  alter vd8 dc = $&level
+  op
+  let copy = v(iref_value) - i(vy)
+  let input = i(vin)
+  set copy_$units = "$&copy"
+  set input_$units = "$&input"
+  let reference = v(iref_value)
+  set reference = "$&reference"
+end
+
+* RATIO
+let error1 = abs($copy_1 - $input_1)
+let error8 = abs($copy_8 - $input_8)
+let error16 = abs($copy_16 - $input_16)
+let ratio = 100 * max(error1, max(error8, error16)) / $reference
+echo "ratio_pct = $&ratio"
+let resting = $copy_0 * 1e9
+echo "floor_na = $&resting"
+
+* STEPS
+* gear, since trapezoidal steps ring in the current of a source on a capacitive node
+option method=gear maxord=2
+tran 2n 32u
+let copy = v(iref_value) - i(vy)
+let band = 0.01 * $reference
+* Each step is settled at the last time point of its segment where the output copy is outside the
+* band around its operating point. A copy that never enters the band takes the whole segment,
+* and a step that never leaves it gives a negative figure, which fails.
+let outside = (time gt 4u) * (time lt 8u) * (abs(copy - $copy_9) gt band)
+let stamp = outside * time
+let settle_1 = (vecmax(stamp) - 4u) * 1e9
+echo "settle_7_to_9_ns = $&settle_1"
+let outside = (time gt 8u) * (time lt 12u) * (abs(copy - $copy_7) gt band)
+let stamp = outside * time
+let settle_2 = (vecmax(stamp) - 8u) * 1e9
+echo "settle_9_to_7_ns = $&settle_2"
+let outside = (time gt 16u) * (time lt 20u) * (abs(copy - $copy_0) gt band)
+let stamp = outside * time
+let settle_4 = (vecmax(stamp) - 16u) * 1e9
+echo "settle_9_to_0_ns = $&settle_4"
+let outside = (time gt 20u) * (time lt 24u) * (abs(copy - $copy_9) gt band)
+let stamp = outside * time
+let settle_5 = (vecmax(stamp) - 20u) * 1e9
+echo "settle_0_to_9_ns = $&settle_5"
+let outside = (time gt 28u) * (time lt 32u) * (abs(copy - $copy_16) gt band)
+let stamp = outside * time
+let settle_7 = (vecmax(stamp) - 28u) * 1e9
+echo "settle_15_to_16_ns = $&settle_7"
+let settle = max(max(max(settle_1, settle_2), max(settle_4, settle_5)), settle_7)
+echo "settle_ns = $&settle"
+.endc
+.end

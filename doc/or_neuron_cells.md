@@ -4,48 +4,119 @@ These are the first two cells of the 4-input OR neuron of "Łukasiewicz fuzzy lo
 
 ## or_branch
 
-One input branch. The NMOS diode at `sum` takes x_i + w_i (the neuron joins its pins `x<i>` and `w<i>` on `sum`, since a subcircuit cannot give one node two port names without an element between them). Three NMOS copies of the diode feed the output pair, the comparator and the OR-sum pair. Two PMOS copies on the bank gate give the comparator reference and the OR-sum reference. The output reference comes from `or_refbank` through `ref`.
+One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`, and a small OTA holds `sum` at V_R,n by driving the input device's gate. The input device and its 1:1 output copy are four fingers of 1/20 µm, and the comparator copy and the OR-sum copy are one finger each, a quarter. All four sit under identical NMOS cascodes on `vcasn`, so every matched drain sits at one voltage whatever the current. The copies' gate line hangs behind R_z with explicit MOS capacitance. Two PMOS copies on the bank gate give the comparator reference and the OR-sum reference, and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and power-down of the first cell stay as they were.
 
 | Pin | Direction | Description |
 |---|---|---|
-| `sum` | current in | x_i + w_i, into the NMOS diode |
+| `sum` | current in | x_i + w_i, into the input cascode, held at V_R,n |
+| `sense` | analog in | the OTA's input, joined to `sum` by the level above; the review decks break the loop there |
 | `y`, `y_dump` | current | output pair destination and its dump node |
 | `co`, `co_dump` | current | OR-sum pair destination (the OR comparator node) and its dump node |
 | `ref` | current in | this branch's output reference from `or_refbank` |
 | `g` | digital in | output select, s_ai · s_OR from the neuron's gating logic |
 | `s_a`, `s_ab` | digital out | comparator decision s_ai and its complement |
-| `bank` | bias | PMOS bank gate |
+| `bank` | bias | PMOS bank gate, also the source of the OTA's bias |
+| `vrn` | bias | V_R,n, the voltage the OTA holds `sum` at |
+| `vcasn` | bias | gate of the NMOS cascodes of the matched devices |
 | `vcasp` | bias | gate of the comparator reference cascode |
 | `clamp_low`, `clamp_high` | bias | gates of the comparator node clamps |
 | `en`, `en_b` | digital in | enable and its complement, high `en` to operate |
 | `vdd`, `vss` | supply | 1.8 V |
 
-| Devices | Group in sizes.toml | First size (um) | Instances |
+The benches give `vrn` 0.8 V, `vcasn` 1.15 V, `vcasp` 0.4 V, `clamp_low` 1.3 V and `clamp_high` 0.25 V, and hold `y` at V_R,n. The bank will provide these from I_ref (the next step).
+
+| Devices | Group in sizes.toml | First size (µm) | Instances |
 |---|---|---|---|
-| diode, output copy | `mirror` | 1.5/20 fingers | 4 and 4, ABBA in units of two fingers, a dummy at each end |
-| comparator copy, OR-sum copy | `copies` | 1.5/20 | 1 and 1, a dummy at each outer end |
-| comparator and OR-sum references | `references` | 4/20, two in series | 2 and 2, a dummy at each outer end |
+| input device, output copy | `mirror` | 1/20 | 4 and 4, with 2 dummies |
+| comparator copy, OR-sum copy | `copies` | 1/20 | 1 and 1, with 2 dummies |
+| cascodes of input device and output copy | `cascode_n` | 2/2 | 1 each |
+| cascodes of the quarter copies | `copy_cascode` | 0.5/2 | 1 each |
+| comparator and OR-sum references | `references` | 4/20, two in series | 2 and 2, with 4 dummies |
 | comparator reference cascode | `cascode` | 1/1 | 1 |
-| comparator inverters | `inverter_n`, `inverter_p` | 0.42/1 and 0.42/4 | 2 each |
-| comparator clamps | `clamp_n`, `clamp_p` | 2/0.6 | 1 each |
-| steering switches | `switch_n`, `switch_p` | 1/0.6 | 4 each |
-| make-before-break drives and delays | `logic_n`, `logic_p` | 0.42/0.6 and 0.84/0.6 | 15 each |
-| power-down switches | `powerdown_n`, `powerdown_p` | 0.42/0.6 | 1 each |
+| OTA bias from the bank | `bank_copy` | pfet 2/20 | 1 |
+| OTA tails, bias diode, replica sinks | `ota_tail` | 1/4 | 2 per side, 2, 2 |
+| OTA input pair | `ota_pair` | 4/1 | 2 |
+| OTA load mirror | `ota_load` | pfet 0.42/1 | 2 |
+| OTA degeneration | `degeneration` | 0.5/20, five in series | 5 |
+| R_z and its replica | `zero` | 0.5/2 | 4 and 1 |
+| replica's feed | `zero_mirror` | pfet 1/2 | 2 |
+| gate-line capacitors | `gate_capacitor` | pfet 24/10 | 4 |
+| floor follower and its replica | `floor` | 1/2 | 1 and 1 |
+| floor diode and its feed | `floor_diode`, `floor_copy` | 10/4, pfet 1/20 | 1 and 1 |
+| slew follower, R_z bypass | `slew_up`, `bypass` | 0.42/1, 0.42/0.5 | 1 each |
+| comparator inverters, clamps, steering, drives, power-down | as before | as before | as before |
 
-The copies are a quarter of the diode and the references a quarter of a bank unit, in fingers as wide as the diode's and the bank's, so that narrow-width effects do not move the ratio. The references are series chains of two bank fingers, the structure of the bank's diode. `swathsizer netlist` refuses sizes whose two quarters differ by more than 0.5 %.
+The netlist holds 114 devices with 2128 µm² of gate: 920 µm² in the matched groups with their dummies, 960 µm² in the gate-line capacitors and 212 µm² in the OTA and its biases (`build/netlist/or_branch.spice` from the committed sizes). `swathsizer netlist` refuses copies, references or copy cascodes whose fraction differs by more than 0.5 %.
 
-### Comparator
+### Loop
 
-The comparator node `ca` is sunk by the comparator copy and sourced by the cascoded reference. An NMOS follower from `vdd` with its gate on `clamp_low` holds `ca` above the comparator copy's saturation limit, and a PMOS follower to `vss` with its gate on `clamp_high` holds it below the cascode's. Each carries the difference current, so neither copy leaves saturation and a decision does not kick the bank gate (second review of the plan, case 3). Two long-channel inverters give `s_a` and `s_ab`. The comparator has no hysteresis yet.
+The loop runs from `sum` through the OTA to the input device's gate (`fast`) and back through the input device into `sum`. Both nodes integrate, so the loop needs a zero. R_z runs from `fast` to the gate line, which carries the three copies and four MOS capacitors, so the loop sees the zero of R_z with the gate line and the pole of R_z with the input device's gate. R_z is four fingers of a replica that sits diode-connected one V_GS above `fast`, fed with I_ref/4 from a local PMOS mirror on the OTA's NMOS bias, so its conductance follows I_ref and not x + w. The OTA is an NMOS pair on I_ref/4 per side, degenerated by five triode devices, so that its tail, not its transconductance, sets its slew.
 
-### Steering
+Operating points at x + w = 1.125·I_ref with the loop closed (`benches/review/run benches/review/branch_poles.sp tt -40 tt 27 ss -40 ff 85`). The zero is R_z with the gate line and the pole R_z with the input device's gate:
 
-No copy is ever switched open (design review, finding 1). The sources of the steering switches sit near the middle of the supply, so an NMOS switch needs its gate near `vdd` and a PMOS switch near `vss`. Driven by a select and its complement, both switches of a pair are off around the crossing, and the copy is open for that time. Each pair is therefore driven make-before-break from its select and a copy of it two gates later. A NOR and an inverter give the turn-on gates, which follow the earlier edge, and a NAND and an inverter give the turn-off gates, which follow the later edge. The OR-sum pair is driven from `s_a` and the output pair from `g`.
+| Corner | g_m of input device (µS) | its C_gg (pF) | its f_T (MHz) | gate line (pF) | R_z (kΩ) | zero (MHz) | pole (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 11.0 | 0.451 | 3.89 | 3.89 | 51.6 | 0.79 | 6.83 |
+| tt_27 | 9.41 | 0.442 | 3.39 | 5.30 | 60.4 | 0.50 | 5.96 |
+| ss_m40 | 10.8 | 0.454 | 3.77 | 3.49 | 56.3 | 0.81 | 6.23 |
+| ff_85 | 8.73 | 0.433 | 3.20 | 6.24 | 64.8 | 0.39 | 5.66 |
+
+The gate-line capacitors are pfet_01v8 to `vdd`, with about 1 V across them. At the cold corners that is near threshold, and they give less than at the warm ones.
+
+Phase margin and crossing of the broken loop (`benches/review/run benches/review/branch_loop.sp tt -40 tt 27 ss -40 ff 85`):
+
+| Corner | 0.125·I_ref | 1.125·I_ref | 2·I_ref |
+|---|---|---|---|
+| tt_m40 | 40.8° at 0.85 MHz | 51.8° at 3.23 MHz | 47.8° at 4.38 MHz |
+| tt_27 | 45.3° at 0.63 MHz | 61.6° at 2.46 MHz | 57.5° at 3.30 MHz |
+| ss_m40 | 40.6° at 0.82 MHz | 52.8° at 3.12 MHz | 45.6° at 4.68 MHz |
+| ff_85 | 45.8° at 0.52 MHz | 66.3° at 2.12 MHz | 62.6° at 2.83 MHz |
+
+At I_ref = 10 nA a step of x + w from 5 to 15 nA settles within 0.1 nA in 39.3 µs at tt_m40, 39.3 µs at tt_27, 32.9 µs at ss_m40 and 40.5 µs at ff_85, with no ripple in the last 100 µs of the run (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`).
+
+### Floor and slew help
+
+A follower holds `fast` no lower than a floor diode's voltage. The diode is 10/4 µm at I_ref/8, the density of the input device at about 1 % of I_ref. With x + w = 0 the output copy carries 4.6 to 7.0 nA in the `step` runs on the extracted cell, 0.5 to 0.7 % of I_ref. While `sum` stands a threshold above the gate line, as it does after a step from 0, a follower from `sum` charges `fast` and a switch shorts R_z. Both act on `fast`, so their leakage never flows in R_z (design review, N7). Nothing speeds the fall to 0: the OTA's 0.25 µA side discharges the whole gate line. A switch onto the floor diode, driven from an inverter on `sum`, was tried and went into a limit cycle after steps of 0.25·I_ref, because `sum` also falls low while the loop recovers.
 
 ### Power-down
 
-With `en` low, `sum` is pulled to `vss` and `ca` to `vdd`, so every input gate is off and every inverter input sits at a rail. The neuron pulls the bank gate to `vdd` (in `or_refbank`) and must hold `clamp_high` at `vdd` and `clamp_low` at `vss` in power-down, so that neither clamp conducts.
+With `en` low, `sum`, `fast`, the gate line, the floor follower's gate and the NMOS bias are pulled to `vss`, and `ca` to `vdd`. The bank gate goes to `vdd` in `or_refbank`, which turns off every bank copy here. The neuron must hold `clamp_high` at `vdd` and `clamp_low` at `vss` in power-down.
 
+### Results
+
+The `step` bench (`benches/or_branch/step.sp`) drives x + w from bench PMOS units of I_ref/8, steered between `sum` and a dump, and reads the output copy on `y`. It times five steps against operating points at the final inputs, and reads the ratio at 1, 8 and 16 units. Worst figures over the 15 corners:
+
+| Corner | 7 to 9 (ns) | 9 to 7 (ns) | 9 to 0 (ns) | 0 to 9 (ns) | 15 to 16 (ns) | ratio (% of I_ref) | x + w = 0 (nA) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 1864 | 531 | 3863 | 1677 | 355 | 0.004 | 5.4 |
+| tt_27 | 693 | 826 | 3999 | 1579 | 569 | 0.005 | 5.8 |
+| tt_85 | 885 | 1054 | 4000 | 1850 | 749 | 0.007 | 6.2 |
+| ss_m40 | 1525 | 690 | 3905 | 1727 | 441 | 0.009 | 4.6 |
+| ss_27 | 689 | 800 | 3999 | 1719 | 622 | 0.011 | 5.1 |
+| ss_85 | 900 | 1060 | 4000 | 2013 | 794 | 0.015 | 5.5 |
+| ff_m40 | 447 | 463 | 3813 | 1611 | 346 | 0.002 | 6.3 |
+| ff_27 | 701 | 850 | 3999 | 1481 | 574 | 0.003 | 6.7 |
+| ff_85 | 873 | 1044 | 3999 | 1731 | 745 | 0.005 | 7.0 |
+| sf_m40 | 421 | 385 | 3705 | 1595 | 320 | 0.002 | 5.7 |
+| sf_27 | 687 | 808 | 3999 | 1383 | 544 | 0.002 | 6.1 |
+| sf_85 | 878 | 1030 | 4000 | 1695 | 733 | 0.005 | 6.6 |
+| fs_m40 | 1328 | 832 | 3999 | 1373 | 577 | 0.012 | 5.2 |
+| fs_27 | 1428 | 847 | 3999 | 1841 | 725 | 0.014 | 5.6 |
+| fs_85 | 907 | 1088 | 3999 | 2085 | 868 | 0.018 | 5.9 |
+
+These are the extracted cell's figures in `signoff run signoff/or_neuron.toml` on the committed sizes and layout. The ratio row (at most 0.1 %) is met at every corner, worst 0.018 % at fs_85. The settling row (at most 350 ns) is missed at every corner. The step to 0 never comes within 10 nA of its operating point inside the 4 µs segment at eleven corners, which the bench reports as about 4000 ns, and takes 3705 ns at best (sf_m40). The kick row `decision_settling_bank_kick` stays met on the extracted cells, 0.014 to 0.161 % against its 0.25 %.
+
+With x + w = 1.125·I_ref the branch draws 2.15 to 2.40 µA from `vdd` at the four sizing corners (the loop deck's operating point less the 1 µA of the bench's bank diode).
+
+### Branch settling: three recorded attempts
+
+The row `branch_settling` (at most 350 ns) is not met, and stays in `signoff/pending` with its best figure.
+
+1. A behavioural OTA with the real matched devices at tt_27, made while drawing the cell and not kept in the project. A grid over OTA transconductance (0.5 to 5 µS), R_z (20 to 200 kΩ) and added gate-line capacitance (1 to 4 pF) gave at best 571 ns over the three small steps, with 2 µS, 50 kΩ and 4 pF. The same grid with the output copy on the OTA output gave 1.7 µs at best, and with the zero at `sum` instead of on the gate line 0.89 µs. A plain mirror of the same devices gave about 400 ns, with its output copy 4 % off because its drain is not matched.
+2. The transistor-level cell with helpers on the gate line: a follower from `sum` and a switch from an inverter on `sum` onto the floor diode. The helpers went into a limit cycle between them after ordinary steps, and a 20/0.15 µm pull-down leaked enough at ff_85 to put the ratio 1.09 % off (design review, N7).
+3. The committed cell, helpers on `fast` only. Small steps 328 to 1176 ns, 1.1 to 2.0 µs from 0 and 3.5 to 4.0 µs to 0 on the schematic. Four times the OTA tail brought the step to 0 to 2.1 to 2.6 µs at tt_m40 and tt_27 and made the small steps slower, so it was not kept.
+
+The bound is the input device's transit frequency at the plan's mismatch (design review, N5).
 ## or_refbank
 
 The PMOS reference diode of four units, two in series by two in parallel (design review, finding 10), the four output references, the saturation-path copy, and the power-down pull-up of the bank gate.
@@ -62,17 +133,29 @@ A unit is two fingers of 4/20 um. The row is in common centroid: each copy is tw
 
 ## Layout
 
-`layout/rows.tcl` draws a cell as one or two rows of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into the channel, where each net has one metal3 track, and each port is labelled on its track in the top cell. Stubs of the two rows share metal2, so an upper segment that would cross a lower stub is moved along the row.
+`layout/rows.tcl` draws a cell as a stack of bands. A band is a lower and an upper row of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and an array is a segment whose groups fill both rows of a band, so that its ring encloses the channel. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into its band's channel, where each net has a metal3 track, and a net in several bands joins its tracks with a metal4 spine. Each port is labelled on metal3 in the top cell.
 
-| Cell | Size (um) | Area (um2) | Wiring (fF) |
-|---|---|---|---|
-| or_branch | 415.6 x 48.6 | 20179 | 850.6 |
-| or_refbank | 424.5 x 16.0 | 6788 | 758.6 |
+`or_branch` is folded into three bands. The bottom band holds the NMOS array and the four cascodes, the middle band the PMOS array, the OTA, the zero, the floor and the bank copies, and the top band the comparator and both steering blocks facing the degeneration chain and the gate-line capacitors. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row:
 
-Sizes are the GDS bounding boxes and the rest are figures of `signoff run signoff/or_neuron.toml`, on the sizes committed with this note. Both cells pass drc, lvs and pex there. The area is far from the 3000 um2 stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+| Array | Lower row | Upper row |
+|---|---|---|
+| NMOS (`mirror`, `copies`) | dummy, M M, C, O O, dummy | dummy, O O, S, M M, dummy |
+| PMOS (`references`) | dummy, PC_1, PS_1, dummy | dummy, PS_2, PC_2, dummy |
+
+M and O share their centroid, the array's centre, and so do the two reference chains. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
+
+| Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
+|---|---|---|---|---|
+| or_branch | 193.6 x 85.4 | 16524 | 2128, of which 920 matched with dummies and 960 gate-line capacitors | 1293 |
+| or_refbank | 424.5 x 13.7 | 5812 | 1600 | 788 |
+
+Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.27, which `tests/test_layout.py` holds under 3:1. About 13 % of its area is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
 - The bank's diode of two in series by two in parallel reads 3.7 % high on every single-unit copy at tt_27, 3.9 % at ss_m40 and 3.6 % at ff_85 (`benches/review/run benches/review/bank_ratio.sp tt 27 ss -40 ff 85`). A diode of the copies' own structure reads within 0.02 %. Four active references make this about 15 % of I_ref on `y`, far beyond the static row. The fix trades the diode's share of the mismatch budget against area, so it is left to the sizing step, with a reviewer for the change of the plan.
 - The comparator has no hysteresis, which the plan gives both comparators (finding 6).
-- The bias voltages of `vcasp`, `clamp_low` and `clamp_high` come from the neuron, which is not built. The kick bench stands in with 0.4, 0.9 and 0.25 V.
+- The biases `vrn`, `vcasn`, `vcasp`, `clamp_low` and `clamp_high` come from the bank and the neuron, which do not provide them yet. The benches stand in with 0.8, 1.15, 0.4, 1.3 and 0.25 V.
+- The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners (design review, R6). The compliance range of `y` is not stated yet.
+- Nothing speeds the fall of x + w to 0, which leaves the gate line to the OTA's 0.25 µA side.
+- The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
