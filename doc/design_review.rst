@@ -104,7 +104,7 @@ Each case was run in the shortest simulation that shows it, one block at one cor
 Third review: the amended plan
 ------------------------------
 
-After the first cells were drawn, the plan was amended (regulated candidate, held output load, a bank diode of its copies' structure, a compact floorplan) and given to one reviewer, who worked by hand and with short ngspice probes on a behavioural OTA. The regulated input branch (``or_branch``) is now built, so rows R1, R2, R4 and R7 are covered by its runs. The branch figures below come from ``signoff run signoff/or_neuron.toml`` on the extracted cells at the 15 corners, unless they say the schematic, and from ``benches/review/run`` on the schematic netlist at tt_m40, tt_27, ss_m40 and ff_85.
+After the first cells were drawn, the plan was amended (regulated candidate, held output load, a bank diode of its copies' structure, a compact floorplan) and given to one reviewer, who worked by hand and with short ngspice probes on a behavioural OTA. The regulated input branch (``or_branch``) is now built, and its runs test rows R1, R2, R4 and R7. The branch figures below come from ``signoff run signoff/or_neuron.toml`` on the extracted cells at the 15 corners, unless they say the schematic, and from ``benches/review/run`` on the schematic netlist at tt_m40, tt_27, ss_m40 and ff_85.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,5 @@
 import cmath
 import math
-import os
 import re
 import subprocess
 import tomllib
@@ -8,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from decks import library, run
+
 REPO = Path(__file__).resolve().parents[1]
 RUN = REPO / "benches/review/run"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+LIBRARY = library()
 
 
 def review(deck, *corners):
@@ -197,30 +197,22 @@ def test_branch_poles_against_second_simulations(tmp_path):
     fingers = "\n".join(
         f"XZ{k} d vz s 0 sky130_fd_pr__nfet_01v8 W={zero['w']} L={zero['l']}" for k in range(zero["fingers"])
     )
-    resistor = tmp_path / "resistor"
-    resistor.mkdir()
     body = f"VS s 0 {fast}\nVZ vz 0 {fast + rz_gate}\nVD d 0 {fast}\n{fingers}"
-    deck = resistor / "second.sp"
-    deck.write_text(
+    second = run(tmp_path / "resistor", (
         f"* R_z alone\n{LIBRARY}{body}\n.control\ndc VD {fast - 1e-3} {fast + 1e-3} 1e-3\n"
         'let r = 2e-3 / (i(vd)[0] - i(vd)[2])\necho "r = $&r"\n.endc\n.end\n'
-    )
-    output = subprocess.run(["ngspice", "-b", deck.name], cwd=resistor, capture_output=True, text=True).stdout
-    assert reported["rz_kohm"] == pytest.approx(figures(output)["r"] / 1e3, rel=0.02)
+    ), ["r"])
+    assert reported["rz_kohm"] == pytest.approx(second["r"] / 1e3, rel=0.02)
 
     # input device: transconductance from a gate sweep and gate capacitance from an AC run
     fingers = "\n".join(
         f"XM{k} d g 0 0 sky130_fd_pr__nfet_01v8 W={mirror['w']} L={mirror['l']}" for k in range(mirror["fingers"])
     )
-    device = tmp_path / "device"
-    device.mkdir()
-    deck = device / "second.sp"
-    deck.write_text(
+    output = run(tmp_path / "device", (
         f"* input device alone\n{LIBRARY}VG g 0 dc {fast} ac 1\nVD d 0 {drain}\n{fingers}\n.control\n"
         f"dc VG {fast - 1e-3} {fast + 1e-3} 1e-3\nlet gm = (i(vd)[0] - i(vd)[2]) / 2e-3\n"
         'echo "gm = $&gm"\nac lin 1 1k 1k\nlet c = imag(-i(vg)) / (2 * pi * 1e3)\necho "c = $&c"\n.endc\n.end\n'
-    )
-    output = figures(subprocess.run(["ngspice", "-b", deck.name], cwd=device, capture_output=True, text=True).stdout)
+    ), ["gm", "c"])
     assert reported["gm_us"] == pytest.approx(output["gm"] * 1e6, rel=0.02)
     assert reported["input_gate_pf"] == pytest.approx(output["c"] * 1e12, rel=0.02)
 
