@@ -99,12 +99,12 @@ Each case was run in the shortest simulation that shows it, one block at one cor
      - A comparator copy that sinks nothing leaves its reference in triode, and a step of x + w from 0 kicks the bank gate. Without clamps, the kick bench reads a 4.94 % move of a bank reference at tt_27 on the schematic.
      - serious
      - Two followers clamp ``ca`` inside the rails and carry the difference current. With them the same run reads 0.008 %.
-     - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.104 % at sf_m40 in ``signoff run``. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
+     - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.163 % at ss_85 in ``signoff run``, with the branch on the regulated bank and its biases. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
 
 Third review: the amended plan
 ------------------------------
 
-After the first cells were drawn, the plan was amended (regulated candidate, held output load, a bank diode of its copies' structure, a compact floorplan) and given to one reviewer, who worked by hand and with short ngspice probes on a behavioural OTA. The regulated input branch (``or_branch``) is now built, and its runs test rows R1, R2, R4 and R7. The branch figures below come from ``signoff run signoff/or_neuron.toml`` on the extracted cells at the 15 corners, unless they say the schematic, and from ``benches/review/run`` on the schematic netlist at tt_m40, tt_27, ss_m40 and ff_85.
+After the first cells were drawn, the plan was amended (regulated candidate, held output load, a bank diode of its copies' structure, a compact floorplan) and given to one reviewer, who worked by hand and with short ngspice probes on a behavioural OTA. The regulated input branch (``or_branch``) and the regulated bank (``or_refbank``) are now built. The branch's runs test rows R1, R2, R4 and R7, and the bank's R5. The branch figures below come from ``signoff run signoff/or_neuron.toml`` on the extracted cells at the 15 corners, unless they say the schematic, and from ``benches/review/run`` on the schematic netlist at tt_m40, tt_27, ss_m40 and ff_85.
 
 .. list-table::
    :header-rows: 1
@@ -139,17 +139,17 @@ After the first cells were drawn, the plan was amended (regulated candidate, hel
      - A step of x + w from 0 to 1.125·I_ref: the input node falls to 0 V, the OTA rails, and the copies then follow R_z·C_gate, 770 to 960 ns.
      - serious
      - A floor on the OTA output near the gate voltage for about 1 % of I_ref, a follower from ``sum`` onto the OTA output and a switch across R_z while ``sum`` stands a threshold above the gate line, and quarter-size comparator and OR-sum copies.
-     - Not met. The ``step`` bench gives 1.37 to 2.09 µs from 0 to 1.125·I_ref, and back to 0 it takes 3.7 µs at best and stays outside the band for the whole 4 µs at eleven corners. Finding N5 says why, and ``signoff/pending`` carries the row with its best figure.
+     - Not met. The ``step`` bench gives 1.41 to 2.16 µs from 0 to 1.125·I_ref, and back to 0 it takes 3.43 µs at best and stays outside the band for the whole 4 µs at ten corners, with the bank's biases. Finding N5 says why, and ``signoff/pending`` carries the row with its best figure.
    * - R5
      - A regulated bank whose OTA tail is a bank copy stays at zero current after ``en``.
      - serious
      - A start-up armed by ``en`` that pulls the bank gate until a bank copy passes about I_ref/4.
-     - Not built yet. The regulated bank is the next step, with its ``wake`` bench.
+     - The ``bank_wake`` bench (``benches/or_refbank/wake.sp``) on the extracted cell at 15 corners. The start-up lets go 142 to 245 ns after ``en``, and the first reference stands at 53 to 92 % of I_ref at 1.5 µs. A run still below I_ref/10 at 1.5 µs prints the whole window, which ``tests/test_wake.py`` holds with a bank just below and just above a tenth.
    * - R6
      - One voltage for V_R and V_Y leaves no room for both the NMOS copies' cascodes and the PMOS references'.
      - moderate
-     - Separate V_R,n and V_R,p. The branch has its own ``vrn`` pin, 0.8 V in the benches, and ``y`` is held at V_R,n so that the output copy's cascode drain matches the input device's.
-     - The ``step`` bench's ratio row, 0.002 to 0.018 % with ``y`` at V_R,n. With ``y`` at 0.6 V instead, the ratio missed its 0.1 % at five hot or slow corners on the schematic (0.105 to 0.181 %). The ``static`` bench at both ends of the stated compliance range is not built yet (step 4).
+     - Separate V_R,n and V_R,p. The branch has its own ``vrn`` pin, 0.88 to 0.94 V from the bank at the four sizing corners, and ``y`` is held at V_R,n so that the output copy's cascode drain matches the input device's.
+     - The ``step`` bench's ratio row, 0.004 to 0.016 % with ``y`` at V_R,n on the bank's biases. With ``y`` at 0.6 V instead, the ratio missed its 0.1 % at five hot or slow corners on the schematic (0.105 to 0.181 %). The ``static`` bench at both ends of the stated compliance range is not built yet (step 4).
    * - R7
      - At I_ref = 10 nA a fixed R_z no longer places the zero and the loop oscillates.
      - moderate
@@ -176,8 +176,8 @@ Findings of this work
    * - N1
      - The diode of two units in series by two in parallel is not the structure of a one-unit copy, and each copy reads 3.7 % high at tt_27, 3.9 % at ss_m40 and 3.6 % at ff_85 (``benches/review/run benches/review/bank_ratio.sp tt 27 ss -40 ff 85``). Four active references put about 15 % of I_ref on ``y``.
      - serious
-     - None yet. A diode of the copies' own structure reads within 0.02 % in the same run, but it gives the diode no more area than a copy, which the mismatch budget counted on. That trade changes the plan, so the sizing step decides it, with a reviewer.
-     - The ``static`` bench, not built yet (step 4). The pending row of ``static_error`` names the finding.
+     - The regulated bank replaces the stacked diode. Its input device is one unit under one cascode, the structure of every reference, and the OTA holds its drain at V_R,p. The input device has no more area than a copy, so the sizing step counts its mismatch in full.
+     - The project row ``bank_ratio``, 0.0004 to 0.0015 % at 15 corners on the extracted bank. The deck ``benches/review/bank_ratio.sp`` stays as the case that shows the stacked diode's error.
    * - N2
      - Driven by ``s_a`` and ``s_ab``, both switches of a steering pair are off around the crossing, because their sources sit near mid-supply. The OR-sum reference is then open, and the kick bench read 3.8 % at tt_27 on the schematic, with the unfiltered reference current, before the fix.
      - serious
@@ -194,7 +194,7 @@ Findings of this work
      - The sizing reads g_m/I_D from the tables and uses the inversion column only as a label.
      - The table points are held against separate operating points (``tests/test_characterise.py``). Step 2 holds its predictions against ngspice.
    * - N5
-     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device (four fingers of 1/20 µm) has a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners, and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners the small steps take 320 to 1864 ns, the step from 0 takes 1.37 to 2.09 µs and the step back to 0 takes 3.7 µs at best. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
+     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device (four fingers of 1/20 µm) has a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners, and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners with the bank's biases the small steps take 320 to 1731 ns, the step from 0 takes 1.41 to 2.16 µs and the step back to 0 takes 3.43 µs at best. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
      - serious
      - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). The sizing step has to trade matching against speed, or the plan has to change, for example to an input held by its cascode with the mirror kept diode-connected, which needs a reviewer.
      - The ``branch_settling`` row of ``signoff/or_neuron.toml``.
@@ -212,4 +212,24 @@ Findings of this work
      - The replica that biases R_z sits one V_GS above the OTA output, near 1.7 V at fs_m40. Fed from a bank copy, that copy fell into triode in a step and moved the bank reference by 1.8 %.
      - serious
      - The replica is fed from a local PMOS mirror biased from the OTA's NMOS bias, and no bank copy in the branch has a drain that swings.
-     - The project row ``decision_settling_bank_kick``, 0.014 to 0.161 % at 15 corners on the extracted cells.
+     - The project row ``decision_settling_bank_kick``, 0.111 to 0.163 % at 15 corners on the extracted cells.
+   * - N9
+     - The regulated bank cannot wake within 1.5 µs. Its input device, one unit of 4/20 µm, passes its gate to its drain current only up to about its transit frequency, so the loop must cross below it, 0.59 to 0.67 MHz at 57° of margin over the four sizing corners (``benches/review/run benches/review/bank_loop.sp tt -40 tt 27 ss -40 ff 85``). The zero of R_z with the gate line, about 14 pF with four branches, must sit lower still, and the references follow the line with R_z·C_line. The ``bank_wake`` bench gives 9354 ns at best (ff_m40) and 14003 ns at worst (ss_85) on the extracted cell. A line tail of 100 ns with R_z of 7.7 kΩ gave −55 to −64° of margin on the schematic, in a run made while designing the cell and not in the project.
+     - serious
+     - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). A shorter input device trades the bank's mismatch against speed, which is the sizing step's to decide, and a buffer between the loop and the gate line changes the plan, which needs a reviewer.
+     - The ``bank_wake`` row of ``signoff/or_neuron.toml``, and ``tests/test_wake.py`` for the measurement, held to a first-order lag by hand.
+   * - N10
+     - The bias lines follow the gate line, and V_R,p and the OTA's tails with them, so a slow error of the line moves the point the loop regulates to and closes a second, slow loop. On the schematic at tt_27 the wake bench took 24.0 µs in a 30 µs window, 12.6 µs with V_R,p held at its operating point and 7.1 µs with the NMOS bias held there. These runs were made for this finding and are not in the project.
+     - moderate
+     - None yet. V_R,p from a diode that does not follow the gate line is the candidate, with the start-up's threshold checked again.
+     - The ``bank_wake`` row, which a fix must move.
+   * - N11
+     - The bank's first cascode-gate stack, a quarter-size replica over one long triode device, put ``vcasn`` at 0.91 V. The branches' matched drains then fell to 0.19 V at 2·I_ref, in triode, and the ``step`` bench on the bank's biases read a ratio of 0.18 % at tt_27, 0.24 % at tt_m40, 0.40 % at ss_m40 and 0.33 % at fs_85 on the schematic, against 0.1 %. These runs were made while designing the bank and are not in the project.
+     - serious
+     - Three triode devices in series under the replica. ``vcasn`` is 1.12 to 1.17 V over the four sizing corners (``benches/review/run benches/review/bank_loop.sp``), and V_R,n keeps its one device.
+     - The ``step`` bench now takes its biases from the bank, and its ``branch_ratio`` row reads 0.004 to 0.016 % at 15 corners on the extracted cells.
+   * - N12
+     - With the comparator node's low clamp on the stand-in 1.3 V, the node stopped at 0.62 to 0.68 V, inside the inverter's trip range of 0.57 to 0.69 V, and ``s_a`` did not decide at 1.125·I_ref at tt_27 on the schematic, in a run made while wiring the branch to the bank and not in the project.
+     - serious
+     - The neuron ties ``clamp_low`` to ``vcasn`` and ``clamp_high`` to ``vcasp``. The node then swings from 0.15 to 1.28 V and ``s_a`` decides at five corners on the schematic.
+     - The ``kick`` and ``step`` benches tie the clamps so. The threshold row comes with the ``decision`` bench (step 4).

@@ -15,7 +15,7 @@ CELLS = ("or_branch", "or_refbank")
 PORTS = {
     "or_branch": "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b "
     "vdd vss".split(),
-    "or_refbank": "bank r1 r2 r3 r4 t en vdd".split(),
+    "or_refbank": "iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss".split(),
 }
 
 
@@ -86,9 +86,10 @@ def test_every_port_is_labelled_on_metal(drawn, cell):
     assert sorted(text for text, (_, index) in found.items() if index is not None) == sorted(ports)
 
 
-def test_branch_is_folded_to_three_to_one(drawn):
-    width, height = extent((drawn / "mag" / "or_branch.mag").read_text())
-    assert max(width, height) <= 3 * min(width, height), f"or_branch is {width:.1f} by {height:.1f} um"
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_is_folded_to_three_to_one(drawn, cell):
+    width, height = extent((drawn / "mag" / f"{cell}.mag").read_text())
+    assert max(width, height) <= 3 * min(width, height), f"{cell} is {width:.1f} by {height:.1f} um"
 
 
 def test_layout_refuses_another_kit(tmp_path):

@@ -45,8 +45,26 @@ for pair in ("SUM", "OUT"):
         BRANCH_GROUPS[pair + inverter + "N"] = "logic_n"
         BRANCH_GROUPS[pair + inverter + "P"] = "logic_p"
 REFBANK_GROUPS = {
-    "DA": "unit", "DB": "unit", "R1": "unit", "R2": "unit", "R3": "unit", "R4": "unit",
-    "T": "unit", "DUMMY": "unit", "PU": "pullup",
+    "I": "unit", "R1": "unit", "R2": "unit", "R3": "unit", "R4": "unit", "T": "unit", "DUMMY": "unit",
+    "KI": "cascode", "K1": "cascode", "K2": "cascode", "K3": "cascode", "K4": "cascode", "KT": "cascode",
+    "TA": "ota_tail", "TB": "ota_tail", "PA": "ota_pair", "PB": "ota_pair", "RD": "degeneration",
+    "LA": "ota_load", "LB": "ota_load", "CI": "input_capacitor",
+    "BN": "bias_copy", "BC": "bias_copy", "BR": "bias_copy", "DN": "bias_sink", "PS": "bias_sink", "RS": "bias_sink",
+    "CU": "casn_replica", "VA": "casn_replica", "CL": "casn_low", "VB": "vrn_low", "PC": "casp_diode",
+    "PR": "vrp_diode", "ZN": "zero_feed", "ZS": "zero_feed", "ZP": "zero_mirror", "ZC": "zero_mirror",
+    "ZR": "zero", "Z": "zero", "SB": "startup_pull", "SC": "startup_pull", "SD": "detector", "SW": "powerdown_n",
+    "SU": "threshold", "EN": "logic_n", "EP": "logic_p",
+    "PDB": "powerdown_p", "PDF": "powerdown_p", "PDI": "powerdown_p", "PDC": "powerdown_p", "PDP": "powerdown_p",
+    "PDN": "powerdown_n", "PDV": "powerdown_n", "PDR": "powerdown_n", "PDZ": "powerdown_n", "PDS": "powerdown_n",
+}
+for gate in ("L1", "L2", "A1"):
+    for device in ("N1", "N2"):
+        REFBANK_GROUPS[gate + device] = "logic_n"
+    for device in ("P1", "P2"):
+        REFBANK_GROUPS[gate + device] = "logic_p"
+# Instances of one group whose count is not its fingers or series
+REFBANK_COUNTS = {
+    "I": 2, "R1": 2, "R2": 2, "R3": 2, "R4": 2, "T": 2, "DUMMY": 4, "SC": 1, "ZR": 1,
 }
 
 
@@ -105,9 +123,10 @@ def test_committed_sizes_write_both_netlists(tmp_path, capsys):
     expected = {name: fingers[group] for name, group in BRANCH_GROUPS.items()}
     expected.update(BRANCH_COUNTS)
     assert Counter(prefix(instance.name) for instance in branch) == expected
-    assert Counter(prefix(instance.name) for instance in refbank) == {
-        "DA": 4, "DB": 4, "R1": 2, "R2": 2, "R3": 2, "R4": 2, "T": 2, "DUMMY": 2, "PU": 1,
-    }
+    fingers = {group: table.get("fingers", table.get("series", 1)) for group, table in sizes["or_refbank"].items()}
+    expected = {name: fingers[group] for name, group in REFBANK_GROUPS.items()}
+    expected.update(REFBANK_COUNTS)
+    assert Counter(prefix(instance.name) for instance in refbank) == expected
 
     for cell, instances, groups in (("or_branch", branch, BRANCH_GROUPS), ("or_refbank", refbank, REFBANK_GROUPS)):
         for instance in instances:
@@ -135,7 +154,7 @@ def test_port_lists(tmp_path, capsys):
     assert " ".join(["or_branch", *ports["or_branch"]]) == (
         "or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
     )
-    assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank bank r1 r2 r3 r4 t en vdd"
+    assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
 
 
 def test_one_cell_only(tmp_path, capsys):
@@ -190,7 +209,7 @@ REFUSALS = {
     "copies length": (lambda text: edited(text, "or_branch.copies", "l", "10.0"), ["or_branch.copies.l", "or_branch.mirror.l"]),
     "copy cascode 1 % wide": (lambda text: edited(text, "or_branch.copy_cascode", "w", "0.505"), ["copy cascodes", "0.5 %"]),
     "copy cascode length": (lambda text: edited(text, "or_branch.copy_cascode", "l", "1.0"), ["or_branch.copy_cascode.l", "or_branch.cascode_n.l"]),
-    "bad device": (lambda text: edited(text, "or_refbank.pullup", "device", '"pfet_03v3"'), ["or_refbank.pullup.device"]),
+    "bad device": (lambda text: edited(text, "or_refbank.cascode", "device", '"pfet_03v3"'), ["or_refbank.cascode.device"]),
 }
 
 

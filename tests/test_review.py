@@ -220,3 +220,98 @@ def test_branch_poles_against_second_simulations(tmp_path):
     assert reported["transit_mhz"] == pytest.approx(reported["gm_us"] / reported["input_gate_pf"] / (2 * math.pi), rel=1e-3)
     assert reported["zero_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["gate_line_pf"]), rel=1e-3)
     assert reported["pole_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["input_gate_pf"]), rel=1e-3)
+
+
+# REGULATED BANK DECKS AGAINST HAND CALCULATIONS
+
+BANK_PORTS = "iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
+# the start-up's nodes, so that the decks' guesses land
+BANK_NODES = "".join(f"R{node.upper()} {node} vss 1meg\n" for node in ("released", "held", "arm", "flag", "fast"))
+# bias lines at unequal voltages, so that a figure read from the wrong line shows
+BIASES = {"bank": 0.55, "vrn": 0.9, "vcasn": 1.15, "vcasp": 0.1, "vrp": 0.4}
+BIAS_SOURCES = "".join(f"VBIAS{node.upper()} {node} vss {level}\n" for node, level in BIASES.items())
+
+
+def with_bank(tmp_path, deck_name, bank):
+    """A copy of a review deck that includes a behavioural bank in place of the built netlist."""
+    cell = tmp_path / "bank.spice"
+    cell.write_text(f".subckt or_refbank {BANK_PORTS}\n{bank}{BANK_NODES}.ends\n")
+    text = (REPO / "benches/review" / deck_name).read_text()
+    assert "REPO/build/netlist/or_refbank.spice" in text
+    deck = tmp_path / deck_name
+    deck.write_text(text.replace("REPO/build/netlist/or_refbank.spice", str(cell)))
+    return deck
+
+
+def test_bank_loop_margin_against_a_hand_calculation(tmp_path):
+    # sense drives a one-pole transconductor into a, and a sources into iref, whose own pole is R_S
+    # against C_S plus the deck's 50 fF
+    g1, r1, c1, g2, rs, cs = 1e-4, 1e5, 1e-9, 1e-5, 1e6, 0.95e-12
+    bank = (
+        f"GONE a 0 sense vss {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
+        f"GTWO 0 iref a 0 {g2}\nRS iref vdd {rs}\nCS iref vdd {cs}\nIR1 vdd r1 1u\n{BIAS_SOURCES}"
+    )
+    code, output = review(with_bank(tmp_path, "bank_loop.sp", bank), "tt", "27")
+    assert code == 0, output
+    reported = figures(output)
+
+    def loop(omega):
+        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    margin = 180 + math.degrees(cmath.phase(loop(crossing)))
+    assert 20 < margin < 70
+    assert reported["margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert reported["crossing_mhz"] == pytest.approx(crossing / (2 * math.pi) / 1e6, rel=0.01)
+    assert reported["reference_ua"] == pytest.approx(1, rel=1e-3)
+    for node in ("vrn", "vcasn", "vcasp", "vrp"):
+        assert reported[f"{node}_v"] == pytest.approx(BIASES[node], abs=1e-6), node
+    # iref settles where R_S from vdd, the 1 uA sink and the loop's DC gain of 100 balance, and vdd
+    # feeds R_S and the 1 uA of r1
+    iref = (1.8 / rs - 1e-6) / (1 / rs + g1 * r1 * g2)
+    assert reported["supply_ua"] == pytest.approx(((1.8 - iref) / rs + 1e-6) * 1e6, rel=1e-3)
+
+
+def low_current(tmp_path, name, gains, offset=0.0):
+    # each reference is I_ref read at iref times 1 + its gain error, with offset added to r3
+    bank = "VHOLD hold vss 0.5\nVREAD hold iref 0\n" + "".join(
+        f"BOUT{output} vdd {output} I = i(VREAD) * (1 + {gains.get(output, 0.0)})\n" for output in ("r1", "r2", "r3", "r4", "t")
+    ) + f"IOFFSET vdd r3 {offset}\n{BIAS_SOURCES}"
+    folder = tmp_path / name
+    folder.mkdir()
+    code, output = review(with_bank(folder, "bank_low_current.sp", bank), "tt", "27")
+    assert code == 0, output
+    return figures(output)
+
+
+def test_bank_low_current_ratio_is_the_worst_reference_first(tmp_path):
+    reported = low_current(tmp_path, "first", {"r2": 0.005, "t": -0.003})
+    assert reported["ratio_hundred_pct"] == pytest.approx(0.5, rel=0.01)
+    assert reported["ratio_ten_pct"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_bank_low_current_ratio_is_the_worst_reference_last(tmp_path):
+    reported = low_current(tmp_path, "last", {"r2": 0.003, "t": -0.005})
+    assert reported["ratio_hundred_pct"] == pytest.approx(0.5, rel=0.01)
+    assert reported["ratio_ten_pct"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_bank_low_current_figures_read_their_own_current(tmp_path):
+    # 0.1 nA is 0.1 % of 100 nA and 1 % of 10 nA
+    reported = low_current(tmp_path, "offset", {}, offset=0.1e-9)
+    assert reported["ratio_hundred_pct"] == pytest.approx(0.1, rel=0.01)
+    assert reported["ratio_ten_pct"] == pytest.approx(1.0, rel=0.01)
+    assert reported["reference_hundred_na"] == pytest.approx(100, rel=1e-3)
+    assert reported["reference_ten_na"] == pytest.approx(10, rel=1e-3)
+
+
+def test_bank_review_deck_without_a_built_bank_fails(tmp_path):
+    text = (REPO / "benches/review/bank_loop.sp").read_text()
+    deck = tmp_path / "bank_loop.sp"
+    deck.write_text(text.replace("REPO/build/netlist/or_refbank.spice", str(tmp_path / "absent.spice")))
+    code, output = review(deck, "tt", "27")
+    assert code != 0 and "printed no figure" in output

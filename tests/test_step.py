@@ -29,12 +29,29 @@ VPASS ref y 0
 .ends
 """
 
+# A stand-in for the bank: fixed biases, and iref held. The start-up's nodes exist so that the
+# bench's guesses land.
+BANK = """\
+.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+VHOLD iref vss 0.5
+VBANK bank vss 0.5
+VVRN vrn vss 0.9
+VVCASN vcasn vss 1.15
+VVCASP vcasp vss 0.4
+RRELEASED released 0 1meg
+RHELD held 0 1meg
+RARM arm 0 1meg
+RFLAG flag 0 1meg
+RFAST fast 0 1meg
+.ends
+"""
+
 
 def step(tmp_path, name, tau_rise=50e-9, tau_fall=50e-9, gain=0.0, offset=0.0, late=1.0, extra=0.0, bench=STEP):
     branch = BRANCH.format(
         tau_rise=tau_rise, tau_fall=tau_fall, gain=gain, offset=offset, late=late, edge=late + 1e-9, extra=extra,
     )
-    deck = f"* step, {name}\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{branch}" + bench.split("\n", 1)[1]
+    deck = f"* step, {name}\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{branch}{BANK}" + bench.split("\n", 1)[1]
     return run(tmp_path / name, deck, FIGURES)
 
 
@@ -103,7 +120,7 @@ def test_a_branch_that_never_moves_fails(tmp_path):
 
 
 def test_a_deck_without_a_branch_fails(tmp_path):
-    deck = f"* no branch\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n" + STEP.split("\n", 1)[1]
+    deck = f"* no branch\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{BANK}" + STEP.split("\n", 1)[1]
     with pytest.raises(RuntimeError):
         run(tmp_path / "none", deck, FIGURES)
 

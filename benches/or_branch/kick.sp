@@ -2,7 +2,8 @@
 * One branch on the bank, its output steered to y. x + w steps from 0 to 1.125 I_ref and back, so the
 * comparator node swings between its clamps. The figure is the largest move of another reference
 * copy's current after either step, in % of I_ref, seen through a 20 ns low-pass, which is much
-* faster than the output node. The bias voltages stand in for the neuron's.
+* faster than the output node. The bank gives the branch its biases, and the comparator clamps sit
+* on the cascode gates as the neuron ties them.
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -10,17 +11,12 @@ VBENCH bench 0 1.8
 VEN en 0 {vdd}
 VENB en_b 0 0
 VG g 0 {vdd}
-VRN vrn 0 0.8
-VCASN vcasn 0 1.15
-VCASP vcasp 0 0.4
-VLOW clamp_low 0 1.3
-VHIGH clamp_high 0 0.25
 * I_ref as a voltage, for the control script
 VIREF iref_value 0 {iref}
 
 * BANK
-IREF bank 0 {iref}
-XBANK bank r1 r2 r3 r4 t en vdd or_refbank
+IREF iref 0 {iref}
+XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
 VR2 r2 rest 0
 VREST rest 0 0.5
 VR3 r3 rest 0
@@ -33,11 +29,15 @@ CFILTER filtered 0 20p
 
 * BRANCH
 IIN bench sum PWL(0 0 2u 0 2.01u {1.125*iref} 8u {1.125*iref} 8.01u 0)
-XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
 VY y 0 0.8
 VYD y_dump 0 0.8
 VCO co 0 0.9
 VCOD co_dump 0 0.9
+
+* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* current. These guesses steer the operating point to the released, working state.
+.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=1.8 v(bank)=0.5 v(xbank.fast)=0.5 v(iref)=0.4
 
 .control
 set noaskquit

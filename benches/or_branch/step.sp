@@ -2,7 +2,8 @@
 * x + w comes from bench PMOS units of I_ref/8 on their own supply, each group steered between the
 * pin and a dump held at V_R,n, so the edge is the branch's and not a bench mirror's turn-on. The
 * delivered current is read through VIN and the output copy through VY, with an ideal I_ref on the
-* branch's reference pin. Eight segments of 4 us hold 7, 9, 7, 9, 0, 9, 15 and 16 units; the steps
+* branch's reference pin. The bank gives the branch its gate line and biases, and the comparator
+* clamps sit on the cascode gates as the neuron ties them. Eight segments of 4 us hold 7, 9, 7, 9, 0, 9, 15 and 16 units; the steps
 * timed are 7 to 9, 9 to 7, 9 to 0, 0 to 9 and 15 to 16. Each is settled when the output copy stays
 * within 1 % of I_ref of its value in a separate operating point at the final input. The ratio
 * figure is the worst |output copy - x + w| at 1, 8 and 16 units, in % of I_ref.
@@ -10,41 +11,42 @@
 .param vb = 1.8
 .param seg = 4u
 .param edge = 2n
-.param vr = 0.8
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VBENCH bench 0 {vb}
 VEN en 0 {vdd}
 VENB en_b 0 0
 VG g 0 {vdd}
-VRN vrn 0 {vr}
-VCASN vcasn 0 1.15
-VCASP vcasp 0 0.4
-VLOW clamp_low 0 1.3
-VHIGH clamp_high 0 0.25
 * I_ref as a voltage, for the control script
 VIREF iref_value 0 {iref}
 
-* BANK GATE, A DIODE OF ONE BANK UNIT
-IBANK bank 0 {iref}
-XBANK1 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
-XBANK2 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
+* BANK, ITS REFERENCES INTO A HELD NODE
+IBANK iref 0 {iref}
+XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+VR1 r1 rest 0
+VR2 r2 rest 0
+VR3 r3 rest 0
+VR4 r4 rest 0
+VRT t rest 0
+VREST rest 0 0.8
+* V_R,n for the held nodes
+EHOLD held 0 vrn 0 1
 
 * BRANCH
 * 50 fF stands for the x and w pins of the neuron and the upstream outputs on them
 VIN pin sum 0
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
-VY y 0 {vr}
-VYD y_dump 0 {vr}
+VY y held 0
+VYD y_dump held 0
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 
 * X + W IN UNITS OF I_REF/8, GROUPS OF 1, 1, 2, 4 AND 8
 IUNIT bd 0 {iref/8}
 XUNIT bd bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
-VDUMP dump 0 {vr}
+VDUMP dump held 0
 XU1_1 s1 bd bench bench sky130_fd_pr__pfet_01v8 W=2 L=2
 XON1 pin c1 s1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
 XOFF1 dump d1 s1 bench sky130_fd_pr__pfet_01v8 W=1 L=0.5
@@ -81,6 +83,10 @@ VC4 c4 0 dc {vb} PWL(0 0 {1*seg} 0 {1*seg+edge} {vb} {2*seg} {vb} {2*seg+edge} 0
 VD4 d4 0 dc 0 PWL(0 {vb} {1*seg} {vb} {1*seg+edge} 0 {2*seg} 0 {2*seg+edge} {vb} {3*seg} {vb} {3*seg+edge} 0 {6*seg} 0 {6*seg+edge} {vb})
 VC8 c8 0 dc {vb} PWL(0 {vb} {1*seg} {vb} {1*seg+edge} 0 {2*seg} 0 {2*seg+edge} {vb} {3*seg} {vb} {3*seg+edge} 0 {4*seg} 0 {4*seg+edge} {vb} {5*seg} {vb} {5*seg+edge} 0)
 VD8 d8 0 dc 0 PWL(0 0 {1*seg} 0 {1*seg+edge} {vb} {2*seg} {vb} {2*seg+edge} 0 {3*seg} 0 {3*seg+edge} {vb} {4*seg} {vb} {4*seg+edge} 0 {5*seg} 0 {5*seg+edge} {vb})
+
+* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* current. These guesses steer the operating point to the released, working state.
+.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=1.8 v(bank)=0.5 v(xbank.fast)=0.5 v(iref)=0.4
 
 .control
 set noaskquit

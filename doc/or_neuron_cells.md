@@ -19,11 +19,11 @@ One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`
 | `vrn` | bias | V_R,n, the voltage the OTA holds `sum` at |
 | `vcasn` | bias | gate of the NMOS cascodes of the matched devices |
 | `vcasp` | bias | gate of the comparator reference cascode |
-| `clamp_low`, `clamp_high` | bias | gates of the comparator node clamps |
+| `clamp_low`, `clamp_high` | bias | gates of the comparator node clamps, tied to `vcasn` and `vcasp` |
 | `en`, `en_b` | digital in | enable and its complement, high `en` to operate |
 | `vdd`, `vss` | supply | 1.8 V |
 
-The benches give `vrn` 0.8 V, `vcasn` 1.15 V, `vcasp` 0.4 V, `clamp_low` 1.3 V and `clamp_high` 0.25 V, and hold `y` at V_R,n. The bank will provide these from I_ref (the next step).
+The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `step` and `kick` benches tie `clamp_low` to `vcasn` and `clamp_high` to `vcasp`, as the neuron will (design review, N12). They hold `y` at V_R,n. The branch's review decks below still take `vrn` 0.8 V, `vcasn` 1.15 V, `vcasp` 0.4 V, `clamp_low` 1.3 V and `clamp_high` 0.25 V from sources and a one-unit diode for `bank`.
 
 | Devices | Group in sizes.toml | First size (µm) | Instances |
 |---|---|---|---|
@@ -80,33 +80,33 @@ A follower holds `fast` no lower than a floor diode's voltage. The diode is 10/4
 
 ### Power-down
 
-With `en` low, `sum`, `fast`, the gate line, the floor follower's gate and the NMOS bias are pulled to `vss`, and `ca` to `vdd`. The bank gate goes to `vdd` in `or_refbank`, which turns off every bank copy here. The neuron must hold `clamp_high` at `vdd` and `clamp_low` at `vss` in power-down.
+With `en` low, `sum`, `fast`, the gate line, the floor follower's gate and the NMOS bias are pulled to `vss`, and `ca` to `vdd`. The bank gate goes to `vdd` in `or_refbank`, which turns off every bank copy here. The bank also parks `vcasp`, and with it `clamp_high`, at `vdd`, and `vcasn`, with `clamp_low`, at `vss`.
 
 ### Results
 
-The `step` bench (`benches/or_branch/step.sp`) drives x + w from bench PMOS units of I_ref/8, steered between `sum` and a dump, and reads the output copy on `y`. It times five steps against operating points at the final inputs, and reads the ratio at 1, 8 and 16 units. Worst figures over the 15 corners:
+The `step` bench (`benches/or_branch/step.sp`) drives x + w from bench PMOS units of I_ref/8, steered between `sum` and a dump, and reads the output copy on `y`. The branch takes its gate line and biases from `or_refbank`, and its output reference is an ideal I_ref, so the ratio is the branch's own. It times five steps against operating points at the final inputs, and reads the ratio at 1, 8 and 16 units. Worst figures over the 15 corners:
 
 | Corner | 7 to 9 (ns) | 9 to 7 (ns) | 9 to 0 (ns) | 0 to 9 (ns) | 15 to 16 (ns) | ratio (% of I_ref) | x + w = 0 (nA) |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 1864 | 531 | 3863 | 1677 | 355 | 0.004 | 5.4 |
-| tt_27 | 693 | 826 | 3999 | 1579 | 569 | 0.005 | 5.8 |
-| tt_85 | 885 | 1054 | 4000 | 1850 | 749 | 0.007 | 6.2 |
-| ss_m40 | 1525 | 690 | 3905 | 1727 | 441 | 0.009 | 4.6 |
-| ss_27 | 689 | 800 | 3999 | 1719 | 622 | 0.011 | 5.1 |
-| ss_85 | 900 | 1060 | 4000 | 2013 | 794 | 0.015 | 5.5 |
-| ff_m40 | 447 | 463 | 3813 | 1611 | 346 | 0.002 | 6.3 |
-| ff_27 | 701 | 850 | 3999 | 1481 | 574 | 0.003 | 6.7 |
-| ff_85 | 873 | 1044 | 3999 | 1731 | 745 | 0.005 | 7.0 |
-| sf_m40 | 421 | 385 | 3705 | 1595 | 320 | 0.002 | 5.7 |
-| sf_27 | 687 | 808 | 3999 | 1383 | 544 | 0.002 | 6.1 |
-| sf_85 | 878 | 1030 | 4000 | 1695 | 733 | 0.005 | 6.6 |
-| fs_m40 | 1328 | 832 | 3999 | 1373 | 577 | 0.012 | 5.2 |
-| fs_27 | 1428 | 847 | 3999 | 1841 | 725 | 0.014 | 5.6 |
-| fs_85 | 907 | 1088 | 3999 | 2085 | 868 | 0.018 | 5.9 |
+| tt_m40 | 1264 | 970 | 3514 | 1582 | 356 | 0.008 | 4.6 |
+| tt_27 | 1248 | 791 | 4000 | 1599 | 566 | 0.005 | 5.1 |
+| tt_85 | 1437 | 1030 | 4000 | 1869 | 770 | 0.004 | 5.6 |
+| ss_m40 | 1294 | 952 | 3431 | 1603 | 438 | 0.012 | 3.7 |
+| ss_27 | 1308 | 768 | 4000 | 1774 | 626 | 0.008 | 4.2 |
+| ss_85 | 1715 | 1023 | 3999 | 2073 | 845 | 0.007 | 4.8 |
+| ff_m40 | 1255 | 989 | 3588 | 1551 | 343 | 0.005 | 5.7 |
+| ff_27 | 1225 | 818 | 3999 | 1484 | 566 | 0.004 | 6.1 |
+| ff_85 | 881 | 1038 | 3999 | 1729 | 748 | 0.004 | 6.5 |
+| sf_m40 | 1390 | 849 | 3520 | 1551 | 320 | 0.004 | 5.1 |
+| sf_27 | 1731 | 793 | 3999 | 1413 | 541 | 0.004 | 5.6 |
+| sf_85 | 876 | 1026 | 4000 | 1695 | 727 | 0.004 | 6.2 |
+| fs_m40 | 1180 | 1113 | 3511 | 1470 | 553 | 0.016 | 4.1 |
+| fs_27 | 1145 | 938 | 3998 | 1888 | 738 | 0.01 | 4.6 |
+| fs_85 | 1691 | 1047 | 3999 | 2159 | 923 | 0.008 | 5.1 |
 
-These are the extracted cell's figures in `signoff run signoff/or_neuron.toml` on the committed sizes and layout. The ratio row (at most 0.1 %) is met at every corner, worst 0.018 % at fs_85. The settling row (at most 350 ns) is missed at every corner. The step to 0 never comes within 10 nA of its operating point inside the 4 µs segment at eleven corners, which the bench reports as about 4000 ns, and takes 3705 ns at best (sf_m40). The kick row `decision_settling_bank_kick` stays met on the extracted cells, 0.014 to 0.161 % against its 0.25 %.
+These are the extracted cells' figures in `signoff run signoff/or_neuron.toml` on the committed sizes and layout. The ratio row (at most 0.1 %) is met at every corner, worst 0.016 % at fs_m40. The settling row (at most 350 ns) is missed at every corner. The step to 0 never comes within 10 nA of its operating point inside the 4 µs segment at ten corners, which the bench reports as about 4000 ns, and takes 3431 ns at best (ss_m40). The kick row `decision_settling_bank_kick` stays met on the extracted cells, 0.111 to 0.163 % against its 0.25 %.
 
-With x + w = 1.125·I_ref the branch draws 2.15 to 2.40 µA from `vdd` at the four sizing corners (the loop deck's operating point less the 1 µA of the bench's bank diode).
+With x + w = 1.125·I_ref the branch draws 2.15 to 2.40 µA from `vdd` at the four sizing corners (the loop deck's operating point on the stand-in biases, less the 1 µA of the bench's bank diode).
 
 ### Branch settling: three recorded attempts
 
@@ -119,43 +119,134 @@ The row `branch_settling` (at most 350 ns) is not met, and stays in `signoff/pen
 The bound is the input device's transit frequency at the plan's mismatch (design review, N5).
 ## or_refbank
 
-The PMOS reference diode of four units, two in series by two in parallel (design review, finding 10), the four output references, the saturation-path copy, and the power-down pull-up of the bank gate.
+The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate of the bank's input device, and the PMOS gate line that carries every reference of the neuron hangs behind R_z, as in the branch. The input device is one unit under one cascode, exactly the structure of each 1:1 reference (design review, N1), and every unit's drain sits at one voltage under its own cascode on `vcasp`. A start-up armed by `en` takes the bank out of its zero-current state. The bank also makes V_R,n, V_R,p, the cascode gates and the OTA biases of the branches and of itself from I_ref, with no other reference.
 
 | Pin | Direction | Description |
 |---|---|---|
-| `bank` | current out | the bank gate and diode drain, I_ref is sunk from it |
-| `r1` to `r4` | current out | output references, one per branch |
+| `iref` | current out | I_ref is sunk from it, held at V_R,p |
+| `sense` | analog in | the OTA's input, joined to `iref` by the level above; the review deck breaks the loop there |
+| `bank` | bias out | the PMOS gate line, to the branches' reference copies and OTA biases |
+| `r1` to `r4` | current out | output references, one unit per branch |
 | `t` | current out | saturation-path copy |
-| `en` | digital in | high to operate, low pulls `bank` to `vdd` |
-| `vdd` | supply | 1.8 V, also the n-well |
+| `vrn` | bias out | V_R,n, where the branches hold `sum` and `y` |
+| `vcasn` | bias out | gate of the branches' NMOS cascodes, and their `clamp_low` |
+| `vcasp` | bias out | gate of every PMOS cascode, and the branches' `clamp_high` |
+| `en` | digital in | high to operate |
+| `vdd`, `vss` | supply | 1.8 V |
 
-A unit is two fingers of 4/20 um. The row is in common centroid: each copy is two single fingers at mirrored places, and the diode's eight fingers sit in the middle (vdd, m, bank, m, vdd, m, bank, m, vdd), with a dummy at each end.
+| Devices | Group in sizes.toml | First size (µm) | Instances |
+|---|---|---|---|
+| input device, references, saturation copy | `unit` | pfet 4/20, two fingers a unit | 6 units, with 4 dummies |
+| their cascodes | `cascode` | pfet 16/1 | 6 |
+| OTA tails, from the gate line | `ota_tail` | pfet 1.6/4 | 2 |
+| OTA input pair (`iref` against V_R,p) | `ota_pair` | pfet 8/1 | 2 |
+| OTA degeneration, gate at `vss` | `degeneration` | pfet 1/10 | 1 |
+| OTA load mirror | `ota_load` | 2/2 | 2 |
+| input node capacitor, `iref` to `vdd` | `input_capacitor` | pfet 8/10 | 1 |
+| bias copies of a quarter unit | `bias_copy` | pfet 2/20 | 3 |
+| NMOS bias diode and its sinks | `bias_sink` | 1/4 | 3 |
+| cascode gate and V_R,n replicas | `casn_replica` | 0.5/2 | 2 |
+| triode devices under them | `casn_low`, `vrn_low` | 0.5/20 | 3 in series, 1 |
+| PMOS cascode gate diode | `casp_diode` | pfet 0.5/20, two in series | 2 |
+| V_R,p diode | `vrp_diode` | pfet 1/20 | 1 |
+| R_z, its replica, their feed | `zero`, `zero_mirror`, `zero_feed` | 4/1, pfet 2/1, 1/4 | 1 and 1, 2, 2 and 2 |
+| start-up pulls on the gate line and `vcasp` | `startup_pull` | 0.42/2 | 2 and 1 |
+| start-up detector, a bank copy | `detector` | pfet 4/4 | 2 |
+| start-up weak sink | `threshold` | 0.5/20, four in series | 4 |
+| latch, gates, power-down | `logic_n`, `logic_p`, `powerdown_n`, `powerdown_p` | 0.42/0.6, pfet 0.84/0.6 | 14 and 11 |
+
+The netlist holds 87 devices with 1827 µm² of gate: 1280 µm² in the matched units with their dummies, 96 µm² in the cascodes, 80 µm² in the input capacitor and 371 µm² in the OTA, the biases and the start-up (`build/netlist/or_refbank.spice` from the committed sizes).
+
+### Loop and biases
+
+The loop runs from `iref` through the OTA to the input device's gate (`fast`) and back through the input device into `iref`. As in the branch, R_z from `fast` to the gate line gives the zero with the line and its pole with the input device's gate. R_z is one finger of a replica fed from a local PMOS mirror on the NMOS bias, so it follows I_ref. The gate line carries about 2490 µm² of gate with four branches on it, about 14 pF by hand at two thirds of C_ox. The OTA is a PMOS pair on two tails copied from the gate line and degenerated by one triode device.
+
+The bias lines come from quarter-unit copies of the gate line. `vcasn` is a replica of a quarter of the branch's input cascode over three long triode devices, so that the branches' matched drains stay above 0.3 V at 2·I_ref (design review, N11). V_R,n is the same stack with one triode device. `vcasp` is a diode at eight times a unit's density, so every PMOS drain sits well below its unit's saturation voltage from `vdd`.
+
+Broken loop and operating point at I_ref = 1 µA with four branches' gate load (`benches/review/run benches/review/bank_loop.sp tt -40 tt 27 ss -40 ff 85`, schematic netlist):
+
+| Corner | Phase margin | Crossing (MHz) | V_R,n (V) | `vcasn` (V) | `vcasp` (V) | V_R,p (V) | Supply (µA) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 57.3° | 0.67 | 0.909 | 1.122 | 0.087 | 0.354 | 11.06 |
+| tt_27 | 57.5° | 0.59 | 0.912 | 1.173 | 0.094 | 0.415 | 11.09 |
+| ss_m40 | 57.7° | 0.63 | 0.942 | 1.167 | 0.075 | 0.339 | 10.96 |
+| ff_85 | 56.9° | 0.59 | 0.880 | 1.168 | 0.124 | 0.490 | 11.21 |
+
+The supply includes the 6 µA of the input device and the five references, so the OTA, the biases and the zero draw about 5 µA.
+
+At the stretch currents the worst reference is 0.0009 to 0.0039 % off I_ref at 100 nA and 0.004 to 0.049 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points only. The loop's margin and the wake at 10 nA and 100 nA were not run.
+
+### Start-up and power-down
+
+With `en` high, a NOR latch arms the start-up. Two pull-downs take the gate line and `vcasp` towards `vss` until a bank copy of about two and a half units sources more than a weak sink of four long devices takes, about I_ref/4 at tt. The latch then releases the pulls and switches the sink off, so the start-up draws nothing until `en` falls. With `en` low, the gate line, `fast`, `iref`, `vcasp` and V_R,p are pulled to `vdd`, and the NMOS bias, `vcasn`, V_R,n, the zero's gate and the detector node to `vss`.
+
+### Results
+
+The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power-down while I_ref ramps from 0 to 1 µA in 100 ns, from a bench NMOS mirror. It carries the gate load of four branches and holds each reference at V_Y through a 0 V source. It times the release of the start-up and the last moment any reference is outside 0.25 % of its value in a separate operating point, and reads the ratio and the supply in that operating point, and the supply with `en` low. Extracted cell, `signoff run signoff/or_neuron.toml`:
+
+| Corner | Start-up released (ns) | Wake (ns) | At 1.5 µs (% of I_ref) | Ratio (%) | Power-down (nA) | Supply (µA) |
+|---|---|---|---|---|---|---|
+| tt_m40 | 163 | 10487 | 88 | 0.0012 | 0.057 | 10.80 |
+| tt_27 | 188 | 11781 | 76 | 0.0009 | 0.060 | 10.95 |
+| tt_85 | 205 | 13048 | 62 | 0.0005 | 0.139 | 11.04 |
+| ss_m40 | 192 | 11014 | 92 | 0.0012 | 0.056 | 10.68 |
+| ss_27 | 224 | 12393 | 67 | 0.0009 | 0.059 | 10.83 |
+| ss_85 | 245 | 14003 | 53 | 0.0006 | 0.125 | 10.92 |
+| ff_m40 | 142 | 9354 | 82 | 0.0012 | 0.057 | 10.92 |
+| ff_27 | 162 | 11214 | 81 | 0.0009 | 0.061 | 11.07 |
+| ff_85 | 176 | 12364 | 69 | 0.0004 | 0.162 | 11.16 |
+| sf_m40 | 163 | 9455 | 91 | 0.0015 | 0.056 | 10.66 |
+| sf_27 | 186 | 11293 | 77 | 0.0010 | 0.062 | 10.82 |
+| sf_85 | 202 | 12577 | 62 | 0.0004 | 0.193 | 10.93 |
+| fs_m40 | 165 | 11402 | 85 | 0.0011 | 0.057 | 10.94 |
+| fs_27 | 191 | 12366 | 74 | 0.0008 | 0.059 | 11.07 |
+| fs_85 | 209 | 13676 | 60 | 0.0005 | 0.117 | 11.15 |
+
+- `bank_ratio` (at most 0.1 %) is met at every corner, worst 0.0015 % at sf_m40.
+- `bank_powerdown_na` (at most 20 nA at the five 27 °C corners) is met, worst 0.062 nA at sf_27. At 85 °C it reads up to 0.19 nA.
+- `bank_wake` (at most 1.5 µs) is missed at every corner, 9354 ns at best (ff_m40) and 14003 ns at worst (ss_85). The start-up leaves the zero state at every corner. It lets go of the gate line 142 to 245 ns after `en`, slowest at ss_85, where the first reference stands at 53 % of I_ref at 1.5 µs.
+- The bank draws 10.7 to 11.2 µA from `vdd` with `en` high, the six units included.
+
+The kick row `decision_settling_bank_kick` runs one branch on this bank with its biases, 0.111 to 0.163 % against its 0.25 %, worst at ss_85.
+
+### Bank wake: three recorded attempts
+
+The row `bank_wake` stays in `signoff/pending` with its best figure.
+
+1. R_z of about 7.7 kΩ for a 100 ns line tail, with a 5 µA OTA. On the schematic at the four sizing corners the broken loop had −55 to −64° of margin at 17 to 22 MHz, and the wake went into a limit cycle. These runs were made while designing the cell and are not in the project.
+2. The same, with 150 to 500 fF more on `iref`. The margin rose to −8 to +14°, still short of a stable loop.
+3. The committed cell: a degenerated OTA, R_z of about 70 kΩ and the 8/10 µm capacitor on `iref`, with 57° of margin. The wake is the table above. Twice and four times the input capacitor, twice the tails, twice the degeneration, half R_z, a release nearer I_ref, a weaker pull-down and no pull on `vcasp` all ran past the 8 µs window the bench had then, on the extracted cell at tt_27.
+
+The bound is the input device's transit frequency (design review, N9). Its drain charge follows its gate only up to about its transit frequency, so the loop must cross below it, and the zero of R_z with the 14 pF gate line must sit lower still. The references then follow with R_z·C_line, about a microsecond, and several of those pass before they are within 0.25 %. The bias lines, which follow the gate line, add a slower second loop (N10).
 
 ## Layout
 
 `layout/rows.tcl` draws a cell as a stack of bands. A band is a lower and an upper row of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and an array is a segment whose groups fill both rows of a band, so that its ring encloses the channel. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into its band's channel, where each net has a metal3 track, and a net in several bands joins its tracks with a metal4 spine. Each port is labelled on metal3 in the top cell.
 
-`or_branch` is folded into three bands. The bottom band holds the NMOS array and the four cascodes, the middle band the PMOS array, the OTA, the zero, the floor and the bank copies, and the top band the comparator and both steering blocks facing the degeneration chain and the gate-line capacitors. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row:
+`or_branch` is folded into three bands. The bottom band holds the NMOS array and the four cascodes, the middle band the PMOS array, the OTA, the zero, the floor and the bank copies, and the top band the comparator and both steering blocks facing the degeneration chain and the gate-line capacitors. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row. `or_refbank` is folded the same way. The bottom band holds the bank array and the six cascodes, the middle band the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches.
 
 | Array | Lower row | Upper row |
 |---|---|---|
 | NMOS (`mirror`, `copies`) | dummy, M M, C, O O, dummy | dummy, O O, S, M M, dummy |
 | PMOS (`references`) | dummy, PC_1, PS_1, dummy | dummy, PS_2, PC_2, dummy |
+| bank (`unit`) | dummy, I R1, R2 R3, R4 T, dummy | dummy, T R4, R3 R2, R1 I, dummy |
 
-M and O share their centroid, the array's centre, and so do the two reference chains. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
+M and O share their centroid, the array's centre, and so do the two reference chains. In the bank each unit has one finger in either row at places mirrored about the centre, so all six units have the array's centroid. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
 
 | Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
 |---|---|---|---|---|
 | or_branch | 193.6 x 85.4 | 16524 | 2128, of which 920 matched with dummies and 960 gate-line capacitors | 1293 |
-| or_refbank | 424.5 x 13.7 | 5812 | 1600 | 788 |
+| or_refbank | 196.4 x 85.2 | 16726 | 1827, of which 1280 matched with dummies | 1602 |
 
-Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.27, which `tests/test_layout.py` holds under 3:1. About 13 % of its area is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.27 and `or_refbank` 2.31, which `tests/test_layout.py` holds under 3:1. About 13 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
-- The bank's diode of two in series by two in parallel reads 3.7 % high on every single-unit copy at tt_27, 3.9 % at ss_m40 and 3.6 % at ff_85 (`benches/review/run benches/review/bank_ratio.sp tt 27 ss -40 ff 85`). A diode of the copies' own structure reads within 0.02 %. Four active references make this about 15 % of I_ref on `y`, far beyond the static row. The fix trades the diode's share of the mismatch budget against area, so it is left to the sizing step, with a reviewer for the change of the plan.
+- `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and `branch_settling` by ten times (N5). Together they leave the 2 µs wake row and the 500 ns decision row of the neuron far out of reach with devices sized for the plan's mismatch.
 - The comparator has no hysteresis, which the plan gives both comparators (finding 6).
-- The biases `vrn`, `vcasn`, `vcasp`, `clamp_low` and `clamp_high` come from the bank and the neuron, which do not provide them yet. The benches stand in with 0.8, 1.15, 0.4, 1.3 and 0.25 V.
-- The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners (design review, R6). The compliance range of `y` is not stated yet.
+- The branch's review decks (`branch_loop.sp`, `branch_poles.sp`, `branch_step_10n.sp`) run on stand-in biases, not on the bank's, so their margins and poles are not yet those of the bank's `vcasn` and V_R,n.
+- The bank at 10 nA and 100 nA has operating points only. Its loop margin and wake were run at 1 µA alone.
+- The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The compliance range of `y` is not stated yet.
 - Nothing speeds the fall of x + w to 0, which leaves the gate line to the OTA's 0.25 µA side.
 - The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
+- The bank draws about 11 µA and four branches about 9 µA at mid-scale, half of the neuron's 40 µA supply row before the comparators and the output path.
