@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
 
-.PHONY: all netlists layouts test characterise clean
+.PHONY: all netlists layouts size test characterise clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -32,6 +32,11 @@ build/gds/%.gds: $(SIZES) layout/%.tcl $(LAYOUT_SOURCES) build/netlist/%.spice
 	CELL=$* SIZES=$(SIZES) OUT=$(CURDIR)/build magic -dnull -noconsole -rcfile $(MAGICRC) \
 		layout/draw.tcl > build/log/$*.layout.log 2>&1 || (tail -5 build/log/$*.layout.log; exit 1)
 	test -s $@
+
+# SIZING
+# The sizes and the report are committed, so the build reads them and only this target writes them.
+size: $(SWATHSIZER)
+	$(SWATHSIZER) size requirements/or_neuron.toml --out $(SIZES) --report doc/sizing.md
 
 # CHARACTERISATION
 # The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which only this target installs.

@@ -24,7 +24,7 @@ Review of the plan
      - The plain mirror sized for 0.30 % mismatch settles in about 1.3 µs with its output pole, against 500 ns.
      - serious
      - Two candidate topologies, plain and buffered gate, solved together by the sizing tool at four corners before layout.
-     - Not built yet. Step 2 of the tool (sizing) builds the feasibility report and the settling prediction held to a transient.
+     - ``swathsizer size`` predicts both candidates at four corners (``doc/sizing.md``). With the sizes it chose, the plain candidate's decision reads 1.17 to 1.29 µs and the regulated one's 3.1 to 5.4 µs. ``tests/test_predict.py`` holds the regulated branch's settling to the ``step`` bench, with one listed miss.
    * - 3
      - Waking from power-down, a 6 to 9 pF bank charged by 1 µA alone takes 8 to 11 µs, and the ``sum`` and ``y`` nodes add their own charge and tail.
      - serious
@@ -34,7 +34,7 @@ Review of the plan
      - The mismatch budget closed only at tt_27. At tt_m40 g_m/I_D is up to 1.29 times higher and 3σ reaches 4 to 4.5 %, and 20 samples scatter by 16 %.
      - serious
      - Budget at tt_m40 for a true 3σ of 3.2 %. L at most 20 µm per device, longer devices as series stacks.
-     - ``swathsizer netlist`` refuses L above 20 µm (``tests/test_netlist.py``, a case at 20.01 µm). The characterisation tables cover the three tt temperatures, and in them g_m/I_D of nfet_01v8 at L = 20 µm and 1 nA per square is 1.28 times higher at tt_m40 than at tt_27 (``swathsizer characterise``, ``doc/characterisation.md``). The ``montecarlo`` bench is not built yet. Step 4 builds it.
+     - ``swathsizer size`` budgets 3σ at tt_m40 against 3.2 % and cannot reach it with every loop at 45° of margin (finding N13). ``swathsizer netlist`` refuses L above 20 µm (``tests/test_netlist.py``, a case at 20.01 µm). The characterisation tables cover the three tt temperatures, and in them g_m/I_D of nfet_01v8 at L = 20 µm and 1 nA per square is 1.28 times higher at tt_m40 than at tt_27 (``swathsizer characterise``, ``doc/characterisation.md``). The ``montecarlo`` bench is not built yet. Step 4 builds it.
    * - 5
      - The nfet_01v8 card multiplies its mismatch term by a width and length factor, 1.08 at 2/20 µm and 1.22 at 1/8 µm, so a fit or predictor on the bare coefficient is wrong by up to 22 %.
      - serious
@@ -99,7 +99,7 @@ Each case was run in the shortest simulation that shows it, one block at one cor
      - A comparator copy that sinks nothing leaves its reference in triode, and a step of x + w from 0 kicks the bank gate. Without clamps, the kick bench reads a 4.94 % move of a bank reference at tt_27 on the schematic.
      - serious
      - Two followers clamp ``ca`` inside the rails and carry the difference current. With them the same run reads 0.008 %.
-     - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.163 % at ss_85 in ``signoff run``, with the branch on the regulated bank and its biases. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
+     - The project row ``decision_settling_bank_kick``: at most 0.25 % at 15 corners after extraction, worst 0.171 % at ss_m40 in ``signoff run``, with the branch on the regulated bank and its biases and the tool's sizes. Steps from and to 0 go into the ``decision`` bench (its pending row says so).
 
 Third review: the amended plan
 ------------------------------
@@ -124,7 +124,7 @@ After the first cells were drawn, the plan was amended (regulated candidate, hel
      - A regulated branch whose gate line is only the copies' 0.67 pF goes into a limit cycle after a 0.875 to 1.125 µA step, because the R_z lead-lag adds at most about 37° when the gate line is three times the input device's gate.
      - serious
      - Explicit gate-line capacitance, four pfet_01v8 capacitors of 24/10 µm to ``vdd``, which give 3.5 to 6.2 pF with the copies over the four corners. The input device alone stays on the OTA output.
-     - ``benches/review/branch_loop.sp``: phase margin 40.6 to 66.3° at 0.125, 1.125 and 2·I_ref at the four corners. The ``step`` bench shows no limit cycle at the 15 corners. The margin measurement is held to a hand calculation in ``tests/test_review.py``.
+     - ``benches/review/branch_loop.sp`` on the bank and its biases: phase margin 49.9 to 68.8° at 0.125, 1.125 and 2·I_ref at the four corners with the tool's sizes. The ``step`` bench shows no limit cycle at the 15 corners. The margin measurement is held to a hand calculation in ``tests/test_review.py``, and the tool's predicted margin to the AC run within 10° in ``tests/test_predict.py``.
    * - R2
      - Under trapezoidal integration the current of a source that holds a capacitive node alternates from step to step after a switch edge.
      - serious
@@ -139,22 +139,22 @@ After the first cells were drawn, the plan was amended (regulated candidate, hel
      - A step of x + w from 0 to 1.125·I_ref: the input node falls to 0 V, the OTA rails, and the copies then follow R_z·C_gate, 770 to 960 ns.
      - serious
      - A floor on the OTA output near the gate voltage for about 1 % of I_ref, a follower from ``sum`` onto the OTA output and a switch across R_z while ``sum`` stands a threshold above the gate line, and quarter-size comparator and OR-sum copies.
-     - Not met. The ``step`` bench gives 1.41 to 2.16 µs from 0 to 1.125·I_ref, and back to 0 it takes 3.43 µs at best and stays outside the band for the whole 4 µs at ten corners, with the bank's biases. Finding N5 says why, and ``signoff/pending`` carries the row with its best figure.
+     - Not met. With the tool's sizes the ``step`` bench gives 2.18 to 3.98 µs from 0 to 1.125·I_ref, and back to 0 it stays outside the band for the whole 4 µs at every corner. Finding N5 says why, and ``signoff/pending`` carries the row with its best figure.
    * - R5
      - A regulated bank whose OTA tail is a bank copy stays at zero current after ``en``.
      - serious
      - A start-up armed by ``en`` that pulls the bank gate until a bank copy passes about I_ref/4.
-     - The ``bank_wake`` bench (``benches/or_refbank/wake.sp``) on the extracted cell at 15 corners. The start-up lets go 142 to 245 ns after ``en``, and the first reference stands at 53 to 92 % of I_ref at 1.5 µs. A run still below I_ref/10 at 1.5 µs prints the whole window, which ``tests/test_wake.py`` holds with a bank just below and just above a tenth.
+     - The ``bank_wake`` bench (``benches/or_refbank/wake.sp``) on the extracted cell at 15 corners. The start-up lets go 154 to 267 ns after ``en``, and the first reference stands at 56 to 102 % of I_ref at 1.5 µs. A run still below I_ref/10 at 1.5 µs prints the whole window, which ``tests/test_wake.py`` holds with a bank just below and just above a tenth.
    * - R6
      - One voltage for V_R and V_Y leaves no room for both the NMOS copies' cascodes and the PMOS references'.
      - moderate
      - Separate V_R,n and V_R,p. The branch has its own ``vrn`` pin, 0.88 to 0.94 V from the bank at the four sizing corners, and ``y`` is held at V_R,n so that the output copy's cascode drain matches the input device's.
-     - The ``step`` bench's ratio row, 0.004 to 0.016 % with ``y`` at V_R,n on the bank's biases. With ``y`` at 0.6 V instead, the ratio missed its 0.1 % at five hot or slow corners on the schematic (0.105 to 0.181 %). The ``static`` bench at both ends of the stated compliance range is not built yet (step 4).
+     - The ``step`` bench's ratio row, 0.001 to 0.005 % with ``y`` at V_R,n on the bank's biases. With ``y`` at 0.6 V instead, the ratio missed its 0.1 % at five hot or slow corners on the schematic (0.105 to 0.181 %). The ``static`` bench at both ends of the stated compliance range is not built yet (step 4).
    * - R7
      - At I_ref = 10 nA a fixed R_z no longer places the zero and the loop oscillates.
      - moderate
      - R_z is four fingers of a replica whose gate sits one replica V_GS above the OTA output at a current derived from the bank, so its conductance follows I_ref.
-     - ``benches/review/branch_step_10n.sp``: a 5 to 15 nA step at I_ref = 10 nA settles within 0.1 nA in 32.9 to 40.5 µs with no ripple in its last 100 µs at the four corners. Both figures are held to hand calculations in ``tests/test_review.py``.
+     - Not met now. ``benches/review/branch_step_10n.sp`` settled in 32.9 to 40.5 µs with the first hand sizes on a one-unit bank diode and stand-in biases. With the tool's sizes on the regulated bank at 10 nA the copy rings with 125 to 633 pA in its last 100 µs at the four corners (finding N14). Both figures are held to hand calculations in ``tests/test_review.py``.
    * - R8
      - A slow transient ramp that finds the threshold takes 1 to 2 minutes a corner on the extracted neuron.
      - moderate
@@ -177,7 +177,7 @@ Findings of this work
      - The diode of two units in series by two in parallel is not the structure of a one-unit copy, and each copy reads 3.7 % high at tt_27, 3.9 % at ss_m40 and 3.6 % at ff_85 (``benches/review/run benches/review/bank_ratio.sp tt 27 ss -40 ff 85``). Four active references put about 15 % of I_ref on ``y``.
      - serious
      - The regulated bank replaces the stacked diode. Its input device is one unit under one cascode, the structure of every reference, and the OTA holds its drain at V_R,p. The input device has no more area than a copy, so the sizing step counts its mismatch in full.
-     - The project row ``bank_ratio``, 0.0004 to 0.0015 % at 15 corners on the extracted bank. The deck ``benches/review/bank_ratio.sp`` stays as the case that shows the stacked diode's error.
+     - The project row ``bank_ratio``, 0.0009 to 0.0020 % at 15 corners on the extracted bank. The deck ``benches/review/bank_ratio.sp`` stays as the case that shows the stacked diode's error.
    * - N2
      - Driven by ``s_a`` and ``s_ab``, both switches of a steering pair are off around the crossing, because their sources sit near mid-supply. The OR-sum reference is then open, and the kick bench read 3.8 % at tt_27 on the schematic, with the unfiltered reference current, before the fix.
      - serious
@@ -194,7 +194,7 @@ Findings of this work
      - The sizing reads g_m/I_D from the tables and uses the inversion column only as a label.
      - The table points are held against separate operating points (``tests/test_characterise.py``). Step 2 holds its predictions against ngspice.
    * - N5
-     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device (four fingers of 1/20 µm) has a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners, and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners with the bank's biases the small steps take 320 to 1731 ns, the step from 0 takes 1.41 to 2.16 µs and the step back to 0 takes 3.43 µs at best. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
+     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device (four fingers of 1/20 µm) has a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners, and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners with the bank's biases and the tool's sizes the small steps take 1323 to 3477 ns, the step from 0 takes 2.18 to 3.98 µs and the step back to 0 stays outside the band for the whole 4 µs. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
      - serious
      - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). The sizing step has to trade matching against speed, or the plan has to change, for example to an input held by its cascode with the mirror kept diode-connected, which needs a reviewer.
      - The ``branch_settling`` row of ``signoff/or_neuron.toml``.
@@ -212,9 +212,9 @@ Findings of this work
      - The replica that biases R_z sits one V_GS above the OTA output, near 1.7 V at fs_m40. Fed from a bank copy, that copy fell into triode in a step and moved the bank reference by 1.8 %.
      - serious
      - The replica is fed from a local PMOS mirror biased from the OTA's NMOS bias, and no bank copy in the branch has a drain that swings.
-     - The project row ``decision_settling_bank_kick``, 0.111 to 0.163 % at 15 corners on the extracted cells.
+     - The project row ``decision_settling_bank_kick``, 0.148 to 0.171 % at 15 corners on the extracted cells.
    * - N9
-     - The regulated bank cannot wake within 1.5 µs. Its input device, one unit of 4/20 µm, passes its gate to its drain current only up to about its transit frequency, so the loop must cross below it, 0.59 to 0.67 MHz at 57° of margin over the four sizing corners (``benches/review/run benches/review/bank_loop.sp tt -40 tt 27 ss -40 ff 85``). The zero of R_z with the gate line, about 14 pF with four branches, must sit lower still, and the references follow the line with R_z·C_line. The ``bank_wake`` bench gives 9354 ns at best (ff_m40) and 14003 ns at worst (ss_85) on the extracted cell. A line tail of 100 ns with R_z of 7.7 kΩ gave −55 to −64° of margin on the schematic, in a run made while designing the cell and not in the project.
+     - The regulated bank cannot wake within 1.5 µs. Its input device, one unit of 4/20 µm, passes its gate to its drain current only up to about its transit frequency, so the loop must cross below it, 0.59 to 0.67 MHz at 57° of margin over the four sizing corners (``benches/review/run benches/review/bank_loop.sp tt -40 tt 27 ss -40 ff 85``). The zero of R_z with the gate line, about 14 pF with four branches, must sit lower still, and the references follow the line with R_z·C_line. The ``bank_wake`` bench gave 9354 to 14003 ns on the extracted cell as first drawn, and gives 9867 to 16669 ns with the tool's wider units. A line tail of 100 ns with R_z of 7.7 kΩ gave −55 to −64° of margin on the schematic, in a run made while designing the cell and not in the project.
      - serious
      - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). A shorter input device trades the bank's mismatch against speed, which is the sizing step's to decide, and a buffer between the loop and the gate line changes the plan, which needs a reviewer.
      - The ``bank_wake`` row of ``signoff/or_neuron.toml``, and ``tests/test_wake.py`` for the measurement, held to a first-order lag by hand.
@@ -227,9 +227,19 @@ Findings of this work
      - The bank's first cascode-gate stack, a quarter-size replica over one long triode device, put ``vcasn`` at 0.91 V. The branches' matched drains then fell to 0.19 V at 2·I_ref, in triode, and the ``step`` bench on the bank's biases read a ratio of 0.18 % at tt_27, 0.24 % at tt_m40, 0.40 % at ss_m40 and 0.33 % at fs_85 on the schematic, against 0.1 %. These runs were made while designing the bank and are not in the project.
      - serious
      - Three triode devices in series under the replica. ``vcasn`` is 1.12 to 1.17 V over the four sizing corners (``benches/review/run benches/review/bank_loop.sp``), and V_R,n keeps its one device.
-     - The ``step`` bench now takes its biases from the bank, and its ``branch_ratio`` row reads 0.004 to 0.016 % at 15 corners on the extracted cells.
+     - The ``step`` bench now takes its biases from the bank, and its ``branch_ratio`` row reads 0.001 to 0.005 % at 15 corners on the extracted cells.
    * - N12
      - With the comparator node's low clamp on the stand-in 1.3 V, the node stopped at 0.62 to 0.68 V, inside the inverter's trip range of 0.57 to 0.69 V, and ``s_a`` did not decide at 1.125·I_ref at tt_27 on the schematic, in a run made while wiring the branch to the bank and not in the project.
      - serious
      - The neuron ties ``clamp_low`` to ``vcasn`` and ``clamp_high`` to ``vcasp``. The node then swings from 0.15 to 1.28 V and ``s_a`` decides at five corners on the schematic.
      - The ``kick`` and ``step`` benches tie the clamps so. The threshold row comes with the ``decision`` bench (step 4).
+   * - N13
+     - The mismatch row and the loops' margin cannot be met together. ``swathsizer size`` needs matched devices of 2 by 20 µm segments to reach 3σ = 3.2 % at tt_m40, and their drain current then lags their gate so much that the tool's model keeps at most 27.6° for the branch loop inside the search (8 zero fingers, 24 capacitors) and 44.6° for a bank of such units. Held at 45° at every sizing corner and input, the tool takes input devices of 2.5/20 µm and bank units of 5.5/20 µm and predicts 3σ = 6.2 % at tt_m40 against the 4 % row (``doc/sizing.md``). A first model without the transcapacitance chose the stacked devices. Their bank loop measured 43.6 to 44.7° in the AC run, which the model with it reads within 2°.
+     - serious
+     - None within this plan. The tool reports the row unmet by its factor, and its loop model carries the input device's transcapacitance, 0.3 of C_gg, fitted to the AC runs of both loops at tt_m40 and ff_85. Meeting the row needs a loop whose crossing does not sit near the input device's transit frequency, which changes the plan and needs a reviewer.
+     - ``tests/test_predict.py`` holds the predicted margins to the AC runs at tt_27 and ss_m40 within 10°. The ``montecarlo`` bench of the neuron, not built yet (step 4), will judge the row.
+   * - N14
+     - At I_ref = 10 nA the branch on the regulated bank's biases rings. ``benches/review/branch_step_10n.sp`` reads 125 to 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85 and does not settle within 0.1 nA, while a behavioural branch on the same bank reads its own 4 pA. The branch's review decks had run on a one-unit bank diode and stand-in biases, which no longer matched the bank's units once the tool resized them. They now take the bank, its biases and the neuron's clamp ties.
+     - serious
+     - None yet. The branch's loop at 10 nA on the bank's biases is the next thing to run in AC.
+     - ``benches/review/branch_step_10n.sp``, which a fix must bring back under 0.1 nA with no ripple.

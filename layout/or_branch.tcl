@@ -3,18 +3,36 @@
 namespace eval or_branch {}
 
 # A diffusion run from a rail strip: each piece is n fingers of one device, in units of two fingers
-# that share the drain. A piece of odd n ends on its drain.
-proc or_branch::run {type w l rail pieces} {
+# that share the drain. A piece of odd n ends on its drain. A finger of a piece with series s is s
+# segments, whose inner strips are named after the drain, the tag and the finger.
+proc or_branch::run {type w l rail pieces {tag ""}} {
     set strips [list $rail]
     set gates {}
     foreach piece $pieces {
-        lassign $piece drain gate n
+        lassign $piece drain gate n series
+        if {$series eq ""} {
+            set series 1
+        }
         for {set k 1} {$k <= $n} {incr k} {
+            for {set j 1} {$j < $series} {incr j} {
+                lappend gates $gate
+                lappend strips "${drain}_${tag}${k}_$j"
+            }
             lappend gates $gate
             lappend strips [expr {$k % 2 ? $drain : $rail}]
         }
     }
     return [rows::group $type $w $l $strips $gates]
+}
+
+# A series chain of n segments from source to drain on one diffusion, inner strips named after the drain.
+proc or_branch::chain {type w l source gate drain n} {
+    set strips [list $source]
+    for {set j 1} {$j < $n} {incr j} {
+        lappend strips "${drain}_$j"
+    }
+    lappend strips $drain
+    return [rows::group $type $w $l $strips [lrepeat $n $gate]]
 }
 
 # Element k of n of a series chain from the rail to the drain, its inner nodes named drain_1 and up
@@ -92,7 +110,11 @@ proc or_branch::draw {sizes} {
         lassign [set $group] $group.w $group.l
     }
     set mirror_fingers [dict get $sizes or_branch.mirror.fingers]
+    set mirror_series [dict get $sizes or_branch.mirror.series]
     set copy_fingers [dict get $sizes or_branch.copies.fingers]
+    set copy_series [dict get $sizes or_branch.copies.series]
+    set bank_copy_series [dict get $sizes or_branch.bank_copy.series]
+    set floor_copy_series [dict get $sizes or_branch.floor_copy.series]
     set reference_series [dict get $sizes or_branch.references.series]
     set degeneration_series [dict get $sizes or_branch.degeneration.series]
     set zero_fingers [dict get $sizes or_branch.zero.fingers]
@@ -105,12 +127,16 @@ proc or_branch::draw {sizes} {
     # The lower row is a dummy with half of M, then C, then half of O with a dummy, each on a
     # diffusion of its own. The upper row is the same turned end for end with S for C, so that M and
     # O have half their fingers in either row at mirrored places and C and S share the middle column.
+    # Stacked fingers keep their segments side by side on the diffusion; the rows' inner strips carry
+    # the row's tag so that no two share a net.
     set half [expr {$mirror_fingers / 2}]
-    set mirror_row [list \
-        [run nfet ${mirror.w} ${mirror.l} vss [list {vss vss 1} [list md fast $half]]] \
-        [run nfet ${copies.w} ${copies.l} vss [list [list cd gate $copy_fingers]]] \
-        [run nfet ${mirror.w} ${mirror.l} vss [list [list od gate $half] {vss vss 1}]]]
-    set matched_n [rows::matched ptap vss $mirror_row [turned $mirror_row {cd sd}]]
+    foreach tag {a b} copy {cd sd} {
+        set mirror_row($tag) [list \
+            [run nfet ${mirror.w} ${mirror.l} vss [list {vss vss 1} [list md fast $half $mirror_series]] $tag] \
+            [run nfet ${copies.w} ${copies.l} vss [list [list $copy gate $copy_fingers $copy_series]] $tag] \
+            [run nfet ${mirror.w} ${mirror.l} vss [list [list od gate $half $mirror_series] {vss vss 1}] $tag]]
+    }
+    set matched_n [rows::matched ptap vss $mirror_row(a) [turned $mirror_row(b)]]
 
     # MATCHED PMOS ARRAY
     # The chains' odd elements fill the lower row and their even elements the upper row, each
@@ -174,14 +200,21 @@ proc or_branch::draw {sizes} {
         [rows::group pfet ${ota_load.w} ${ota_load.l} {load vdd fast} {load load}] \
         [rows::group pfet ${zero_mirror.w} ${zero_mirror.l} {pz vdd vz} {pz pz}]]]
     set bank_p [rows::segment ntap vdd [list \
-        [single pfet ${bank_copy.w} ${bank_copy.l} vdd bank nb] \
-        [single pfet ${floor_copy.w} ${floor_copy.l} vdd bank vfl]]]
-    # Each gate capacitor is drawn as split fingers of 1/split its width, in parallel.
+        [chain pfet ${bank_copy.w} ${bank_copy.l} vdd bank nb $bank_copy_series] \
+        [chain pfet ${floor_copy.w} ${floor_copy.l} vdd bank vfl $floor_copy_series]]]
+    # Each gate capacitor is drawn as split fingers of 1/split its width, in parallel, half of them
+    # in either row of a band of their own.
     set split 2
-    set capacitor [rows::segment ntap vdd [list \
-        [rows::group pfet [expr {${gate_capacitor.w} / $split}] ${gate_capacitor.l} \
-            [lrepeat [expr {$capacitor_fingers * $split + 1}] vdd] \
-            [lrepeat [expr {$capacitor_fingers * $split}] gate]]]]
+    set total [expr {$capacitor_fingers * $split}]
+    set lower_count [expr {($total + 1) / 2}]
+    foreach side {lower upper} count [list $lower_count [expr {$total - $lower_count}]] {
+        set capacitor($side) {}
+        if {$count > 0} {
+            set capacitor($side) [list [rows::segment ntap vdd [list \
+                [rows::group pfet [expr {${gate_capacitor.w} / $split}] ${gate_capacitor.l} \
+                    [lrepeat [expr {$count + 1}] vdd] [lrepeat $count gate]]]]]
+        }
+    }
 
     # COMPARATOR, CLAMPS AND POWER-DOWN
     set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd]]
@@ -214,8 +247,8 @@ proc or_branch::draw {sizes} {
     set bands [list \
         [rows::band [list $matched_n] [list $cascodes] {}] \
         [rows::band [list $matched_p] [list $ota_n $zero_n] [list $ota_p $bank_p]] \
-        [rows::band {} [concat $comparator $sum_steering $out_steering] \
-            [list $degeneration $capacitor]]]
+        [rows::band {} [concat $comparator $sum_steering $out_steering] [list $degeneration]] \
+        [rows::band {} $capacitor(lower) $capacitor(upper)]]
     return [rows::stack or_branch $bands $ports \
         {vss md od cd sd fast gate vz vfl fl nb ta tb load sum vcasn ca ns no en_b s_a s_ab co co_dump
          y y_dump g clamp_low clamp_high vdd bank pc ps vcasp ref en}]

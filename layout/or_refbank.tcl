@@ -10,7 +10,7 @@ proc or_refbank::draw {sizes} {
         set $group [list [dict get $sizes or_refbank.$group.w] [dict get $sizes or_refbank.$group.l]]
         lassign [set $group] $group.w $group.l
     }
-    foreach {group key} {zero_feed fingers zero fingers startup_pull fingers detector fingers
+    foreach {group key} {unit series bias_copy series zero_feed fingers zero fingers startup_pull fingers detector fingers
                          casp_diode series casn_low series threshold series
                          degeneration series} {
         set $group.$key [dict get $sizes or_refbank.$group.$key]
@@ -23,15 +23,40 @@ proc or_refbank::draw {sizes} {
     }
 
     # MATCHED PMOS ARRAY
-    # Each unit has one finger in either row at places mirrored about the array's centre, so every
-    # unit has the array's centroid. Pairs of units share their source strip, and a dummy ends each row.
+    # Four rows in two bands. Each unit has one finger in a lower-half row and one in an upper-half
+    # row, at places mirrored about the centre of the four rows, so every unit has the array's
+    # centroid: rows from the bottom are I R1 R2, R3 R4 T, then those two turned end for end in the
+    # reverse order. Pairs of units share their source strip, and a dummy ends each row. A finger of
+    # a stacked unit is its segments side by side, inner strips tagged by row.
     set dummy [or_branch::single pfet ${unit.w} ${unit.l} vdd vdd vdd]
-    set lower [list $dummy \
-        [rows::group pfet ${unit.w} ${unit.l} {di vdd d1} {fast bank}] \
-        [rows::group pfet ${unit.w} ${unit.l} {d2 vdd d3} {bank bank}] \
-        [rows::group pfet ${unit.w} ${unit.l} {d4 vdd dt} {bank bank}] \
-        $dummy]
-    set matched [rows::matched ntap vdd $lower [or_branch::turned $lower]]
+    foreach tag {a b c d} units {{di fast d1 bank d2 bank} {d3 bank d4 bank dt bank}
+                                 {d3 bank d4 bank dt bank} {di fast d1 bank d2 bank}} {
+        lassign $units left left_gate right right_gate single single_gate
+        set strips [list $left]
+        set gates {}
+        for {set j 1} {$j < ${unit.series}} {incr j} {
+            lappend strips "${left}_${tag}_$j"
+            lappend gates $left_gate
+        }
+        lappend strips vdd
+        lappend gates $left_gate
+        for {set j [expr {${unit.series} - 1}]} {$j >= 1} {incr j -1} {
+            lappend strips "${right}_${tag}_$j"
+            lappend gates $right_gate
+        }
+        lappend strips $right
+        lappend gates $right_gate
+        set pair [rows::group pfet ${unit.w} ${unit.l} $strips $gates]
+        set strips [list vdd]
+        for {set j 1} {$j < ${unit.series}} {incr j} {
+            lappend strips "${single}_${tag}_$j"
+        }
+        lappend strips $single
+        set lone [rows::group pfet ${unit.w} ${unit.l} $strips [lrepeat ${unit.series} $single_gate]]
+        set row($tag) [list $dummy $pair $lone $dummy]
+    }
+    set matched_low [rows::matched ntap vdd $row(a) $row(b)]
+    set matched_high [rows::matched ntap vdd [or_branch::turned $row(c)] [or_branch::turned $row(d)]]
 
     # CASCODES
     set cascodes [rows::segment ntap vdd [lmap {source drain} {di iref d1 r1 d2 r2 d3 r3 d4 r4 dt t} {
@@ -65,8 +90,9 @@ proc or_refbank::draw {sizes} {
         [or_branch::single pfet ${ota_pair.w} ${ota_pair.l} tb vrp fast] \
         [or_branch::single pfet ${input_capacitor.w} ${input_capacitor.l} vdd iref vdd]]]
     set bias_p [rows::segment ntap vdd [list \
-        [rows::group pfet ${bias_copy.w} ${bias_copy.l} {nb vdd vcasn} {bank bank}] \
-        [or_branch::single pfet ${bias_copy.w} ${bias_copy.l} vdd bank vrn] \
+        [or_branch::chain pfet ${bias_copy.w} ${bias_copy.l} vdd bank nb ${bias_copy.series}] \
+        [or_branch::chain pfet ${bias_copy.w} ${bias_copy.l} vdd bank vcasn ${bias_copy.series}] \
+        [or_branch::chain pfet ${bias_copy.w} ${bias_copy.l} vdd bank vrn ${bias_copy.series}] \
         [rows::group pfet ${casp_diode.w} ${casp_diode.l} $casp_strips \
             [lrepeat ${casp_diode.series} vcasp]] \
         [or_branch::single pfet ${vrp_diode.w} ${vrp_diode.l} vdd vrp vrp] \
@@ -122,7 +148,8 @@ proc or_refbank::draw {sizes} {
     # FLOOR PLAN
     set ports {iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss}
     set bands [list \
-        [rows::band [list $matched] [list $cascodes] {}] \
+        [rows::band [list $matched_low] [list $cascodes] {}] \
+        [rows::band [list $matched_high] {} {}] \
         [rows::band {} [list $bias_n] [list $ota_p $bias_p]] \
         [rows::band {} [list $startup_n] [list $startup_p]]]
     return [rows::stack or_refbank $bands $ports \

@@ -4,7 +4,7 @@ import sys
 
 import jinja2
 
-from swathsizer import pelgrom, report, tables
+from swathsizer import pelgrom, report, sizing, tables
 from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
 from swathsizer.netlist import NetlistError, build_netlists, write_netlists
 from swathsizer.ngspice import SimulationError, available_cores
@@ -64,6 +64,12 @@ def make_parser():
     fit.add_argument("--work", metavar="DIR", default="build/pelgrom", help="run folders (default build/pelgrom)")
     fit.add_argument("--jobs", metavar="N", type=positive, help="parallel ngspice runs (default the cores available)")
 
+    size = commands.add_parser("size", help="size the OR neuron from a requirement file and write its sizes")
+    size.add_argument("requirements", metavar="REQUIREMENTS", help="requirement file, such as requirements/or_neuron.toml")
+    size.add_argument("--out", metavar="FILE", default="designs/or_neuron/sizes.toml",
+                      help="sizes file (default designs/or_neuron/sizes.toml)")
+    size.add_argument("--report", metavar="FILE", default="doc/sizing.md", help="sizing report (default doc/sizing.md)")
+
     report = commands.add_parser("report", help="write the characterisation report from the tables and the fit")
     report.add_argument("--data", metavar="DIR", default="data/sky130", help="tables and fit (default data/sky130)")
     report.add_argument("--limits", metavar="FILE", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
@@ -107,6 +113,17 @@ def run_pelgrom(arguments):
     return EXIT_UNMET if missed else 0
 
 
+def run_size(arguments):
+    sizes, candidate, predictions, rows, wall = sizing.size(arguments.requirements)
+    requirements = sizing.read_requirements(arguments.requirements)
+    text = sizing.sizes_text(sizes, candidate, predictions, rows, arguments.requirements)
+    report_text = sizing.report_text(sizes, candidate, predictions, rows, arguments.requirements, wall, requirements)
+    print(sizing.write_sizes(text, arguments.out))
+    print(sizing.write_sizes(report_text, arguments.report))
+    print(f"size: {candidate} candidate in {wall:.0f} s", file=sys.stderr)
+    return 0
+
+
 def run_report(arguments):
     corners = read_corners(arguments.limits)
     print(report.write_report(arguments.data, corners, arguments.out))
@@ -127,6 +144,8 @@ def main(argv=None):
             return run_pelgrom(arguments)
         if arguments.command == "report":
             return run_report(arguments)
+        if arguments.command == "size":
+            return run_size(arguments)
     except (UsageError, NetlistError, KitError, SimulationError, tables.TableError, jinja2.TemplateError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"swathsizer: {message}", file=sys.stderr)

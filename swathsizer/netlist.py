@@ -23,6 +23,7 @@ RATIO_TOLERANCE = 0.005
 FINGERS_PER_UNIT = 2
 
 TEMPLATE_SUFFIX = ".spice.j2"
+CANDIDATES = ("plain", "regulated")
 
 ENVIRONMENT = jinja2.Environment(
     loader=jinja2.PackageLoader("swathsizer", "templates"),
@@ -139,9 +140,11 @@ def check_or_branch(branch, refbank):
         raise NetlistError(f"or_branch.copies.l is {copies['l']} um but must equal or_branch.mirror.l, {mirror['l']} um")
     if not math.isclose(references["l"], unit["l"], rel_tol=1e-9):
         raise NetlistError(f"or_branch.references.l is {references['l']} um but must equal or_refbank.unit.l, {unit['l']} um")
+    if copies["series"] != mirror["series"]:
+        raise NetlistError(f"or_branch.copies.series is {copies['series']} but must equal or_branch.mirror.series, {mirror['series']}")
     copy_ratio = copies["w"] * copies["fingers"] / (mirror["w"] * mirror["fingers"])
 
-    reference_ratio = references["w"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
+    reference_ratio = references["w"] * unit["series"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
     mismatch = abs(copy_ratio / reference_ratio - 1)
     if mismatch > RATIO_TOLERANCE:
         raise NetlistError(
@@ -169,8 +172,15 @@ def check_sizes(sizes, cells=None):
         raise NetlistError(f"no kit given, and it must be kit = \"{KIT}\"")
     if sizes["kit"] != KIT:
         raise NetlistError(f"kit {sizes['kit']!r} is not supported, as swathsizer sizes for {KIT} only")
+    # the sizing tool's choice and predictions ride along and are not netlisted
+    if sizes.get("candidate", "regulated") not in CANDIDATES:
+        raise NetlistError(f"candidate {sizes['candidate']!r} is not one of {', '.join(CANDIDATES)}")
+    if not isinstance(sizes.get("prediction", {}), dict):
+        raise NetlistError("prediction must be a table of rows")
     for key in sizes:
-        if key != "kit" and key not in templates:
+        if key in ("kit", "candidate", "prediction"):
+            continue
+        if key not in templates:
             raise NetlistError(f"{key} is not a cell with a template (cells are {', '.join(sorted(templates))})")
 
     present = [cell for cell in sorted(templates) if cell in sizes]

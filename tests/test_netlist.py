@@ -63,9 +63,7 @@ for gate in ("L1", "L2", "A1"):
     for device in ("P1", "P2"):
         REFBANK_GROUPS[gate + device] = "logic_p"
 # Instances of one group whose count is not its fingers or series
-REFBANK_COUNTS = {
-    "I": 2, "R1": 2, "R2": 2, "R3": 2, "R4": 2, "T": 2, "DUMMY": 4, "SC": 1, "ZR": 1,
-}
+REFBANK_COUNTS = {"DUMMY": 4, "SC": 1, "ZR": 1}
 
 
 @pytest.fixture(autouse=True)
@@ -116,16 +114,19 @@ def test_committed_sizes_write_both_netlists(tmp_path, capsys):
 
     mirror = sizes["or_branch"]["mirror"]
     input_and_copy = [instance for instance in branch if prefix(instance.name) in ("M", "O")]
-    assert len(input_and_copy) == 2 * mirror["fingers"]
+    assert len(input_and_copy) == 2 * mirror["fingers"] * mirror["series"]
     assert {(instance.w, instance.l) for instance in input_and_copy} == {(mirror["w"], mirror["l"])}
 
-    fingers = {group: table.get("fingers", table.get("series", 1)) for group, table in sizes["or_branch"].items()}
+    fingers = {group: table.get("fingers", 1) * table.get("series", 1) for group, table in sizes["or_branch"].items()}
     expected = {name: fingers[group] for name, group in BRANCH_GROUPS.items()}
     expected.update(BRANCH_COUNTS)
     assert Counter(prefix(instance.name) for instance in branch) == expected
-    fingers = {group: table.get("fingers", table.get("series", 1)) for group, table in sizes["or_refbank"].items()}
+    fingers = {group: table.get("fingers", 1) * table.get("series", 1) for group, table in sizes["or_refbank"].items()}
     expected = {name: fingers[group] for name, group in REFBANK_GROUPS.items()}
     expected.update(REFBANK_COUNTS)
+    # every unit is two fingers of its stack
+    for name in ("I", "R1", "R2", "R3", "R4", "T"):
+        expected[name] = 2 * sizes["or_refbank"]["unit"]["series"]
     assert Counter(prefix(instance.name) for instance in refbank) == expected
 
     for cell, instances, groups in (("or_branch", branch, BRANCH_GROUPS), ("or_refbank", refbank, REFBANK_GROUPS)):
@@ -257,9 +258,34 @@ def test_reference_copies_are_series_chains(tmp_path, capsys):
     out = tmp_path / "netlist"
     assert run_netlist(SIZES, out, capsys)[0] == 0
     nodes = {instance.name: instance.nodes for instance in read_instances((out / "or_branch.spice").read_text())}
+    series = tomllib.loads(committed_text())["or_branch"]["references"]["series"]
     assert nodes["XPC_1"] == ("pc_1", "bank", "vdd", "vdd")
-    assert nodes["XPC_2"] == ("pc", "bank", "pc_1", "vdd")
-    assert nodes["XPS_2"] == ("ps", "bank", "ps_1", "vdd")
+    for k in range(2, series):
+        assert nodes[f"XPC_{k}"] == (f"pc_{k}", "bank", f"pc_{k - 1}", "vdd")
+    assert nodes[f"XPC_{series}"] == ("pc", "bank", f"pc_{series - 1}", "vdd")
+    assert nodes[f"XPS_{series}"] == ("ps", "bank", f"ps_{series - 1}", "vdd")
+
+
+def test_matched_fingers_are_stacks_of_segments(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    text = edited(edited(committed_text(), "or_branch.mirror", "series", "2"), "or_branch.copies", "series", "2")
+    sizes.write_text(text)
+    out = tmp_path / "netlist"
+    assert run_netlist(sizes, out, capsys) == (0, "")
+    instances = read_instances((out / "or_branch.spice").read_text())
+    nodes = {instance.name: instance.nodes for instance in instances}
+    # the first finger of the input device: from vss through its inner node to md
+    assert nodes["XM_1"] == ("md_1_1", "fast", "vss", "vss")
+    assert nodes["XM_2"] == ("md", "fast", "md_1_1", "vss")
+    fingers = tomllib.loads(text)["or_branch"]["mirror"]["fingers"]
+    assert len([instance for instance in instances if prefix(instance.name) == "M"]) == 2 * fingers
+
+
+def test_copies_stacked_unlike_the_mirror_are_refused(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(edited(committed_text(), "or_branch.copies", "series", "2"))
+    code, error = run_netlist(sizes, tmp_path / "netlist", capsys)
+    assert code == 2 and "or_branch.copies.series" in error
 
 
 def test_steering_pairs_are_driven_make_before_break(tmp_path, capsys):

@@ -138,9 +138,10 @@ def test_loop_margin_against_a_hand_calculation(tmp_path):
     # sense drives a one-pole transconductor into a, and a drives a sink on sum, whose own pole is
     # R_S against C_S plus the deck's 50 fF, so the loop gain is two real poles with a DC gain of 100
     g1, r1, c1, g2, rs, cs = 1e-4, 1e5, 1e-9, 1e-5, 1e6, 0.95e-12
+    # the loop is referred to a node of its own, since vrn comes from the bank and is not ideal
     branch = (
-        f"GONE 0 a sense vrn {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
-        f"GTWO sum 0 a 0 {g2}\nRS sum vrn {rs}\nCS sum vrn {cs}\nVPASS ref y 0\n"
+        f"VLOCAL local 0 0.9\nGONE 0 a sense local {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
+        f"GTWO sum 0 a 0 {g2}\nRS sum local {rs}\nCS sum local {cs}\nVPASS ref y 0\n"
     )
     code, output = review(with_branch(tmp_path, "branch_loop.sp", branch), "tt", "27")
     assert code == 0, output
@@ -164,10 +165,11 @@ def test_loop_margin_against_a_hand_calculation(tmp_path):
 
 def test_ten_nanoamp_step_against_a_hand_calculation(tmp_path):
     # the copy follows x + w through a 20 us lag with a 2 pA sine on top, so it settles within 0.1 nA
-    # of 15 nA after tau ln(10 nA / 0.1 nA) and swings 4 pA at the end
+    # of 15 nA after tau ln(10 nA / 0.1 nA) and swings 4 pA at the end; x + w flows into a node of the
+    # stand-in's own and not into the bank's vrn
     tau, sine = 20e-6, 2e-12
     branch = (
-        "VREAD sum vrn 0\nBTARGET target 0 V = i(VREAD) * 1e9\nRLAG target lag 1k\n"
+        "VLOCAL local 0 0.9\nVREAD sum local 0\nBTARGET target 0 V = i(VREAD) * 1e9\nRLAG target lag 1k\n"
         f"CLAG lag 0 {tau / 1e3}\nBCOPY y 0 I = v(lag) * 1e-9\nISINE y 0 SIN(0 {sine} 100k)\nVPASS ref y 0\n"
     )
     code, output = review(with_branch(tmp_path, "branch_step_10n.sp", branch), "tt", "27")

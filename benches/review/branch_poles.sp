@@ -6,6 +6,7 @@
 .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .temp TEMP
 .include REPO/build/netlist/or_branch.spice
+.include REPO/build/netlist/or_refbank.spice
 .param iref = 1u
 VDD vdd 0 1.8
 VSS vss 0 0
@@ -13,31 +14,59 @@ VBENCH bench 0 1.8
 VEN en 0 1.8
 VENB en_b 0 0
 VG g 0 1.8
-VRN vrn 0 0.8
-VCASN vcasn 0 1.15
-VCASP vcasp 0 0.4
-VLOW clamp_low 0 1.3
-VHIGH clamp_high 0 0.25
-IBANK bank 0 {iref}
-XBANK1 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
-XBANK2 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
+* BANK, ITS BIASES AND ITS REFERENCES INTO A HELD NODE
+IBANK iref 0 {iref}
+XREFBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+VR1 r1 rest 0
+VR2 r2 rest 0
+VR3 r3 rest 0
+VR4 r4 rest 0
+VRT t rest 0
+VREST rest 0 0.8
+* V_R,n for the held nodes
+EHOLD held 0 vrn 0 1
+* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* current. These guesses steer the operating point to the released, working state.
+.nodeset v(xrefbank.released)=1.8 v(xrefbank.held)=0 v(xrefbank.arm)=0 v(xrefbank.flag)=1.8 v(bank)=0.5 v(xrefbank.fast)=0.5 v(iref)=0.4
 
 * CLOSED LOOP
 IIN bench sum {1.125*iref}
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
-VY y 0 0.8
-VYD y_dump 0 0.8
+VY y held 0
+VYD y_dump held 0
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 
 .control
 op
-let transconductance = @m.xbranch.xm_1.msky130_fd_pr__nfet_01v8[gm] + @m.xbranch.xm_2.msky130_fd_pr__nfet_01v8[gm] + @m.xbranch.xm_3.msky130_fd_pr__nfet_01v8[gm] + @m.xbranch.xm_4.msky130_fd_pr__nfet_01v8[gm]
-let input_gate = @m.xbranch.xm_1.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xm_2.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xm_3.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xm_4.msky130_fd_pr__nfet_01v8[cgg]
-let gate_line = @m.xbranch.xo_1.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xo_2.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xo_3.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xo_4.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xcg_1.msky130_fd_pr__pfet_01v8[cgg] + @m.xbranch.xcg_2.msky130_fd_pr__pfet_01v8[cgg] + @m.xbranch.xcg_3.msky130_fd_pr__pfet_01v8[cgg] + @m.xbranch.xcg_4.msky130_fd_pr__pfet_01v8[cgg] + @m.xbranch.xc_1.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xs_1.msky130_fd_pr__nfet_01v8[cgg]
-let conductance = @m.xbranch.xz_1.msky130_fd_pr__nfet_01v8[gds] + @m.xbranch.xz_2.msky130_fd_pr__nfet_01v8[gds] + @m.xbranch.xz_3.msky130_fd_pr__nfet_01v8[gds] + @m.xbranch.xz_4.msky130_fd_pr__nfet_01v8[gds]
+* Instance numbers of each group in the committed sizes; tests/test_review.py holds them to sizes.toml.
+set inputs = ( 1 2 3 4 )
+set outputs = ( 1 2 3 4 )
+set comparators = ( 1 )
+set capacitors = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 )
+set zeros = ( 1 2 3 4 5 6 7 8 )
+let transconductance = 0
+let input_gate = 0
+foreach k $inputs
+  let transconductance = transconductance + @m.xbranch.xm_{$k}.msky130_fd_pr__nfet_01v8[gm]
+  let input_gate = input_gate + @m.xbranch.xm_{$k}.msky130_fd_pr__nfet_01v8[cgg]
+end
+let gate_line = 0
+foreach k $outputs
+  let gate_line = gate_line + @m.xbranch.xo_{$k}.msky130_fd_pr__nfet_01v8[cgg]
+end
+foreach k $comparators
+  let gate_line = gate_line + @m.xbranch.xc_{$k}.msky130_fd_pr__nfet_01v8[cgg] + @m.xbranch.xs_{$k}.msky130_fd_pr__nfet_01v8[cgg]
+end
+foreach k $capacitors
+  let gate_line = gate_line + @m.xbranch.xcg_{$k}.msky130_fd_pr__pfet_01v8[cgg]
+end
+let conductance = 0
+foreach k $zeros
+  let conductance = conductance + @m.xbranch.xz_{$k}.msky130_fd_pr__nfet_01v8[gds]
+end
 let gm_us = transconductance * 1e6
 let input_gate_pf = input_gate * 1e12
 let transit_mhz = transconductance / input_gate / (2 * pi) / 1e6

@@ -6,6 +6,7 @@
 .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .temp TEMP
 .include REPO/build/netlist/or_branch.spice
+.include REPO/build/netlist/or_refbank.spice
 .param iref = 10n
 VDD vdd 0 1.8
 VSS vss 0 0
@@ -13,23 +14,29 @@ VBENCH bench 0 1.8
 VEN en 0 1.8
 VENB en_b 0 0
 VG g 0 1.8
-VRN vrn 0 0.8
-VCASN vcasn 0 1.15
-VCASP vcasp 0 0.4
-VLOW clamp_low 0 1.3
-VHIGH clamp_high 0 0.25
 VIREF iref_value 0 {iref}
-IBANK bank 0 {iref}
-XBANK1 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
-XBANK2 bank bank vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20
+* BANK, ITS BIASES AND ITS REFERENCES INTO A HELD NODE
+IBANK iref 0 {iref}
+XREFBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+VR1 r1 rest 0
+VR2 r2 rest 0
+VR3 r3 rest 0
+VR4 r4 rest 0
+VRT t rest 0
+VREST rest 0 0.8
+* V_R,n for the held nodes
+EHOLD held 0 vrn 0 1
+* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* current. These guesses steer the operating point to the released, working state.
+.nodeset v(xrefbank.released)=1.8 v(xrefbank.held)=0 v(xrefbank.arm)=0 v(xrefbank.flag)=1.8 v(bank)=0.5 v(xrefbank.fast)=0.5 v(iref)=0.4
 
 * BRANCH
 IIN bench sum dc {1.5*iref} PWL(0 {0.5*iref} 100u {0.5*iref} 100.1u {1.5*iref})
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
-VY y 0 0.8
-VYD y_dump 0 0.8
+VY y held 0
+VYD y_dump held 0
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 

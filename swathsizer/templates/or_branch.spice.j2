@@ -4,6 +4,14 @@
 X{{ name }}_{{ k }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
 {%- endfor %}
 {%- endmacro %}
+{%- macro stack(name, count, series, d, g, s, b, group) %}
+{#- count parallel fingers, each a chain of series segments with inner nodes named after the drain #}
+{%- for f in range(1, count + 1) %}
+{%- for k in range(1, series + 1) %}
+X{{ name }}_{{ (f - 1) * series + k }} {{ d if k == series else d ~ "_" ~ f ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ f ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
+{%- endfor %}
+{%- endfor %}
+{%- endmacro %}
 {%- macro chain(name, count, d, g, s, b, group) %}
 {%- for k in range(1, count + 1) %}
 X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
@@ -38,21 +46,21 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 
 * INPUT DEVICE AND OUTPUT COPY
 {#- The input device's gate is the OTA output; the copies sit on the gate line behind R_z. #}
-{{- fet("M", mirror.fingers, "md", "fast", "vss", "vss", mirror) }}
-{{- fet("O", mirror.fingers, "od", "gate", "vss", "vss", mirror) }}
+{{- stack("M", mirror.fingers, mirror.series, "md", "fast", "vss", "vss", mirror) }}
+{{- stack("O", mirror.fingers, mirror.series, "od", "gate", "vss", "vss", mirror) }}
 {{- fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
 {{- fet("KM", 1, "sum", "vcasn", "md", "vss", cascode_n) }}
 {{- fet("KO", 1, "no", "vcasn", "od", "vss", cascode_n) }}
 
 * COMPARATOR AND OR-SUM COPIES
-{{- fet("C", copies.fingers, "cd", "gate", "vss", "vss", copies) }}
-{{- fet("S", copies.fingers, "sd", "gate", "vss", "vss", copies) }}
+{{- stack("C", copies.fingers, copies.series, "cd", "gate", "vss", "vss", copies) }}
+{{- stack("S", copies.fingers, copies.series, "sd", "gate", "vss", "vss", copies) }}
 {{- fet("DUMMYC", 2, "vss", "vss", "vss", "vss", copies) }}
 {{- fet("KC", 1, "ca", "vcasn", "cd", "vss", copy_cascode) }}
 {{- fet("KS", 1, "ns", "vcasn", "sd", "vss", copy_cascode) }}
 
 * BIAS FROM THE BANK
-{{- fet("BN", 1, "nb", "bank", "vdd", "vdd", bank_copy) }}
+{{- chain("BN", bank_copy.series, "nb", "bank", "vdd", "vdd", bank_copy) }}
 {{- fet("DN", 2, "nb", "nb", "vss", "vss", ota_tail) }}
 
 * OTA, DEGENERATED SO THAT ITS TAIL SETS THE SLEW AND NOT ITS TRANSCONDUCTANCE
@@ -80,7 +88,7 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 {{- fet("CG", gate_capacitor.fingers, "vdd", "gate", "vdd", "vdd", gate_capacitor) }}
 
 * FLOOR OF THE OTA OUTPUT, NEAR THE GATE VOLTAGE FOR 1 % OF I_REF
-{{- fet("BF", 1, "vfl", "bank", "vdd", "vdd", floor_copy) }}
+{{- chain("BF", floor_copy.series, "vfl", "bank", "vdd", "vdd", floor_copy) }}
 {{- fet("FR", 1, "vfl", "vfl", "fl", "vss", floor) }}
 {{- fet("FD", 1, "fl", "fl", "vss", "vss", floor_diode) }}
 {{- fet("FL", 1, "vdd", "vfl", "fast", "vss", floor) }}

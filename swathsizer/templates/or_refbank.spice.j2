@@ -4,6 +4,14 @@
 X{{ name }}_{{ k }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
 {%- endfor %}
 {%- endmacro %}
+{%- macro stack(name, count, series, d, g, s, b, group) %}
+{#- count parallel fingers, each a chain of series segments with inner nodes named after the drain #}
+{%- for f in range(1, count + 1) %}
+{%- for k in range(1, series + 1) %}
+X{{ name }}_{{ (f - 1) * series + k }} {{ d if k == series else d ~ "_" ~ f ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ f ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
+{%- endfor %}
+{%- endfor %}
+{%- endmacro %}
 {%- macro chain(name, count, d, g, s, b, group) %}
 {%- for k in range(1, count + 1) %}
 X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
@@ -24,12 +32,12 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 
 * INPUT DEVICE AND REFERENCES, ONE UNIT EACH UNDER ONE CASCODE EACH
 {#- The input device's gate is the OTA output; the references sit on the gate line behind R_z. #}
-{{- fet("I", 2, "di", "fast", "vdd", "vdd", unit) }}
-{{- fet("R1", 2, "d1", "bank", "vdd", "vdd", unit) }}
-{{- fet("R2", 2, "d2", "bank", "vdd", "vdd", unit) }}
-{{- fet("R3", 2, "d3", "bank", "vdd", "vdd", unit) }}
-{{- fet("R4", 2, "d4", "bank", "vdd", "vdd", unit) }}
-{{- fet("T", 2, "dt", "bank", "vdd", "vdd", unit) }}
+{{- stack("I", 2, unit.series, "di", "fast", "vdd", "vdd", unit) }}
+{{- stack("R1", 2, unit.series, "d1", "bank", "vdd", "vdd", unit) }}
+{{- stack("R2", 2, unit.series, "d2", "bank", "vdd", "vdd", unit) }}
+{{- stack("R3", 2, unit.series, "d3", "bank", "vdd", "vdd", unit) }}
+{{- stack("R4", 2, unit.series, "d4", "bank", "vdd", "vdd", unit) }}
+{{- stack("T", 2, unit.series, "dt", "bank", "vdd", "vdd", unit) }}
 {{- fet("DUMMY", 4, "vdd", "vdd", "vdd", "vdd", unit) }}
 {{- fet("KI", 1, "iref", "vcasp", "di", "vdd", cascode) }}
 {{- fet("K1", 1, "r1", "vcasp", "d1", "vdd", cascode) }}
@@ -53,19 +61,19 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 {{- fet("CI", 1, "vdd", "iref", "vdd", "vdd", input_capacitor) }}
 
 * NMOS BIAS
-{{- fet("BN", 1, "nb", "bank", "vdd", "vdd", bias_copy) }}
+{{- chain("BN", bias_copy.series, "nb", "bank", "vdd", "vdd", bias_copy) }}
 {{- fet("DN", 1, "nb", "nb", "vss", "vss", bias_sink) }}
 
 * NMOS CASCODE GATE
 {#- The upper device is a quarter of the branch's input cascode at its density. The lower one is long
     and in triode with its gate on vcasn, so the node between them, and with it every matched drain
     of the branches, sits a few tenths of a volt above vss. #}
-{{- fet("BC", 1, "vcasn", "bank", "vdd", "vdd", bias_copy) }}
+{{- chain("BC", bias_copy.series, "vcasn", "bank", "vdd", "vdd", bias_copy) }}
 {{- fet("CU", 1, "vcasn", "vcasn", "casn_mid", "vss", casn_replica) }}
 {{- chain("CL", casn_low.series, "casn_mid", "vcasn", "vss", "vss", casn_low) }}
 
 * V_R,N, A STACK LIKE THE CASCODE GATE'S WITH ONE LOWER DEVICE
-{{- fet("BR", 1, "vrn", "bank", "vdd", "vdd", bias_copy) }}
+{{- chain("BR", bias_copy.series, "vrn", "bank", "vdd", "vdd", bias_copy) }}
 {{- fet("VA", 1, "vrn", "vrn", "vrn_mid", "vss", casn_replica) }}
 {{- fet("VB", 1, "vrn_mid", "vrn", "vss", "vss", vrn_low) }}
 

@@ -1,0 +1,102 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from decks import library, run
+from swathsizer import timing
+from swathsizer.loop import bank_loop, branch_loop
+
+REPO = Path(__file__).resolve().parents[1]
+SIZES = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
+NETLISTS = REPO / "build/netlist"
+CORNERS = {"tt_27": ("tt", 27), "ss_m40": ("ss", -40)}
+STEPS = {"7_to_9": (0.875, 1.125), "9_to_7": (1.125, 0.875), "15_to_16": (1.875, 2.0)}
+
+
+def review(deck, process, temperature):
+    result = subprocess.run([str(REPO / "benches/review/run"), str(REPO / deck), process, str(temperature)],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout
+    return {name: float(value) for name, value in re.findall(r"([a-z_]+) = (\S+)", result.stdout)}
+
+
+def bench(tmp_path, name, corner):
+    """Figures of a sign-off bench on the cells' schematic netlists at one corner."""
+    process, temperature = CORNERS[corner]
+    text = (REPO / "benches" / name).read_text()
+    cells = "".join(f".include {NETLISTS / cell}.spice\n" for cell in ("or_branch", "or_refbank"))
+    deck = f"* {name} at {corner}\n{library(process, temperature)}.param vdd = 1.8\n.param iref = 1e-6\n{cells}" + text.split("\n", 1)[1]
+    names = re.findall(r'^echo "([a-z0-9_]+) = ', text, re.M)
+    return run(tmp_path / corner, deck, names)
+
+
+def within(predicted, simulated, fraction):
+    return abs(predicted / simulated - 1) <= fraction
+
+
+# PHASE MARGIN AGAINST THE AC RUNS OF THE BROKEN LOOPS
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_branch_margin_against_the_broken_loop(corner):
+    figures = review("benches/review/branch_loop.sp", *CORNERS[corner])
+    for name, inputs in (("low", 0.125), ("mid", 1.125), ("high", 2.0)):
+        predicted = branch_loop(SIZES, corner, inputs * 1e-6).margin_deg()
+        assert abs(predicted - figures[f"margin_{name}_deg"]) <= 10, (name, predicted, figures[f"margin_{name}_deg"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bank_margin_against_the_broken_loop(corner):
+    figures = review("benches/review/bank_loop.sp", *CORNERS[corner])
+    predicted = bank_loop(SIZES, corner).margin_deg()
+    assert abs(predicted - figures["margin_deg"]) <= 10, (predicted, figures["margin_deg"])
+
+
+# SETTLING AND WAKE AGAINST THE CELLS' BENCHES
+
+@pytest.fixture(scope="module")
+def steps(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("step")
+    return {corner: bench(folder, "or_branch/step.sp", corner) for corner in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def wakes(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wake")
+    return {corner: bench(folder, "or_refbank/wake.sp", corner) for corner in CORNERS}
+
+
+# Listed misses: the tool reads the rising step at tt_27 25 % slow (3311 against 2657 ns), and the
+# schematic bank does not settle within the wake bench's 40 us at either corner, where the tool
+# predicts about 10 us and the extracted cell takes 12.4 to 13.4 us.
+SETTLING = [
+    pytest.param(corner, step, marks=pytest.mark.xfail(strict=True, reason="listed miss, 25 % slow at tt_27"))
+    if (corner, step) == ("tt_27", "7_to_9") else (corner, step)
+    for step in STEPS for corner in CORNERS
+]
+WAKE = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="listed miss, the schematic bank does not settle"))
+        for corner in CORNERS]
+
+
+@pytest.mark.parametrize("corner, step", SETTLING)
+def test_branch_settling_against_the_step_bench(steps, corner, step):
+    before, after = STEPS[step]
+    predicted = 1e9 * timing.branch_step(SIZES, corner, before, after).total
+    simulated = steps[corner][f"settle_{step}_ns"]
+    assert within(predicted, simulated, 0.2), f"predicted {predicted:.0f} ns, the step bench {simulated:.0f} ns"
+
+
+@pytest.mark.parametrize("corner", WAKE)
+def test_bank_wake_against_the_wake_bench(wakes, corner):
+    predicted = 1e9 * timing.bank_wake(SIZES, corner)
+    simulated = wakes[corner]["wake_ns"]
+    assert within(predicted, simulated, 0.2), f"predicted {predicted:.0f} ns, the wake bench {simulated:.0f} ns"
+
+
+# THE COMPARISON
+
+def test_within_just_inside_and_just_past_twenty_percent():
+    assert within(119.9, 100, 0.2) and within(80.1, 100, 0.2)
+    assert not within(120.1, 100, 0.2) and not within(79.9, 100, 0.2)

@@ -1,0 +1,166 @@
+import cmath
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from swathsizer import timing
+from swathsizer.command import main
+from swathsizer.loop import Loop
+from swathsizer.sizing import SizingError, choose, quantity, sizes_text, size
+
+REPO = Path(__file__).resolve().parents[1]
+REQUIREMENTS = REPO / "requirements/or_neuron.toml"
+
+
+@pytest.fixture(autouse=True)
+def in_repo(monkeypatch):
+    monkeypatch.chdir(REPO)
+
+
+# QUANTITIES
+
+@pytest.mark.parametrize("text, unit, value", [
+    ("1 uA", "A", 1e-6), ("100 fF", "F", 1e-13), ("0.9 V", "V", 0.9), ("100 mV", "V", 0.1),
+    ("0.5 um", "m", 0.5), ("40 um", "m", 40.0), ("3.2 %", "%", 0.032), ("45 deg", "deg", 45.0), ("2e-6 A", "A", 2e-6),
+])
+def test_quantities_read_with_their_unit(text, unit, value):
+    assert quantity(text, unit, "key") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, unit, words", [
+    ("1 uAmp", "A", "not a number with a unit"), ("1 uA", "V", "must be in V"), ("one uA", "A", "not a number"),
+    (1e-6, "A", "with its unit"), ("3 m%", "%", "takes no prefix"),
+])
+def test_unreadable_quantities_fail(text, unit, words):
+    with pytest.raises(SizingError, match=words):
+        quantity(text, unit, "key")
+
+
+# BAD REQUIREMENT FILES
+
+def edited(old, new):
+    text = REQUIREMENTS.read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+REFUSALS = {
+    "missing key": (edited('load = "100 fF"\n', ""), "no neuron.load"),
+    "negative current": (edited('iref = "1 uA"', 'iref = "-1 uA"'), "neuron.iref is -1e-06 but must be positive"),
+    "unreadable unit": (edited('load = "100 fF"', 'load = "100 furlongs"'), "not a number with a unit"),
+    "nokit": (edited('kit = "sky130"', 'kit = "nokit"'), "'nokit' is not supported"),
+    "garbled": (edited('[neuron]', '[neuron'), "not valid TOML"),
+    "long segment": (edited('mirror_lengths = ["8 um"', 'mirror_lengths = ["30 um"'), "neither a segment"),
+}
+
+
+@pytest.mark.parametrize("text, words", REFUSALS.values(), ids=REFUSALS.keys())
+def test_bad_requirements_write_nothing(tmp_path, capsys, text, words):
+    requirements = tmp_path / "requirements.toml"
+    requirements.write_text(text)
+    out, report = tmp_path / "sizes.toml", tmp_path / "sizing.md"
+    code = main(["size", str(requirements), "--out", str(out), "--report", str(report)])
+    error = capsys.readouterr().err
+    assert code == 2
+    assert error.startswith("swathsizer: ") and error.count("\n") == 1
+    assert words in error
+    assert not out.exists() and not report.exists()
+
+
+def test_missing_requirement_file_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "sizes.toml"
+    assert main(["size", str(tmp_path / "absent.toml"), "--out", str(out), "--report", str(tmp_path / "r.md")]) == 2
+    assert "does not exist" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# THE COMMITTED SIZES ARE THE TOOL'S
+
+def test_committed_sizes_are_what_the_tool_writes():
+    sizes, candidate, predictions, rows, wall = size(REQUIREMENTS)
+    text = sizes_text(sizes, candidate, predictions, rows, "requirements/or_neuron.toml")
+    assert (REPO / "designs/or_neuron/sizes.toml").read_text() == text
+    # the benchmark's goal, on one core here
+    assert wall < 60
+
+
+# CANDIDATE CHOICE IN BOTH ORDERS
+
+ROWS = {name: {"max": 1.0} for name in ("mc_error", "decision_settling", "enable_to_valid", "supply_current")}
+
+
+def predicted(worst):
+    return {"tt_27": {name: worst.get(name, 0.5) for name in ROWS}}
+
+
+BOTH = ("plain", "regulated")
+
+
+def test_choice_is_the_candidate_that_closes_every_row():
+    closed, open_row = predicted({}), predicted({"decision_settling": 1.2})
+    assert choose({"plain": closed, "regulated": open_row}, ROWS, BOTH) == "plain"
+    assert choose({"plain": open_row, "regulated": closed}, ROWS, BOTH) == "regulated"
+
+
+def test_choice_without_a_closing_candidate_is_the_least_worst_shortfall():
+    near, far = predicted({"enable_to_valid": 3.0}), predicted({"enable_to_valid": 30.0})
+    assert choose({"plain": far, "regulated": near}, ROWS, BOTH) == "regulated"
+    assert choose({"plain": near, "regulated": far}, ROWS, BOTH) == "plain"
+
+
+def test_choice_is_among_the_drawn_candidates():
+    # the plain candidate closes every row but has no cells, so the regulated one is drawn
+    assert choose({"plain": predicted({}), "regulated": predicted({"decision_settling": 9.0})}, ROWS) == "regulated"
+    with pytest.raises(SizingError, match="has cells to draw"):
+        choose({"plain": predicted({})}, ROWS)
+
+
+# LOOP AGAINST A HAND CALCULATION
+
+def test_margin_of_two_integrators_with_a_lead_lag():
+    # With no OTA output conductance and no transcapacitance, the loop is
+    # gm_ota gm_1 (1 + s tau_z) / (s^2 C_in (C_f + C_line) (1 + s tau_p))
+    gm_ota, gm_1, c_fast, r_zero, c_line, c_input = 2e-6, 10e-6, 0.5e-12, 60e3, 5e-12, 60e-15
+    loop = Loop(gm_ota, 0.0, c_fast, r_zero, c_line, gm_1, 0.0, c_input)
+    tau_z = r_zero * c_line
+    tau_p = r_zero * c_fast * c_line / (c_fast + c_line)
+
+    def hand(omega):
+        s = 1j * omega
+        return gm_ota * gm_1 * (1 + s * tau_z) / (s * s * c_input * (c_fast + c_line) * (1 + s * tau_p))
+
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(hand(middle)) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    assert loop.crossing_hz() == pytest.approx(crossing / (2 * math.pi), rel=1e-6)
+    # two integrators give -180 degrees, which the lead-lag lifts, so the principal phase is the continuous one
+    assert loop.margin_deg() == pytest.approx(180 + math.degrees(cmath.phase(hand(crossing))), abs=0.01)
+    # the lead-lag adds at most asin((r - 1) / (r + 1)) with r = 1 + C_line / C_fast
+    ratio = 1 + c_line / c_fast
+    assert loop.lead_bound_deg == pytest.approx(math.degrees(math.asin((ratio - 1) / (ratio + 1))), rel=1e-9)
+    assert loop.margin_deg() <= loop.lead_bound_deg + 1e-6
+    assert loop.zero_hz == pytest.approx(1 / (2 * math.pi * tau_z))
+
+
+def test_line_settling_by_hand():
+    loop = Loop(1e-6, 0.0, 0.5e-12, 50e3, 4e-12, 10e-6, 0.0, 60e-15)
+    # 30 mV to move on 0.2 uA: R_z carries 10 mV of it linearly, so 20 mV slew at 0.2 uA into 4 pF
+    settling = timing.line_settling(loop, 0.030, 0.2e-6, 1e-3)
+    assert settling.slew == pytest.approx(0.020 * 4e-12 / 0.2e-6, rel=1e-9)
+    assert settling.tail == pytest.approx(50e3 * 4e-12 * math.log(0.010 / 1e-3), rel=1e-9)
+    # a step inside the linear range only has the tail, and one inside the band has nothing
+    assert timing.line_settling(loop, 0.005, 0.2e-6, 1e-3).slew == 0
+    assert timing.line_settling(loop, 0.0005, 0.2e-6, 1e-3).total == 0
+
+
+def test_comparator_threshold_and_hysteresis():
+    sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
+    rising, falling = timing.comparator_threshold(sizes, hysteresis=0.01)
+    assert rising == pytest.approx(1.005, rel=1e-9) and falling == pytest.approx(0.995, rel=1e-9)
+    doubled = dict(sizes, or_branch=dict(sizes["or_branch"], references=dict(sizes["or_branch"]["references"])))
+    doubled["or_branch"]["references"]["w"] *= 2
+    assert timing.comparator_threshold(doubled)[0] == pytest.approx(2.0, rel=1e-9)

@@ -1,10 +1,10 @@
 # OR neuron cells: input branch and reference bank
 
-These are the first two cells of the 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20). Their sizes are first numbers written by hand in `designs/or_neuron/sizes.toml`, and the sizing tool replaces them. `swathsizer netlist` writes both netlists from the templates in `swathsizer/templates/`, and `layout/draw.tcl` draws both layouts in Magic from the same file.
+These are the first two cells of the 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20). Their sizes are written by `swathsizer size requirements/or_neuron.toml` into `designs/or_neuron/sizes.toml`, and `doc/sizing.md` gives the tool's predictions and why it chose them. `swathsizer netlist` writes both netlists from the templates in `swathsizer/templates/`, and `layout/draw.tcl` draws both layouts in Magic from the same file.
 
 ## or_branch
 
-One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`, and a small OTA holds `sum` at V_R,n by driving the input device's gate. The input device and its 1:1 output copy are four fingers of 1/20 µm, and the comparator copy and the OR-sum copy are one finger each, a quarter. All four sit under identical NMOS cascodes on `vcasn`, so every matched drain sits at one voltage whatever the current. The copies' gate line hangs behind R_z with explicit MOS capacitance. Two PMOS copies on the bank gate give the comparator reference and the OR-sum reference, and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and power-down of the first cell stay as they were.
+One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`, and a small OTA holds `sum` at V_R,n by driving the input device's gate. The input device and its 1:1 output copy are four fingers of 2.5/20 µm, and the comparator copy and the OR-sum copy are one finger each, a quarter. All four sit under identical NMOS cascodes on `vcasn`, so every matched drain sits at one voltage whatever the current. The copies' gate line hangs behind R_z with explicit MOS capacitance. Two PMOS copies on the bank gate give the comparator reference and the OR-sum reference, and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and power-down of the first cell stay as they were.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -23,56 +23,67 @@ One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`
 | `en`, `en_b` | digital in | enable and its complement, high `en` to operate |
 | `vdd`, `vss` | supply | 1.8 V |
 
-The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `step` and `kick` benches tie `clamp_low` to `vcasn` and `clamp_high` to `vcasp`, as the neuron will (design review, N12). They hold `y` at V_R,n. The branch's review decks below still take `vrn` 0.8 V, `vcasn` 1.15 V, `vcasp` 0.4 V, `clamp_low` 1.3 V and `clamp_high` 0.25 V from sources and a one-unit diode for `bank`.
+The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `step` and `kick` benches tie `clamp_low` to `vcasn` and `clamp_high` to `vcasp`, as the neuron will (design review, N12). They hold `y` at V_R,n. So do the branch's review decks below.
 
-| Devices | Group in sizes.toml | First size (µm) | Instances |
+| Devices | Group in sizes.toml | Size (µm) | Instances |
 |---|---|---|---|
-| input device, output copy | `mirror` | 1/20 | 4 and 4, with 2 dummies |
-| comparator copy, OR-sum copy | `copies` | 1/20 | 1 and 1, with 2 dummies |
+| input device, output copy | `mirror` | 2.5/20 | 4 and 4, with 2 dummies |
+| comparator copy, OR-sum copy | `copies` | 2.5/20 | 1 and 1, with 2 dummies |
 | cascodes of input device and output copy | `cascode_n` | 2/2 | 1 each |
 | cascodes of the quarter copies | `copy_cascode` | 0.5/2 | 1 each |
-| comparator and OR-sum references | `references` | 4/20, two in series | 2 and 2, with 4 dummies |
+| comparator and OR-sum references | `references` | 5.5/20, two in series | 2 and 2, with 4 dummies |
 | comparator reference cascode | `cascode` | 1/1 | 1 |
-| OTA bias from the bank | `bank_copy` | pfet 2/20 | 1 |
+| OTA bias from the bank | `bank_copy` | pfet 2.75/20 | 1 |
 | OTA tails, bias diode, replica sinks | `ota_tail` | 1/4 | 2 per side, 2, 2 |
 | OTA input pair | `ota_pair` | 4/1 | 2 |
 | OTA load mirror | `ota_load` | pfet 0.42/1 | 2 |
 | OTA degeneration | `degeneration` | 0.5/20, five in series | 5 |
-| R_z and its replica | `zero` | 0.5/2 | 4 and 1 |
+| R_z and its replica | `zero` | 0.5/2 | 8 and 1 |
 | replica's feed | `zero_mirror` | pfet 1/2 | 2 |
-| gate-line capacitors | `gate_capacitor` | pfet 24/10 | 4 |
+| gate-line capacitors | `gate_capacitor` | pfet 24/10 | 22 |
 | floor follower and its replica | `floor` | 1/2 | 1 and 1 |
-| floor diode and its feed | `floor_diode`, `floor_copy` | 10/4, pfet 1/20 | 1 and 1 |
+| floor diode and its feed | `floor_diode`, `floor_copy` | 10/4, pfet 2.75/20 two in series | 1 and 2 |
 | slew follower, R_z bypass | `slew_up`, `bypass` | 0.42/1, 0.42/0.5 | 1 each |
 | comparator inverters, clamps, steering, drives, power-down | as before | as before | as before |
 
-The netlist holds 114 devices with 2128 µm² of gate: 920 µm² in the matched groups with their dummies, 960 µm² in the gate-line capacitors and 212 µm² in the OTA and its biases (`build/netlist/or_branch.spice` from the committed sizes). `swathsizer netlist` refuses copies, references or copy cascodes whose fraction differs by more than 0.5 %.
+The netlist holds 137 devices with 7217 µm² of gate: 1580 µm² in the matched groups with their dummies, 5280 µm² in the gate-line capacitors and the rest in the OTA and its biases (`build/netlist/or_branch.spice` from the committed sizes). `swathsizer netlist` refuses copies, references or copy cascodes whose fraction differs by more than 0.5 %.
 
 ### Loop
 
-The loop runs from `sum` through the OTA to the input device's gate (`fast`) and back through the input device into `sum`. Both nodes integrate, so the loop needs a zero. R_z runs from `fast` to the gate line, which carries the three copies and four MOS capacitors, so the loop sees the zero of R_z with the gate line and the pole of R_z with the input device's gate. R_z is four fingers of a replica that sits diode-connected one V_GS above `fast`, fed with I_ref/4 from a local PMOS mirror on the OTA's NMOS bias, so its conductance follows I_ref and not x + w. The OTA is an NMOS pair on I_ref/4 per side, degenerated by five triode devices, so that its tail, not its transconductance, sets its slew.
+The loop runs from `sum` through the OTA to the input device's gate (`fast`) and back through the input device into `sum`. Both nodes integrate, so the loop needs a zero. R_z runs from `fast` to the gate line, which carries the three copies and 22 MOS capacitors, so the loop sees the zero of R_z with the gate line and the pole of R_z with the input device's gate. R_z is eight fingers of a replica that sits diode-connected one V_GS above `fast`, fed with I_ref/4 from a local PMOS mirror on the OTA's NMOS bias, so its conductance follows I_ref and not x + w. The OTA is an NMOS pair on I_ref/4 per side, degenerated by five triode devices, so that its tail, not its transconductance, sets its slew.
 
-Operating points at x + w = 1.125·I_ref with the loop closed (`benches/review/run benches/review/branch_poles.sp tt -40 tt 27 ss -40 ff 85`). The zero is R_z with the gate line and the pole R_z with the input device's gate:
+Operating points at x + w = 1.125·I_ref with the loop closed, on the bank and its biases (`benches/review/run benches/review/branch_poles.sp tt -40 tt 27 ss -40 ff 85`). The zero is R_z with the gate line and the pole R_z with the input device's gate:
 
 | Corner | g_m of input device (µS) | its C_gg (pF) | its f_T (MHz) | gate line (pF) | R_z (kΩ) | zero (MHz) | pole (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 11.0 | 0.451 | 3.89 | 3.89 | 51.6 | 0.79 | 6.83 |
-| tt_27 | 9.41 | 0.442 | 3.39 | 5.30 | 60.4 | 0.50 | 5.96 |
-| ss_m40 | 10.8 | 0.454 | 3.77 | 3.49 | 56.3 | 0.81 | 6.23 |
-| ff_85 | 8.73 | 0.433 | 3.20 | 6.24 | 64.8 | 0.39 | 5.66 |
+| tt_m40 | 2133 | 2083 | 3998 | 2241 | 1385 | 0.003 | 7.7 |
+| tt_27 | 2707 | 3041 | 3998 | 3260 | 2131 | 0.002 | 8.8 |
+| tt_85 | 3127 | 3420 | 4000 | 3842 | 2596 | 0.003 | 10.0 |
+| ss_m40 | 2040 | 2014 | 3998 | 2334 | 1323 | 0.005 | 7.2 |
+| ss_27 | 2661 | 3045 | 3999 | 3287 | 2100 | 0.003 | 8.4 |
+| ss_85 | 3195 | 3477 | 3999 | 3979 | 2616 | 0.003 | 9.6 |
+| ff_m40 | 2204 | 2127 | 3999 | 2184 | 1441 | 0.003 | 8.2 |
+| ff_27 | 2721 | 3018 | 3999 | 3210 | 2142 | 0.001 | 9.4 |
+| ff_85 | 3071 | 3358 | 3999 | 3725 | 2576 | 0.002 | 10.5 |
+| sf_m40 | 2144 | 2060 | 3998 | 2294 | 1348 | 0.002 | 8.1 |
+| sf_27 | 2727 | 3031 | 3999 | 3263 | 2123 | 0.002 | 9.2 |
+| sf_85 | 3158 | 3426 | 4000 | 3851 | 2635 | 0.003 | 10.4 |
+| fs_m40 | 2132 | 2121 | 3999 | 2283 | 1434 | 0.005 | 7.3 |
+| fs_27 | 2663 | 3047 | 4000 | 3250 | 2116 | 0.004 | 8.5 |
+| fs_85 | 3129 | 3431 | 3998 | 3872 | 2607 | 0.004 | 9.7 |
 
 The gate-line capacitors are pfet_01v8 to `vdd`, with about 1 V across them. At the cold corners that is near threshold, and they give less than at the warm ones.
 
-Phase margin and crossing of the broken loop (`benches/review/run benches/review/branch_loop.sp tt -40 tt 27 ss -40 ff 85`):
+Phase margin and crossing of the broken loop, on the bank and its biases (`benches/review/run benches/review/branch_loop.sp tt -40 tt 27 ss -40 ff 85`):
 
 | Corner | 0.125·I_ref | 1.125·I_ref | 2·I_ref |
 |---|---|---|---|
-| tt_m40 | 40.8° at 0.85 MHz | 51.8° at 3.23 MHz | 47.8° at 4.38 MHz |
-| tt_27 | 45.3° at 0.63 MHz | 61.6° at 2.46 MHz | 57.5° at 3.30 MHz |
-| ss_m40 | 40.6° at 0.82 MHz | 52.8° at 3.12 MHz | 45.6° at 4.68 MHz |
-| ff_85 | 45.8° at 0.52 MHz | 66.3° at 2.12 MHz | 62.6° at 2.83 MHz |
+| tt_m40 | 49.9° at 0.45 MHz | 57.8° at 2.35 MHz | 53.3° at 3.31 MHz |
+| tt_27 | 52.7° at 0.32 MHz | 66.9° at 1.75 MHz | 63.4° at 2.54 MHz |
+| ss_m40 | 50.3° at 0.43 MHz | 60.3° at 2.22 MHz | 56.0° at 3.18 MHz |
+| ff_85 | 52.9° at 0.27 MHz | 68.8° at 1.49 MHz | 65.4° at 2.17 MHz |
 
-At I_ref = 10 nA a step of x + w from 5 to 15 nA settles within 0.1 nA in 39.3 µs at tt_m40, 39.3 µs at tt_27, 32.9 µs at ss_m40 and 40.5 µs at ff_85, with no ripple in the last 100 µs of the run (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`).
+At I_ref = 10 nA, on the bank at 10 nA, a step of x + w from 5 to 15 nA no longer settles within 0.1 nA. The copy rings with 193, 125, 231 and 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85, and the deck reads 496, 93, 499 and 500 µs (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`). With the first hand sizes and a one-unit bank diode with 0.8 V stand-in biases it settled in 33 to 41 µs with no ripple. The same deck with a behavioural branch on this bank reads no ripple (`tests/test_review.py`), so the ringing is the branch's own loop on the bank's 10 nA biases (design review, N14).
 
 ### Floor and slew help
 
@@ -104,9 +115,9 @@ The `step` bench (`benches/or_branch/step.sp`) drives x + w from bench PMOS unit
 | fs_27 | 1145 | 938 | 3998 | 1888 | 738 | 0.01 | 4.6 |
 | fs_85 | 1691 | 1047 | 3999 | 2159 | 923 | 0.008 | 5.1 |
 
-These are the extracted cells' figures in `signoff run signoff/or_neuron.toml` on the committed sizes and layout. The ratio row (at most 0.1 %) is met at every corner, worst 0.016 % at fs_m40. The settling row (at most 350 ns) is missed at every corner. The step to 0 never comes within 10 nA of its operating point inside the 4 µs segment at ten corners, which the bench reports as about 4000 ns, and takes 3431 ns at best (ss_m40). The kick row `decision_settling_bank_kick` stays met on the extracted cells, 0.111 to 0.163 % against its 0.25 %.
+These are the extracted cells' figures in `signoff run signoff/or_neuron.toml` on the committed sizes and layout. The ratio row (at most 0.1 %) is met at every corner, worst 0.005 % at ss_m40 and fs_m40. The settling row (at most 350 ns) is missed at every corner. The step to 0 never comes within 10 nA of its operating point inside the 4 µs segment at any corner, which the bench reports as about 4000 ns. The other steps take 1323 to 3979 ns, about twice the hand-sized cell's, since the tool's input device is 2.5 times wider and its gate line 6 times larger. The kick row `decision_settling_bank_kick` stays met on the extracted cells, 0.148 to 0.171 % against its 0.25 %.
 
-With x + w = 1.125·I_ref the branch draws 2.15 to 2.40 µA from `vdd` at the four sizing corners (the loop deck's operating point on the stand-in biases, less the 1 µA of the bench's bank diode).
+The tool counts 1.94 µA of `vdd` current per branch at x + w = 1.125·I_ref (`branch_supply` in `swathsizer/timing.py`). No run of the branch alone reads it yet.
 
 ### Branch settling: three recorded attempts
 
@@ -114,9 +125,10 @@ The row `branch_settling` (at most 350 ns) is not met, and stays in `signoff/pen
 
 1. A behavioural OTA with the real matched devices at tt_27, made while drawing the cell and not kept in the project. A grid over OTA transconductance (0.5 to 5 µS), R_z (20 to 200 kΩ) and added gate-line capacitance (1 to 4 pF) gave at best 571 ns over the three small steps, with 2 µS, 50 kΩ and 4 pF. The same grid with the output copy on the OTA output gave 1.7 µs at best, and with the zero at `sum` instead of on the gate line 0.89 µs. A plain mirror of the same devices gave about 400 ns, with its output copy 4 % off because its drain is not matched.
 2. The transistor-level cell with helpers on the gate line: a follower from `sum` and a switch from an inverter on `sum` onto the floor diode. The helpers went into a limit cycle between them after ordinary steps, and a 20/0.15 µm pull-down leaked enough at ff_85 to put the ratio 1.09 % off (design review, N7).
-3. The committed cell, helpers on `fast` only. Small steps 328 to 1176 ns, 1.1 to 2.0 µs from 0 and 3.5 to 4.0 µs to 0 on the schematic. Four times the OTA tail brought the step to 0 to 2.1 to 2.6 µs at tt_m40 and tt_27 and made the small steps slower, so it was not kept.
+3. The cell with helpers on `fast` only, at the first hand sizes. Small steps 328 to 1176 ns, 1.1 to 2.0 µs from 0 and 3.5 to 4.0 µs to 0 on the schematic. Four times the OTA tail brought the step to 0 to 2.1 to 2.6 µs at tt_m40 and tt_27 and made the small steps slower, so it was not kept. The sizing tool's wider devices and larger gate line then made every step slower (the table above).
 
 The bound is the input device's transit frequency at the plan's mismatch (design review, N5).
+
 ## or_refbank
 
 The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate of the bank's input device, and the PMOS gate line that carries every reference of the neuron hangs behind R_z, as in the branch. The input device is one unit under one cascode, exactly the structure of each 1:1 reference (design review, N1), and every unit's drain sits at one voltage under its own cascode on `vcasp`. A start-up armed by `en` takes the bank out of its zero-current state. The bank also makes V_R,n, V_R,p, the cascode gates and the OTA biases of the branches and of itself from I_ref, with no other reference.
@@ -136,14 +148,14 @@ The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate o
 
 | Devices | Group in sizes.toml | First size (µm) | Instances |
 |---|---|---|---|
-| input device, references, saturation copy | `unit` | pfet 4/20, two fingers a unit | 6 units, with 4 dummies |
+| input device, references, saturation copy | `unit` | pfet 5.5/20, two fingers a unit | 6 units, with 4 dummies |
 | their cascodes | `cascode` | pfet 16/1 | 6 |
-| OTA tails, from the gate line | `ota_tail` | pfet 1.6/4 | 2 |
+| OTA tails, from the gate line | `ota_tail` | pfet 2.2/4 | 2 |
 | OTA input pair (`iref` against V_R,p) | `ota_pair` | pfet 8/1 | 2 |
 | OTA degeneration, gate at `vss` | `degeneration` | pfet 1/10 | 1 |
 | OTA load mirror | `ota_load` | 2/2 | 2 |
 | input node capacitor, `iref` to `vdd` | `input_capacitor` | pfet 8/10 | 1 |
-| bias copies of a quarter unit | `bias_copy` | pfet 2/20 | 3 |
+| bias copies of a quarter unit | `bias_copy` | pfet 2.75/20 | 3 |
 | NMOS bias diode and its sinks | `bias_sink` | 1/4 | 3 |
 | cascode gate and V_R,n replicas | `casn_replica` | 0.5/2 | 2 |
 | triode devices under them | `casn_low`, `vrn_low` | 0.5/20 | 3 in series, 1 |
@@ -151,15 +163,15 @@ The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate o
 | V_R,p diode | `vrp_diode` | pfet 1/20 | 1 |
 | R_z, its replica, their feed | `zero`, `zero_mirror`, `zero_feed` | 4/1, pfet 2/1, 1/4 | 1 and 1, 2, 2 and 2 |
 | start-up pulls on the gate line and `vcasp` | `startup_pull` | 0.42/2 | 2 and 1 |
-| start-up detector, a bank copy | `detector` | pfet 4/4 | 2 |
+| start-up detector, a bank copy | `detector` | pfet 5.5/4 | 2 |
 | start-up weak sink | `threshold` | 0.5/20, four in series | 4 |
 | latch, gates, power-down | `logic_n`, `logic_p`, `powerdown_n`, `powerdown_p` | 0.42/0.6, pfet 0.84/0.6 | 14 and 11 |
 
-The netlist holds 87 devices with 1827 µm² of gate: 1280 µm² in the matched units with their dummies, 96 µm² in the cascodes, 80 µm² in the input capacitor and 371 µm² in the OTA, the biases and the start-up (`build/netlist/or_refbank.spice` from the committed sizes).
+The netlist holds 87 devices with 2369 µm² of gate: 1760 µm² in the matched units with their dummies, 96 µm² in the cascodes, 80 µm² in the input capacitor and 433 µm² in the OTA, the biases and the start-up (`build/netlist/or_refbank.spice` from the committed sizes).
 
 ### Loop and biases
 
-The loop runs from `iref` through the OTA to the input device's gate (`fast`) and back through the input device into `iref`. As in the branch, R_z from `fast` to the gate line gives the zero with the line and its pole with the input device's gate. R_z is one finger of a replica fed from a local PMOS mirror on the NMOS bias, so it follows I_ref. The gate line carries about 2490 µm² of gate with four branches on it, about 14 pF by hand at two thirds of C_ox. The OTA is a PMOS pair on two tails copied from the gate line and degenerated by one triode device.
+The loop runs from `iref` through the OTA to the input device's gate (`fast`) and back through the input device into `iref`. As in the branch, R_z from `fast` to the gate line gives the zero with the line and its pole with the input device's gate. R_z is one finger of a replica fed from a local PMOS mirror on the NMOS bias, so it follows I_ref. The gate line carries about 3400 µm² of gate with four branches on it, about 19 pF by hand at two thirds of C_ox. The OTA is a PMOS pair on two tails copied from the gate line and degenerated by one triode device.
 
 The bias lines come from quarter-unit copies of the gate line. `vcasn` is a replica of a quarter of the branch's input cascode over three long triode devices, so that the branches' matched drains stay above 0.3 V at 2·I_ref (design review, N11). V_R,n is the same stack with one triode device. `vcasp` is a diode at eight times a unit's density, so every PMOS drain sits well below its unit's saturation voltage from `vdd`.
 
@@ -167,14 +179,14 @@ Broken loop and operating point at I_ref = 1 µA with four branches' gate load (
 
 | Corner | Phase margin | Crossing (MHz) | V_R,n (V) | `vcasn` (V) | `vcasp` (V) | V_R,p (V) | Supply (µA) |
 |---|---|---|---|---|---|---|---|
-| tt_m40 | 57.3° | 0.67 | 0.909 | 1.122 | 0.087 | 0.354 | 11.06 |
-| tt_27 | 57.5° | 0.59 | 0.912 | 1.173 | 0.094 | 0.415 | 11.09 |
-| ss_m40 | 57.7° | 0.63 | 0.942 | 1.167 | 0.075 | 0.339 | 10.96 |
-| ff_85 | 56.9° | 0.59 | 0.880 | 1.168 | 0.124 | 0.490 | 11.21 |
+| tt_m40 | 51.1° | 0.74 | 0.907 | 1.120 | 0.088 | 0.355 | 11.06 |
+| tt_27 | 51.6° | 0.66 | 0.911 | 1.171 | 0.095 | 0.417 | 11.09 |
+| ss_m40 | 52.1° | 0.70 | 0.941 | 1.165 | 0.076 | 0.340 | 10.97 |
+| ff_85 | 50.4° | 0.65 | 0.879 | 1.166 | 0.125 | 0.491 | 11.22 |
 
 The supply includes the 6 µA of the input device and the five references, so the OTA, the biases and the zero draw about 5 µA.
 
-At the stretch currents the worst reference is 0.0009 to 0.0039 % off I_ref at 100 nA and 0.004 to 0.049 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points only. The loop's margin and the wake at 10 nA and 100 nA were not run.
+At the stretch currents the worst reference is 0.0011 to 0.0044 % off I_ref at 100 nA and 0.005 to 0.054 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points only. The loop's margin and the wake at 10 nA and 100 nA were not run.
 
 ### Start-up and power-down
 
@@ -186,28 +198,29 @@ The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power
 
 | Corner | Start-up released (ns) | Wake (ns) | At 1.5 µs (% of I_ref) | Ratio (%) | Power-down (nA) | Supply (µA) |
 |---|---|---|---|---|---|---|
-| tt_m40 | 163 | 10487 | 88 | 0.0012 | 0.057 | 10.80 |
-| tt_27 | 188 | 11781 | 76 | 0.0009 | 0.060 | 10.95 |
-| tt_85 | 205 | 13048 | 62 | 0.0005 | 0.139 | 11.04 |
-| ss_m40 | 192 | 11014 | 92 | 0.0012 | 0.056 | 10.68 |
-| ss_27 | 224 | 12393 | 67 | 0.0009 | 0.059 | 10.83 |
-| ss_85 | 245 | 14003 | 53 | 0.0006 | 0.125 | 10.92 |
-| ff_m40 | 142 | 9354 | 82 | 0.0012 | 0.057 | 10.92 |
-| ff_27 | 162 | 11214 | 81 | 0.0009 | 0.061 | 11.07 |
-| ff_85 | 176 | 12364 | 69 | 0.0004 | 0.162 | 11.16 |
-| sf_m40 | 163 | 9455 | 91 | 0.0015 | 0.056 | 10.66 |
-| sf_27 | 186 | 11293 | 77 | 0.0010 | 0.062 | 10.82 |
-| sf_85 | 202 | 12577 | 62 | 0.0004 | 0.193 | 10.93 |
-| fs_m40 | 165 | 11402 | 85 | 0.0011 | 0.057 | 10.94 |
-| fs_27 | 191 | 12366 | 74 | 0.0008 | 0.059 | 11.07 |
-| fs_85 | 209 | 13676 | 60 | 0.0005 | 0.117 | 11.15 |
+| tt_m40 | 179 | 11426 | 99 | 0.0018 | 0.057 | 10.80 |
+| tt_27 | 205 | 13437 | 84 | 0.0015 | 0.060 | 10.95 |
+| tt_85 | 223 | 15168 | 66 | 0.0011 | 0.141 | 11.06 |
+| ss_m40 | 210 | 12396 | 102 | 0.0018 | 0.056 | 10.69 |
+| ss_27 | 244 | 14196 | 72 | 0.0015 | 0.059 | 10.84 |
+| ss_85 | 267 | 16439 | 56 | 0.0011 | 0.127 | 10.95 |
+| ff_m40 | 154 | 9943 | 92 | 0.0019 | 0.057 | 10.91 |
+| ff_27 | 176 | 12838 | 90 | 0.0016 | 0.061 | 11.06 |
+| ff_85 | 191 | 14334 | 75 | 0.0010 | 0.163 | 11.17 |
+| sf_m40 | 178 | 9867 | 101 | 0.0020 | 0.056 | 10.66 |
+| sf_27 | 202 | 12567 | 86 | 0.0017 | 0.062 | 10.83 |
+| sf_85 | 219 | 14209 | 68 | 0.0009 | 0.194 | 10.94 |
+| fs_m40 | 181 | 13844 | 95 | 0.0016 | 0.057 | 10.94 |
+| fs_27 | 209 | 14772 | 81 | 0.0014 | 0.059 | 11.08 |
+| fs_85 | 227 | 16669 | 63 | 0.0011 | 0.119 | 11.18 |
 
-- `bank_ratio` (at most 0.1 %) is met at every corner, worst 0.0015 % at sf_m40.
+- `bank_ratio` (at most 0.1 %) is met at every corner, worst 0.0020 % at sf_m40.
 - `bank_powerdown_na` (at most 20 nA at the five 27 °C corners) is met, worst 0.062 nA at sf_27. At 85 °C it reads up to 0.19 nA.
-- `bank_wake` (at most 1.5 µs) is missed at every corner, 9354 ns at best (ff_m40) and 14003 ns at worst (ss_85). The start-up leaves the zero state at every corner. It lets go of the gate line 142 to 245 ns after `en`, slowest at ss_85, where the first reference stands at 53 % of I_ref at 1.5 µs.
+- `bank_wake` (at most 1.5 µs) is missed at every corner, 9867 ns at best (sf_m40) and 16669 ns at worst (fs_85). The start-up leaves the zero state at every corner. It lets go of the gate line 154 to 267 ns after `en`, slowest at ss_85, where the first reference stands at 56 % of I_ref at 1.5 µs.
 - The bank draws 10.7 to 11.2 µA from `vdd` with `en` high, the six units included.
+- The same bench on the schematic netlist does not settle within its 40 µs at tt_27 or ss_m40 (`tests/test_predict.py`), where the extracted cell takes 13.4 and 12.4 µs. The extracted cell's wiring damps the large-signal ringing that the schematic shows.
 
-The kick row `decision_settling_bank_kick` runs one branch on this bank with its biases, 0.111 to 0.163 % against its 0.25 %, worst at ss_85.
+The kick row `decision_settling_bank_kick` runs one branch on this bank with its biases, 0.148 to 0.171 % against its 0.25 %, worst at ss_m40.
 
 ### Bank wake: three recorded attempts
 
@@ -215,7 +228,7 @@ The row `bank_wake` stays in `signoff/pending` with its best figure.
 
 1. R_z of about 7.7 kΩ for a 100 ns line tail, with a 5 µA OTA. On the schematic at the four sizing corners the broken loop had −55 to −64° of margin at 17 to 22 MHz, and the wake went into a limit cycle. These runs were made while designing the cell and are not in the project.
 2. The same, with 150 to 500 fF more on `iref`. The margin rose to −8 to +14°, still short of a stable loop.
-3. The committed cell: a degenerated OTA, R_z of about 70 kΩ and the 8/10 µm capacitor on `iref`, with 57° of margin. The wake is the table above. Twice and four times the input capacitor, twice the tails, twice the degeneration, half R_z, a release nearer I_ref, a weaker pull-down and no pull on `vcasp` all ran past the 8 µs window the bench had then, on the extracted cell at tt_27.
+3. The cell as first drawn: a degenerated OTA, R_z of about 70 kΩ and the 8/10 µm capacitor on `iref`, with 57° of margin and 4/20 µm units. On the extracted cell its wake took 9354 to 14003 ns. The sizing tool then widened the units to 5.5/20 µm for matching, which moved the wake to the table above. Twice and four times the input capacitor, twice the tails, twice the degeneration, half R_z, a release nearer I_ref, a weaker pull-down and no pull on `vcasp` all ran past the 8 µs window the bench had then, on the extracted cell at tt_27.
 
 The bound is the input device's transit frequency (design review, N9). Its drain charge follows its gate only up to about its transit frequency, so the loop must cross below it, and the zero of R_z with the 14 pF gate line must sit lower still. The references then follow with R_z·C_line, about a microsecond, and several of those pass before they are within 0.25 %. The bias lines, which follow the gate line, add a slower second loop (N10).
 
@@ -223,30 +236,32 @@ The bound is the input device's transit frequency (design review, N9). Its drain
 
 `layout/rows.tcl` draws a cell as a stack of bands. A band is a lower and an upper row of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and an array is a segment whose groups fill both rows of a band, so that its ring encloses the channel. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into its band's channel, where each net has a metal3 track, and a net in several bands joins its tracks with a metal4 spine. Each port is labelled on metal3 in the top cell.
 
-`or_branch` is folded into three bands. The bottom band holds the NMOS array and the four cascodes, the middle band the PMOS array, the OTA, the zero, the floor and the bank copies, and the top band the comparator and both steering blocks facing the degeneration chain and the gate-line capacitors. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row. `or_refbank` is folded the same way. The bottom band holds the bank array and the six cascodes, the middle band the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches.
+`or_branch` is folded into four bands. The bottom band holds the NMOS array and the four cascodes, the second the PMOS array, the OTA, the zero, the floor and the bank copies, the third the comparator and both steering blocks facing the degeneration chain, and the top band the gate-line capacitors, half in either row. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row. `or_refbank` is folded into four bands. The bottom two hold the bank array and the six cascodes, the third the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches. A matched finger longer than one 20 µm segment would be drawn as its segments side by side on one diffusion; the committed sizes have none.
 
 | Array | Lower row | Upper row |
 |---|---|---|
 | NMOS (`mirror`, `copies`) | dummy, M M, C, O O, dummy | dummy, O O, S, M M, dummy |
 | PMOS (`references`) | dummy, PC_1, PS_1, dummy | dummy, PS_2, PC_2, dummy |
-| bank (`unit`) | dummy, I R1, R2 R3, R4 T, dummy | dummy, T R4, R3 R2, R1 I, dummy |
+| bank (`unit`), lower band | dummy, I R1, R2, dummy | dummy, R3 R4, T, dummy |
+| bank (`unit`), upper band | dummy, T, R4 R3, dummy | dummy, R2, R1 I, dummy |
 
-M and O share their centroid, the array's centre, and so do the two reference chains. In the bank each unit has one finger in either row at places mirrored about the centre, so all six units have the array's centroid. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
+M and O share their centroid, the array's centre, and so do the two reference chains. The bank's array is four rows in two bands. Each unit has one finger in a row of the lower band and one in the row of the upper band mirrored about the centre of the four, so all six units have the array's centroid. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
 
 | Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
 |---|---|---|---|---|
-| or_branch | 193.6 x 85.4 | 16524 | 2128, of which 920 matched with dummies and 960 gate-line capacitors | 1293 |
-| or_refbank | 196.4 x 85.2 | 16726 | 1827, of which 1280 matched with dummies | 1602 |
+| or_branch | 230.8 x 111.7 | 25783 | 7217, of which 1580 matched with dummies and 5280 gate-line capacitors | 2249 |
+| or_refbank | 196.4 x 110.9 | 21773 | 2369, of which 1760 matched with dummies | 1760 |
 
-Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.27 and `or_refbank` 2.31, which `tests/test_layout.py` holds under 3:1. About 13 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.07 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. About 28 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
 - `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and `branch_settling` by ten times (N5). Together they leave the 2 µs wake row and the 500 ns decision row of the neuron far out of reach with devices sized for the plan's mismatch.
 - The comparator has no hysteresis, which the plan gives both comparators (finding 6).
-- The branch's review decks (`branch_loop.sp`, `branch_poles.sp`, `branch_step_10n.sp`) run on stand-in biases, not on the bank's, so their margins and poles are not yet those of the bank's `vcasn` and V_R,n.
 - The bank at 10 nA and 100 nA has operating points only. Its loop margin and wake were run at 1 µA alone.
 - The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The compliance range of `y` is not stated yet.
 - Nothing speeds the fall of x + w to 0, which leaves the gate line to the OTA's 0.25 µA side.
 - The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
-- The bank draws about 11 µA and four branches about 9 µA at mid-scale, half of the neuron's 40 µA supply row before the comparators and the output path.
+- The tool counts 23.4 µA of supply for the neuron at the worst grid point, the bank's 11 µA included, against the 40 µA row (`doc/sizing.md`).
+- The tool's sizes miss the mismatch row: it predicts a 3 sigma of 6.2 % at tt_m40 against the 4 % row, since every loop must keep 45° of margin (design review, N13).
+- At I_ref = 10 nA the branch rings on the bank's biases (design review, N14).
