@@ -239,7 +239,7 @@ Findings of this work
      - None within this plan. The tool reports the row unmet by its factor, and its loop model carries the input device's transcapacitance, 0.3 of C_gg, fitted to the AC runs of both loops at tt_m40 and ff_85. Meeting the row needs a loop whose crossing does not sit near the input device's transit frequency, which changes the plan and needs a reviewer.
      - ``tests/test_predict.py`` holds the predicted margins to the AC runs at tt_27 and ss_m40 within 10°. The ``montecarlo`` bench of the neuron, not built yet (step 4), will judge the row.
    * - N14
-     - At I_ref = 10 nA the branch on the regulated bank's biases rings. ``benches/review/branch_step_10n.sp`` reads 125 to 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85 and does not settle within 0.1 nA, while a behavioural branch on the same bank reads its own 4 pA. The branch's review decks had run on a one-unit bank diode and stand-in biases, which no longer matched the bank's units once the tool resized them. They now take the bank, its biases and the neuron's clamp ties.
+     - At the 10 nA stretch point neither loop is damped with the tool's sizes. The bank's broken loop keeps 0.2, 0.5, −0.4 and −2.0° at tt_m40, tt_27, ss_m40 and ff_85 (``benches/review/run benches/review/bank_loop_10n.sp tt -40 tt 27 ss -40 ff 85``), and the branch's keeps 42 to 45° at 0.125·I_ref but 12 to 37° at 1.125·I_ref and 0.2 to 22° at 2·I_ref (``branch_loop_10n.sp``). ``benches/review/branch_step_10n.sp`` reads 125 to 633 pA of ringing in its last 100 µs and does not settle within 0.1 nA. The OTAs' degeneration does not scale with I_ref, so at 10 nA each OTA's transconductance follows its tail current and the loop crosses nearer its poles. The branch's review decks had run on a one-unit bank diode and stand-in biases, which hid this, and which no longer matched the bank's units once the tool resized them. They now take the bank, its biases and the neuron's clamp ties.
      - serious
-     - None yet. The branch's loop at 10 nA on the bank's biases is the next thing to run in AC.
-     - ``benches/review/branch_step_10n.sp``, which a fix must bring back under 0.1 nA with no ripple.
+     - None yet. Holding the loops at 10 nA in the search as well leaves only matched devices with a 3σ of 12 to 13 % (``swathsizer size`` with the stretch point held at 45° or 30°, runs made for this finding), so the tool reports the stretch margins without holding them (``doc/sizing.md``, which reads the bank at 4.7 to 10.8°). A degeneration that scales with I_ref is the candidate fix.
+     - ``benches/review/bank_loop_10n.sp``, ``branch_loop_10n.sp`` and ``branch_step_10n.sp``, which a fix must bring to a damped loop and a step within 0.1 nA with no ripple.

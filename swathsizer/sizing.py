@@ -100,9 +100,14 @@ def parse_requirements(raw):
         "max_gate": quantity(need(search, "max_gate_voltage", "search"), "V", "search.max_gate_voltage"),
         "max_source_gate": quantity(need(search, "max_source_gate_voltage", "search"), "V", "search.max_source_gate_voltage"),
         "min_margin": quantity(need(search, "min_margin", "search"), "deg", "search.min_margin"),
+        "stretch_iref": positive(quantity(need(search, "stretch_iref", "search"), "A", "search.stretch_iref"), "search.stretch_iref"),
+        "stretch_margin": quantity(need(search, "stretch_margin", "search"), "deg", "search.stretch_margin"),
         "width_step": positive(quantity(need(search, "width_step", "search"), "m", "search.width_step"), "search.width_step"),
         "fixed": need(raw, "fixed", ""),
     }
+    # The search holds the loops at I_ref. The stretch point is reported against its margin, since
+    # holding it as well leaves only devices far short of the mismatch row (doc/sizing.md).
+    requirements["loop_margins"] = ((requirements["iref"], requirements["min_margin"]),)
     for key in ("mirror_lengths", "unit_lengths"):
         lengths = [quantity(value, "m", f"search.{key}") for value in need(search, key, "search")]
         for value in lengths:
@@ -311,13 +316,15 @@ def matched_candidates(requirements):
 
 
 def branch_margin(requirements, sizes):
-    iref = requirements["iref"]
-    return min(loops.branch_loop(sizes, c, inputs * iref, iref).margin_deg()
-               for c in requirements["corners"] for inputs in LOOP_INPUTS)
+    """The least margin of the branch's loop over the sizing corners and inputs, less the margin each
+    I_ref asks for, so that a loop that keeps every margin reads zero or more."""
+    return min(loops.branch_loop(sizes, c, inputs * iref, iref).margin_deg() - least
+               for iref, least in requirements["loop_margins"] for c in requirements["corners"] for inputs in LOOP_INPUTS)
 
 
 def bank_margin(requirements, sizes):
-    return min(loops.bank_loop(sizes, c, requirements["iref"]).margin_deg() for c in requirements["corners"])
+    return min(loops.bank_loop(sizes, c, iref).margin_deg() - least
+               for iref, least in requirements["loop_margins"] for c in requirements["corners"])
 
 
 def search(requirements):
@@ -342,7 +349,7 @@ def search(requirements):
         for zero_fingers, capacitor_fingers in screen:
             sizes = design(requirements, (width, length), reference_unit[:2], zero_fingers, capacitor_fingers)
             try:
-                if branch_margin(requirements, sizes) >= least:
+                if branch_margin(requirements, sizes) >= 0:
                     stable_mirrors.append((width, length, sigma))
                     break
             except (LoopError, OperatingError):
@@ -351,7 +358,7 @@ def search(requirements):
     for width, length, sigma in units:
         sizes = design(requirements, reference_mirror[:2], (width, length), 4, 8)
         try:
-            if bank_margin(requirements, sizes) >= least:
+            if bank_margin(requirements, sizes) >= 0:
                 stable_units.append((width, length, sigma))
         except (LoopError, OperatingError):
             continue
@@ -381,7 +388,7 @@ def search(requirements):
                 decision = max(timing.decision(sizes, c, iref) for c in requirements["corners"])
             except (LoopError, OperatingError):
                 continue
-            if margin < least:
+            if margin < 0:
                 continue
             if chosen is None or decision < chosen[0]:
                 chosen = (decision, zero_fingers, capacitor_fingers)
@@ -548,6 +555,15 @@ def report_text(sizes, candidate, predictions, rows, source, wall, requirements)
               f"when none does. These reach "
               f"{reached:.3g} % at {target_corner}. Only the {', '.join(DRAWN)} candidate has cells to draw; the other "
               "is predicted beside it with the same devices.", ""]
+    stretch, wanted = requirements["stretch_iref"], requirements["stretch_margin"]
+    lines += [f"## Loops at the stretch point, I_ref = {1e9 * stretch:g} nA", "",
+              f"The search does not hold these. Each should keep {wanted:g} degrees to stay damped.", "",
+              "| Corner | branch at 0.125, 1.125 and 2 I_ref (deg) | bank (deg) |", "|---|---|---|"]
+    for corner in corners:
+        branch = [loops.branch_loop(sizes, corner, inputs * stretch, stretch).margin_deg() for inputs in LOOP_INPUTS]
+        bank = loops.bank_loop(sizes, corner, stretch).margin_deg()
+        lines.append(f"| {corner} | " + ", ".join(f"{value:.1f}" for value in branch) + f" | {bank:.1f} |")
+    lines.append("")
     lines += ["## Speed and accuracy", "",
               "For a fixed sigma the input node's tau = C_gg / g_m times sigma squared times I is C_ox A_VT^2 (g_m/I_D), "
               "so a lower g_m/I_D, towards strong inversion, buys speed at the same matching until the gate voltage "

@@ -83,7 +83,7 @@ Phase margin and crossing of the broken loop, on the bank and its biases (`bench
 | ss_m40 | 50.3° at 0.43 MHz | 60.3° at 2.22 MHz | 56.0° at 3.18 MHz |
 | ff_85 | 52.9° at 0.27 MHz | 68.8° at 1.49 MHz | 65.4° at 2.17 MHz |
 
-At I_ref = 10 nA, on the bank at 10 nA, a step of x + w from 5 to 15 nA no longer settles within 0.1 nA. The copy rings with 193, 125, 231 and 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85, and the deck reads 496, 93, 499 and 500 µs (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`). With the first hand sizes and a one-unit bank diode with 0.8 V stand-in biases it settled in 33 to 41 µs with no ripple. The same deck with a behavioural branch on this bank reads no ripple (`tests/test_review.py`), so the ringing is the branch's own loop on the bank's 10 nA biases (design review, N14).
+At I_ref = 10 nA, on the bank at 10 nA, a step of x + w from 5 to 15 nA no longer settles within 0.1 nA. The copy rings with 193, 125, 231 and 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85, and the deck reads 496, 93, 499 and 500 µs (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`). With the first hand sizes and a one-unit bank diode with 0.8 V stand-in biases it settled in 33 to 41 µs with no ripple. The same deck with a behavioural branch on this bank reads no ripple (`tests/test_review.py`), so the ringing is the branch's own loop on the bank's 10 nA biases. Its broken loop at 10 nA keeps 42 to 45° at 0.125·I_ref but 0.2 to 22° at 2·I_ref (`benches/review/run benches/review/branch_loop_10n.sp tt -40 tt 27 ss -40 ff 85`, design review, N14).
 
 ### Floor and slew help
 
@@ -186,7 +186,7 @@ Broken loop and operating point at I_ref = 1 µA with four branches' gate load (
 
 The supply includes the 6 µA of the input device and the five references, so the OTA, the biases and the zero draw about 5 µA.
 
-At the stretch currents the worst reference is 0.0011 to 0.0044 % off I_ref at 100 nA and 0.005 to 0.054 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points only. The loop's margin and the wake at 10 nA and 100 nA were not run.
+At the stretch currents the worst reference is 0.0011 to 0.0044 % off I_ref at 100 nA and 0.005 to 0.054 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points. At 10 nA the bank's broken loop keeps only 0.2, 0.5, −0.4 and −2.0° at the four corners (`benches/review/run benches/review/bank_loop_10n.sp tt -40 tt 27 ss -40 ff 85`), so the bank is not stable there (design review, N14). The loop at 100 nA and the wake at either stretch current were not run.
 
 ### Start-up and power-down
 
@@ -264,4 +264,4 @@ Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and
 - The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
 - The tool counts 23.4 µA of supply for the neuron at the worst grid point, the bank's 11 µA included, against the 40 µA row (`doc/sizing.md`).
 - The tool's sizes miss the mismatch row: it predicts a 3 sigma of 6.2 % at tt_m40 against the 4 % row, since every loop must keep 45° of margin (design review, N13).
-- At I_ref = 10 nA the branch rings on the bank's biases (design review, N14).
+- At I_ref = 10 nA neither loop is damped: the bank's broken loop keeps −2.0 to 0.5° and the branch's 0.2 to 45° over the inputs and corners, and the branch rings (design review, N14).

@@ -46,6 +46,17 @@ A worst over limit above 1 is a row that the candidate does not meet, by that fa
 
 The search holds every loop at 45 degrees of margin at every sizing corner and input, and within that the matched devices are the pair with the least gate area that reaches the 3 sigma target of 3.2 % at tt_m40, or the pair with the least sigma when none does. These reach 6.21 % at tt_m40. Only the regulated candidate has cells to draw; the other is predicted beside it with the same devices.
 
+## Loops at the stretch point, I_ref = 10 nA
+
+The search does not hold these. Each should keep 30 degrees to stay damped.
+
+| Corner | branch at 0.125, 1.125 and 2 I_ref (deg) | bank (deg) |
+|---|---|---|
+| tt_m40 | 48.2, 25.5, 18.4 | 5.5 |
+| tt_27 | 50.4, 27.7, 20.0 | 9.9 |
+| ss_m40 | 48.1, 25.5, 18.4 | 4.7 |
+| ff_85 | 51.5, 28.8, 20.9 | 10.8 |
+
 ## Speed and accuracy
 
 For a fixed sigma the input node's tau = C_gg / g_m times sigma squared times I is C_ox A_VT^2 (g_m/I_D), so a lower g_m/I_D, towards strong inversion, buys speed at the same matching until the gate voltage leaves no headroom.
