@@ -23,6 +23,8 @@ SEARCHED = {
 }
 # Devices longer than one segment are series stacks of 20 um segments
 SEGMENT = 20.0
+# One finger of R_z and of its replica, W and L in um; the search sets how many
+ZERO = (0.5, 2.0)
 MIRROR_FINGERS = 4
 COPY_FINGERS = 1
 UNIT_FINGERS = 2
@@ -182,8 +184,7 @@ def design(requirements, mirror, unit, zero_fingers, capacitor_fingers):
     ratio = UNIT_FINGERS * unit[0] / unit[1]
     bank["ota_tail"] = {"device": pfet, "w": round(4.0 * ratio, 3), "l": 4.0}
     bank["detector"] = {"device": pfet, "w": round(4.0 * 5 * ratio / 2, 3), "l": 4.0, "fingers": 2}
-    zero = requirements["fixed"]["or_branch"].get("zero_device", {"w": 0.5, "l": 2.0})
-    branch["zero"] = {"device": nfet, "w": zero["w"], "l": zero["l"], "fingers": zero_fingers}
+    branch["zero"] = {"device": nfet, "w": ZERO[0], "l": ZERO[1], "fingers": zero_fingers}
     branch["gate_capacitor"] = {"device": pfet, "w": 24.0, "l": 10.0, "fingers": max(capacitor_fingers, 1)}
     return sizes
 

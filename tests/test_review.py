@@ -134,6 +134,21 @@ def with_branch(tmp_path, deck_name, branch):
     return deck
 
 
+def two_pole_loop(g1, r1, c1, g2, rs, cs):
+    """Unity crossing in rad/s and margin in degrees of two transconductors, each into its own pole,
+    the second with the decks' 50 fF beside C_S."""
+    def loop(omega):
+        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
+
+    # the unity crossing by bisection on the log axis
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    return crossing, 180 + math.degrees(cmath.phase(loop(crossing)))
+
+
 def test_loop_margin_against_a_hand_calculation(tmp_path):
     # sense drives a one-pole transconductor into a, and a drives a sink on sum, whose own pole is
     # R_S against C_S plus the deck's 50 fF, so the loop gain is two real poles with a DC gain of 100
@@ -147,16 +162,7 @@ def test_loop_margin_against_a_hand_calculation(tmp_path):
     assert code == 0, output
     reported = figures(output)
 
-    def loop(omega):
-        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
-
-    # the unity crossing by bisection on the log axis
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    crossing = math.sqrt(low * high)
-    margin = 180 + math.degrees(cmath.phase(loop(crossing)))
+    crossing, margin = two_pole_loop(g1, r1, c1, g2, rs, cs)
     assert 20 < margin < 70
     for name in ("low", "mid", "high"):
         assert reported[f"margin_{name}_deg"] == pytest.approx(margin, abs=0.5)
@@ -257,15 +263,7 @@ def test_bank_loop_margin_against_a_hand_calculation(tmp_path):
     assert code == 0, output
     reported = figures(output)
 
-    def loop(omega):
-        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
-
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    crossing = math.sqrt(low * high)
-    margin = 180 + math.degrees(cmath.phase(loop(crossing)))
+    crossing, margin = two_pole_loop(g1, r1, c1, g2, rs, cs)
     assert 20 < margin < 70
     assert reported["margin_deg"] == pytest.approx(margin, abs=0.5)
     assert reported["crossing_mhz"] == pytest.approx(crossing / (2 * math.pi) / 1e6, rel=0.01)
