@@ -194,7 +194,7 @@ Findings of this work
      - The sizing reads g_m/I_D from the tables and uses the inversion column only as a label.
      - The table points are held against separate operating points (``tests/test_characterise.py``). Step 2 holds its predictions against ngspice.
    * - N5
-     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device had a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners as first drawn (four fingers of 1/20 µm), and has 2.0 to 2.5 MHz as the tool sized it (four of 2.5/20 µm, ``benches/review/branch_poles.sp``), and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate of 200 to 400 ns. Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners with the bank's biases and the tool's sizes the small steps take 1323 to 3477 ns, the step from 0 takes 2.18 to 3.98 µs and the step back to 0 stays outside the band for the whole 4 µs. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
+     - The regulated branch cannot settle within 350 ns with devices sized for the plan's mismatch. Its input device had a transit frequency of only 3.2 to 3.9 MHz at 1 µA over the four sizing corners as first drawn (four fingers of 1/20 µm), and has 2.0 to 2.5 MHz as the tool sized it (four of 2.5/20 µm, ``benches/review/branch_poles.sp``), and its drain charge lags its gate well before that, so the loop must cross near 2 to 3 MHz. The lead-lag then needs a gate line many times the input device's gate, and the copies follow it with R_z·C_gate, 200 to 400 ns as first drawn and 0.65 to 1.15 µs with the tool's 22 capacitors (``benches/review/branch_poles.sp``). Large steps are slewed by a 0.25 µA OTA side into that gate line. On the extracted cell at 15 corners with the bank's biases and the tool's sizes the small steps take 1323 to 3477 ns, the step from 0 takes 2.18 to 3.98 µs and the step back to 0 stays outside the band for the whole 4 µs. A behavioural probe made while drawing the cell, not in the project, put a plain mirror of the same devices at about 400 ns and the best regulated loop with an ideal OTA at about 570 ns, both at tt_27.
      - serious
      - None within this plan. The row stays in ``signoff/pending`` with its best figure after three recorded attempts (``doc/or_neuron_cells.md``). The sizing step has to trade matching against speed, or the plan has to change, for example to an input held by its cascode with the mirror kept diode-connected, which needs a reviewer.
      - The ``branch_settling`` row of ``signoff/or_neuron.toml``.

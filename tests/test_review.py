@@ -123,15 +123,20 @@ def test_low_y_tail_against_a_hand_calculation(tmp_path):
 PORTS = "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
 
 
-def with_branch(tmp_path, deck_name, branch):
-    """A copy of a review deck that includes a behavioural branch in place of the built netlist."""
-    cell = tmp_path / "branch.spice"
-    cell.write_text(f".subckt or_branch {PORTS}\n{branch}.ends\n")
+def with_cell(tmp_path, deck_name, name, ports, body):
+    """A copy of a review deck that includes a behavioural cell in place of the built netlist."""
+    cell = tmp_path / f"{name}.spice"
+    cell.write_text(f".subckt {name} {ports}\n{body}.ends\n")
+    built = f"REPO/build/netlist/{name}.spice"
     text = (REPO / "benches/review" / deck_name).read_text()
-    assert "REPO/build/netlist/or_branch.spice" in text
+    assert built in text
     deck = tmp_path / deck_name
-    deck.write_text(text.replace("REPO/build/netlist/or_branch.spice", str(cell)))
+    deck.write_text(text.replace(built, str(cell)))
     return deck
+
+
+def with_branch(tmp_path, deck_name, branch):
+    return with_cell(tmp_path, deck_name, "or_branch", PORTS, branch)
 
 
 def two_pole_loop(g1, r1, c1, g2, rs, cs):
@@ -241,14 +246,7 @@ BIAS_SOURCES = "".join(f"VBIAS{node.upper()} {node} vss {level}\n" for node, lev
 
 
 def with_bank(tmp_path, deck_name, bank):
-    """A copy of a review deck that includes a behavioural bank in place of the built netlist."""
-    cell = tmp_path / "bank.spice"
-    cell.write_text(f".subckt or_refbank {BANK_PORTS}\n{bank}{BANK_NODES}.ends\n")
-    text = (REPO / "benches/review" / deck_name).read_text()
-    assert "REPO/build/netlist/or_refbank.spice" in text
-    deck = tmp_path / deck_name
-    deck.write_text(text.replace("REPO/build/netlist/or_refbank.spice", str(cell)))
-    return deck
+    return with_cell(tmp_path, deck_name, "or_refbank", BANK_PORTS, bank + BANK_NODES)
 
 
 def test_bank_loop_margin_against_a_hand_calculation(tmp_path):
