@@ -3,18 +3,21 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/or_neuron/sizes.toml
 CELLS := or_branch or_refbank
+BENCHES := static montecarlo powerdown
+DECKS := $(BENCHES:%=build/xschem/benches/or_neuron/%.spice)
 VENV := .venv
 SWATHSIZER := $(VENV)/bin/swathsizer
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/or_neuron.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
 
-.PHONY: all netlists layouts size test characterise clean
+.PHONY: all netlists layouts decks size test characterise clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts
+all: netlists layouts decks
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
+decks: $(DECKS)
 
 # PYTHON ENVIRONMENT
 $(SWATHSIZER): pyproject.toml
@@ -32,6 +35,35 @@ build/gds/%.gds: $(SIZES) layout/%.tcl $(LAYOUT_SOURCES) build/netlist/%.spice
 	CELL=$* SIZES=$(SIZES) OUT=$(CURDIR)/build magic -dnull -noconsole -rcfile $(MAGICRC) \
 		layout/draw.tcl > build/log/$*.layout.log 2>&1 || (tail -5 build/log/$*.layout.log; exit 1)
 	test -s $@
+
+# SCHEMATICS
+# The cell views are committed, so the build reads them and only this target writes them.
+# Any schematic netlists with `make build/xschem/PATH.spice` from PATH.sch, a cell as its .subckt
+# and a bench as a deck. Every xschem run gets a HOME with a .xschem folder, without which some
+# runs exit 1 with no netlist, and keeps its undo in memory, since runs that start in the same
+# second can otherwise fail or cut a hierarchical netlist short.
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem/home
+XSCHEM_CELLS := designs/or_neuron
+XSCHEM_TOP :=
+.PHONY: schematics
+
+# Every cell the netlist command writes, which may be more than CELLS, the neuron's netlist in one
+# file, and the benches drawn from their templates
+schematics: $(SWATHSIZER)
+	netlists=$$($(SWATHSIZER) netlist $(SIZES) --out build/netlist --combined designs/or_neuron/or_neuron.spice | grep -v '^designs/') && \
+		$(SWATHSIZER) schematic $$netlists --out $(XSCHEM_CELLS)
+	$(SWATHSIZER) benches $(SIZES) --out benches/or_neuron
+
+build/xschem/designs/%.spice: XSCHEM_TOP := set top_is_subckt 1
+build/xschem/%.spice: %.sch $(wildcard $(XSCHEM_CELLS)/*.sch $(XSCHEM_CELLS)/*.sym)
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/$(XSCHEM_CELLS):$(CURDIR)/$(<D); $(XSCHEM_TOP)' \
+		-o $(CURDIR)/$(@D) -N $(@F) $< > $(@:.spice=.log) 2>&1 || (tail -5 $(@:.spice=.log); exit 1)
+	@test -s $@ && awk 'NF { last = $$0 } END { exit last !~ /^\.ends?$$/ }' $@ || (echo "$@ is empty or cut short"; exit 1)
+	@# xschem exits 0 where a symbol is missing and writes a comment in its place.
+	@! grep -m 3 'IS MISSING' $@ || (echo "$@ lacks the symbols above"; exit 1)
 
 # SIZING
 # The sizes and the report are committed, so the build reads them and only this target writes them.

@@ -243,3 +243,23 @@ Findings of this work
      - serious
      - None yet. Holding the loops at 10 nA in the search as well leaves only matched devices with a 3σ of 12 to 13 % (``swathsizer size`` with the stretch point held at 45° or 30°, runs made for this finding), so the tool reports the stretch margins without holding them (``doc/sizing.md``, which reads the bank at 4.7 to 10.8°). A degeneration that scales with I_ref is the candidate fix.
      - ``benches/review/bank_loop_10n.sp``, ``branch_loop_10n.sp`` and ``branch_step_10n.sp``, which a fix must bring to a damped loop and a step within 0.1 nA with no ripple.
+   * - N15
+     - With ``clamp_low`` on ``vcasn`` (N12) the comparator node of a branch stopped at 0.60 to 0.64 V at ff_85, above the inverter's trip there, and ``s_a`` stayed low for every x + w from 0.9 to 1.1·I_ref. fs_85 was the same. At tt_27 the node reached 0.58 V and decided. These DC sweeps of one branch on the bank were made while wiring the neuron and are not in the project.
+     - serious
+     - The neuron ties ``clamp_low`` to V_R,n, which puts the low clamp a V_GS below it. The node then falls to 0.29 to 0.43 V at nine corners, well under the trip, and the comparator copy's cascode still holds its drain. The ``step``, ``kick`` and review decks tie the clamps the same way.
+     - ``tests/test_threshold.py`` at tt_27, ff_85 and ss_m40 holds the node under 0.5 V and the threshold to the tool's.
+   * - N16
+     - The quarter references, two bank fingers in series, read 3.4 % low because the upper segment's source sits below vdd. The branch's comparator then switched at 0.962 to 0.972·I_ref over nine corners, in the same sweeps as N15, and the OR comparator, whose references add up to five times, moves the s_OR threshold five times as far.
+     - serious
+     - ``swathsizer size`` widens the chain by the loss that the tables give for a chain of two 20 µm segments at the unit's current per square, the mean over the sizing corners (5.5 to 5.7 µm), and ``swathsizer netlist`` allows a chained reference up to 6.5 % above the copies' share. The branch's threshold is now 0.988 to 1.002·I_ref rising, with 0.7 to 0.9 % of hysteresis below it.
+     - ``tests/test_threshold.py`` holds the rising threshold within 1 % of I_ref of ``timing.comparator_threshold`` at three corners, and ``tests/test_sizing.py`` the chain's loss at tt_27.
+   * - N17
+     - A dump node is held from both sides, since an idle branch gives it x + w − I_ref of either sign. A PMOS follower for the sinking side needs its gate at V_R,n − V_SG, which is 0.05 V at tt_27 with pfet_01v8's threshold near 0.9 V, and its replica's sink had no headroom. The first holder, with the PMOS in its own well, held ``y_dump`` 22 mV under V_R,n but its replica 26 mV above it, in an operating point of the neuron made while designing it and not in the project.
+     - moderate
+     - Each dump node has an NMOS follower from vdd on a replica of the bank's V_R,n stack and a constant sink of more than it can receive, 13 quarters of I_ref for ``y_dump`` and 5 for ``co_dump``. They cost 4.75 µA at every point.
+     - The ``static`` bench at 15 corners on the schematic.
+   * - N18
+     - signoff runs ngspice in HSPICE compatibility mode for sky130, where a dc sweep solves every point afresh from the junction initialisation and does not start from the point before. A sweep from below and one from above then give the same threshold, with no hysteresis between them, and every point takes a full operating point: the static bench took 3 min 18 s at tt_27 with 180 points in that mode against 39 s in plain ngspice, in runs made while writing the bench and not in the project.
+     - serious
+     - The static bench drops the sub-steps it had between table rows, and sets every node to its operating point at mid-scale, tt, 27 C, which ``swathsizer benches`` takes from a run of the montecarlo deck. Most points then converge without the gmin ladder, and the bench takes 37 s at 1 µA, 92 s at 100 nA and 49 s at 10 nA at tt_27 in ``signoff sim``. The plan's threshold search by DC sweeps from both sides (R8) cannot work under signoff in this form, so the ``decision`` bench (step 4) needs another search, such as a slow transient of a few points.
+     - The ``decision_threshold`` row's pending reason, and ``tests/test_threshold.py``, which runs the sweeps in plain ngspice.

@@ -102,21 +102,23 @@ proc or_branch::pair {lower upper select late name n_drain p_drain destination d
 }
 
 proc or_branch::draw {sizes} {
-    foreach group {mirror copies cascode_n copy_cascode references bank_copy floor_copy ota_tail
+    foreach group {mirror output_copy copies cascode_n copy_cascode references bank_copy floor_copy ota_tail
                    ota_pair ota_load degeneration zero_mirror zero gate_capacitor floor floor_diode slew_up bypass
-                   cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
+                   hysteresis cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
                    powerdown_n powerdown_p} {
         set $group [list [dict get $sizes or_branch.$group.w] [dict get $sizes or_branch.$group.l]]
         lassign [set $group] $group.w $group.l
     }
     set mirror_fingers [dict get $sizes or_branch.mirror.fingers]
     set mirror_series [dict get $sizes or_branch.mirror.series]
+    set output_series [dict get $sizes or_branch.output_copy.series]
     set copy_fingers [dict get $sizes or_branch.copies.fingers]
     set copy_series [dict get $sizes or_branch.copies.series]
     set bank_copy_series [dict get $sizes or_branch.bank_copy.series]
     set floor_copy_series [dict get $sizes or_branch.floor_copy.series]
     set reference_series [dict get $sizes or_branch.references.series]
     set degeneration_series [dict get $sizes or_branch.degeneration.series]
+    set hysteresis_series [dict get $sizes or_branch.hysteresis.series]
     set zero_fingers [dict get $sizes or_branch.zero.fingers]
     set capacitor_fingers [dict get $sizes or_branch.gate_capacitor.fingers]
     if {$mirror_fingers % 2} {
@@ -134,7 +136,7 @@ proc or_branch::draw {sizes} {
         set mirror_row($tag) [list \
             [run nfet ${mirror.w} ${mirror.l} vss [list {vss vss 1} [list md fast $half $mirror_series]] $tag] \
             [run nfet ${copies.w} ${copies.l} vss [list [list $copy gate $copy_fingers $copy_series]] $tag] \
-            [run nfet ${mirror.w} ${mirror.l} vss [list [list od gate $half $mirror_series] {vss vss 1}] $tag]]
+            [run nfet ${output_copy.w} ${output_copy.l} vss [list [list od gate $half $output_series] {vss vss 1}] $tag]]
     }
     set matched_n [rows::matched ptap vss $mirror_row(a) [turned $mirror_row(b)]]
 
@@ -195,6 +197,12 @@ proc or_branch::draw {sizes} {
     set degeneration [rows::segment ptap vss [list [rows::group nfet ${degeneration.w} ${degeneration.l} \
         $degeneration_strips [lrepeat $degeneration_series vdd]]]]
 
+    # COMPARATOR HYSTERESIS
+    # The chain is turned end for end, so that hy starts at the left under the comparator's switches
+    # and its capacitance, which it shares with ca at each switch, stays small.
+    set hysteresis_chain [rows::segment ptap vss [list [rows::reversed \
+        [chain nfet ${hysteresis.w} ${hysteresis.l} vss nb hy $hysteresis_series]]]]
+
     # REGULATION, PMOS
     set ota_p [rows::segment ntap vdd [list \
         [rows::group pfet ${ota_load.w} ${ota_load.l} {load vdd fast} {load load}] \
@@ -217,7 +225,9 @@ proc or_branch::draw {sizes} {
     }
 
     # COMPARATOR, CLAMPS AND POWER-DOWN
-    set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd]]
+    # The hysteresis switches share their strip on hy.
+    set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd] \
+        [rows::group nfet ${switch_n.w} ${switch_n.l} {ca hy vdd} {s_a s_ab}]]
     set p_list [list [single pfet ${cascode.w} ${cascode.l} pc vcasp ca] \
         [single pfet ${clamp_p.w} ${clamp_p.l} ca clamp_high vss] \
         [single pfet ${powerdown_p.w} ${powerdown_p.l} vdd en ca]]
@@ -242,14 +252,17 @@ proc or_branch::draw {sizes} {
 
     # FLOOR PLAN
     # Bands from the bottom. Rows of short devices, whose stubs are dense, face rows of long ones.
+    # The hysteresis chain is nearly as wide as the cell, so it has a band of its own. It sits above
+    # the comparator, where only the spine of nb grows and those of the regulation's nets do not.
     set ports {sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high
                en en_b vdd vss}
     set bands [list \
         [rows::band [list $matched_n] [list $cascodes] {}] \
         [rows::band [list $matched_p] [list $ota_n $zero_n] [list $ota_p $bank_p]] \
         [rows::band {} [concat $comparator $sum_steering $out_steering] [list $degeneration]] \
+        [rows::band {} [list $hysteresis_chain] {}] \
         [rows::band {} $capacitor(lower) $capacitor(upper)]]
     return [rows::stack or_branch $bands $ports \
-        {vss md od cd sd fast gate vz vfl fl nb ta tb load sum vcasn ca ns no en_b s_a s_ab co co_dump
+        {vss md od cd sd fast gate vz vfl fl nb ta tb load sum vcasn ca hy ns no en_b s_a s_ab co co_dump
          y y_dump g clamp_low clamp_high vdd bank pc ps vcasp ref en}]
 }

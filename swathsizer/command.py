@@ -6,8 +6,10 @@ import jinja2
 
 from swathsizer import pelgrom, report, sizing, tables
 from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
-from swathsizer.netlist import NetlistError, build_netlists, write_netlists
+from swathsizer.netlist import NetlistError, build_netlists, write_combined, write_netlists
 from swathsizer.ngspice import SimulationError, available_cores
+from swathsizer.benches import BenchError, bench_decks, write_decks
+from swathsizer.schematic import SchematicError, build_views, write_views
 
 EXIT_ERROR = 2
 EXIT_UNMET = 1
@@ -45,6 +47,22 @@ def make_parser():
         help="cell to write (default every cell with a template and a table in the sizes file)",
     )
     netlist.add_argument("--out", metavar="DIR", default="build/netlist", help="output directory (default build/netlist)")
+    netlist.add_argument("--combined", metavar="FILE", help="also write every cell into this one file, such as designs/or_neuron/or_neuron.spice")
+
+    benches = commands.add_parser("benches", help="write the or_neuron bench decks and their xschem schematics")
+    benches.add_argument("sizes", metavar="SIZES", help="sizes file in TOML, for the load's V_Y")
+    benches.add_argument("--table", metavar="CSV", default="tests/cases/static_grid/unequal.csv",
+                         help="the static bench's unequal inputs (default tests/cases/static_grid/unequal.csv)")
+    benches.add_argument("--decks", metavar="DIR", default="build/benches/or_neuron", help="where the decks go (default build/benches/or_neuron)")
+    benches.add_argument("--symbols", metavar="DIR", default="designs/or_neuron", help="the cells' symbols (default designs/or_neuron)")
+    benches.add_argument("--out", metavar="DIR", default="benches/or_neuron", help="where the schematics go (default benches/or_neuron)")
+
+    schematic = commands.add_parser("schematic", help="write xschem views of cell netlists and bench decks")
+    schematic.add_argument("netlists", metavar="NETLIST", nargs="+",
+                           help="SPICE file: each .subckt gives NAME.sch and NAME.sym, a bench deck without one gives its .sch")
+    schematic.add_argument("--symbols", metavar="DIR", action="append", default=[],
+                           help="folder with symbols of cells that the netlists instantiate but do not define (repeatable)")
+    schematic.add_argument("--out", metavar="DIR", default="designs/or_neuron", help="output directory (default designs/or_neuron)")
 
     characterise = commands.add_parser("characterise", help="sweep nfet_01v8 and pfet_01v8 and write g_m/I_D tables")
     characterise.add_argument("--limits", metavar="FILE", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
@@ -81,6 +99,23 @@ def make_parser():
 def run_netlist(arguments):
     netlists = build_netlists(arguments.sizes, arguments.cells)
     for path in write_netlists(netlists, arguments.out):
+        print(path)
+    if arguments.combined:
+        print(write_combined(netlists, arguments.combined))
+    return 0
+
+
+def run_benches(arguments):
+    decks = write_decks(bench_decks(arguments.sizes, arguments.table), arguments.decks)
+    views = build_views(decks, [arguments.symbols])
+    for path in write_views(views, arguments.out):
+        print(path)
+    return 0
+
+
+def run_schematic(arguments):
+    views = build_views(arguments.netlists, [arguments.out, *arguments.symbols])
+    for path in write_views(views, arguments.out):
         print(path)
     return 0
 
@@ -138,6 +173,10 @@ def main(argv=None):
         arguments = make_parser().parse_args(argv)
         if arguments.command == "netlist":
             return run_netlist(arguments)
+        if arguments.command == "schematic":
+            return run_schematic(arguments)
+        if arguments.command == "benches":
+            return run_benches(arguments)
         if arguments.command == "characterise":
             return run_characterise(arguments, argv)
         if arguments.command == "pelgrom":
@@ -146,7 +185,8 @@ def main(argv=None):
             return run_report(arguments)
         if arguments.command == "size":
             return run_size(arguments)
-    except (UsageError, NetlistError, KitError, SimulationError, tables.TableError, jinja2.TemplateError, OSError) as error:
+    except (UsageError, NetlistError, SchematicError, BenchError, KitError, SimulationError, tables.TableError, jinja2.TemplateError,
+            OSError) as error:
         message = " ".join(str(error).split())
         print(f"swathsizer: {message}", file=sys.stderr)
         return EXIT_ERROR

@@ -19,6 +19,9 @@ MAXIMUM_L = 20.0
 
 # The branch copies and their PMOS references must keep the same fraction to 0.5 %.
 RATIO_TOLERANCE = 0.005
+# A chain of series references loses 3 to 4 % to the sources of its upper segments, which sit below
+# vdd, and the sizing tool widens it by what the tables give.
+STACK_WIDENING = 0.06
 # One bank unit in or_refbank is two fingers of unit.w.
 FINGERS_PER_UNIT = 2
 
@@ -145,11 +148,15 @@ def check_or_branch(branch, refbank):
     copy_ratio = copies["w"] * copies["fingers"] / (mirror["w"] * mirror["fingers"])
 
     reference_ratio = references["w"] * unit["series"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
-    mismatch = abs(copy_ratio / reference_ratio - 1)
-    if mismatch > RATIO_TOLERANCE:
+    widening = STACK_WIDENING if references["series"] > unit["series"] else 0.0
+    excess = reference_ratio / copy_ratio - 1
+    if not -RATIO_TOLERANCE <= excess <= RATIO_TOLERANCE + widening:
+        allowed = f"at most {100 * RATIO_TOLERANCE:g} %"
+        if widening:
+            allowed += f" below and {100 * (RATIO_TOLERANCE + widening):g} % above for a widened chain"
         raise NetlistError(
             f"or_branch copies are {copy_ratio:.4g} of the input device but references are {reference_ratio:.4g} "
-            f"of a bank unit, {100 * mismatch:.2f} % apart where at most {100 * RATIO_TOLERANCE:g} % is allowed"
+            f"of a bank unit, {100 * abs(excess):.2f} % apart where {allowed} is allowed"
         )
 
     # Quarter cascodes at the density of the input device's cascode
@@ -177,8 +184,11 @@ def check_sizes(sizes, cells=None):
         raise NetlistError(f"candidate {sizes['candidate']!r} is not one of {', '.join(CANDIDATES)}")
     if not isinstance(sizes.get("prediction", {}), dict):
         raise NetlistError("prediction must be a table of rows")
+    load = sizes.get("load", {})
+    if not isinstance(load, dict) or not all(is_number(value) for value in load.values()):
+        raise NetlistError("load must be a table of voltages")
     for key in sizes:
-        if key in ("kit", "candidate", "prediction"):
+        if key in ("kit", "candidate", "prediction", "load"):
             continue
         if key not in templates:
             raise NetlistError(f"{key} is not a cell with a template (cells are {', '.join(sorted(templates))})")
@@ -248,3 +258,18 @@ def write_netlists(netlists, out):
     for temporary, path in staged:
         os.replace(temporary, path)
     return [path for _, path in staged]
+
+
+def write_combined(netlists, path):
+    """Writes every cell's netlist into one file, each cell before the cells that instantiate it."""
+    path = Path(path)
+    order = sorted(netlists, key=lambda cell: cell == "or_neuron")
+    temporary = path.with_name(f".{path.name}.partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary.write_text("\n".join(netlists[cell].rstrip("\n") + "\n" for cell in order))
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise NetlistError(f"cannot write {path}, {error.strerror}") from None
+    return path

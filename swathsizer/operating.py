@@ -144,3 +144,13 @@ def density_at_vgs(device, corner, length, vds, vgs, folder=DATA):
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def stack_share(device, corner, segment, series, vds, density, folder=DATA):
+    """Current of a chain of series segments over its geometric share (W / (series L)), with its gate at
+    the V_GS of one segment at this current per square. The upper segments' sources sit off the rail,
+    so a PMOS chain of two reads 3 to 4 % low."""
+    if series == 1:
+        return 1.0
+    vgs = point(device, corner, segment, vds, density, folder).vgs
+    return density_at_vgs(device, corner, segment * series, vds, vgs, folder) / density

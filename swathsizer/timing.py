@@ -2,7 +2,7 @@ import math
 from typing import NamedTuple
 
 from swathsizer.loop import VDD, area, bank_loop, branch_loop, gate_capacitance
-from swathsizer.operating import density_at_vgs, density_range, point
+from swathsizer.operating import density_at_vgs, density_range, point, stack_share
 
 # Settling bands: the branch's output copy within 1 % of I_ref, a bank reference within 0.25 %
 BRANCH_BAND = 0.01
@@ -87,16 +87,19 @@ def comparator_slew(sizes, corner, iref=1e-6):
     return node * (CLAMP_SWING / 2) / current
 
 
-def comparator_threshold(sizes, hysteresis=0.0):
+def comparator_threshold(sizes, corner, hysteresis=0.0, iref=1e-6):
     """Thresholds of s_a rising and falling, in units of I_ref: the reference's share over the copy's,
-    spread by the hysteresis."""
+    with the chain's lost share at the corner, spread by the hysteresis."""
     branch, bank = sizes["or_branch"], sizes["or_refbank"]
     copy_share = branch["copies"]["fingers"] / branch["mirror"]["fingers"]
     references = branch["references"]
     unit = bank["unit"]
     unit_ratio = 2 * unit["w"] / (unit["l"] * unit.get("series", 1))
     reference_share = (references["w"] / (references["l"] * references.get("series", 1))) / unit_ratio
-    centre = reference_share / copy_share
+    density = iref / 2 / (unit["w"] / unit["l"])
+    chained = references.get("series", 1) > unit.get("series", 1)
+    stack = stack_share(unit["device"], corner, 20.0, 2, 0.6, density) if chained else 1.0
+    centre = reference_share * stack / copy_share
     return centre * (1 + hysteresis / 2), centre * (1 - hysteresis / 2)
 
 

@@ -16,7 +16,7 @@ SIZES = "designs/or_neuron/sizes.toml"
 
 # Group that sizes each instance name prefix
 BRANCH_GROUPS = {
-    "M": "mirror", "O": "mirror", "DUMMYM": "mirror", "KM": "cascode_n", "KO": "cascode_n",
+    "M": "mirror", "O": "output_copy", "DUMMYM": "mirror", "KM": "cascode_n", "KO": "cascode_n",
     "C": "copies", "S": "copies", "DUMMYC": "copies", "KC": "copy_cascode", "KS": "copy_cascode",
     "BN": "bank_copy", "DN": "ota_tail", "TA": "ota_tail", "TB": "ota_tail", "ZN": "ota_tail", "ZS": "ota_tail",
     "PA": "ota_pair", "PB": "ota_pair", "RD": "degeneration", "LA": "ota_load", "LB": "ota_load",
@@ -24,7 +24,7 @@ BRANCH_GROUPS = {
     "BF": "floor_copy", "FR": "floor", "FL": "floor", "FD": "floor_diode", "HU": "slew_up", "HB": "bypass",
     "PC": "references", "PS": "references", "DUMMYP": "references",
     "K": "cascode",
-    "CLN": "clamp_n", "CLP": "clamp_p",
+    "CLN": "clamp_n", "CLP": "clamp_p", "HY": "hysteresis", "HYC": "switch_n", "HYD": "switch_n",
     "I1N": "inverter_n", "I2N": "inverter_n", "I1P": "inverter_p", "I2P": "inverter_p",
     "SNC": "switch_n", "SND": "switch_n", "ONY": "switch_n", "OND": "switch_n",
     "SPC": "switch_p", "SPD": "switch_p", "OPY": "switch_p", "OPD": "switch_p",
@@ -102,11 +102,11 @@ def prefix(name):
 
 # COMMITTED SIZES
 
-def test_committed_sizes_write_both_netlists(tmp_path, capsys):
+def test_committed_sizes_write_every_netlist(tmp_path, capsys):
     out = tmp_path / "netlist"
     code, error = run_netlist(SIZES, out, capsys)
     assert (code, error) == (0, "")
-    assert sorted(path.name for path in out.iterdir()) == ["or_branch.spice", "or_refbank.spice"]
+    assert sorted(path.name for path in out.iterdir()) == ["or_branch.spice", "or_neuron.spice", "or_refbank.spice"]
 
     sizes = tomllib.loads(committed_text())
     branch = read_instances((out / "or_branch.spice").read_text())
@@ -251,7 +251,7 @@ def test_copy_cascode_just_inside_the_ratio_passes(tmp_path, capsys):
 
 def test_ratio_check_passes_committed_sizes():
     checked = check_sizes(read_sizes(REPO / SIZES))
-    assert list(checked) == ["or_branch", "or_refbank"]
+    assert list(checked) == ["or_branch", "or_neuron", "or_refbank"]
 
 
 def test_reference_copies_are_series_chains(tmp_path, capsys):
@@ -298,3 +298,12 @@ def test_steering_pairs_are_driven_make_before_break(tmp_path, capsys):
     assert nodes["XSUMNORN1_1"][0] == "sum_on_p" and nodes["XSUMONN_1"][:2] == ("sum_on_n", "sum_on_p")
     assert nodes["XSUMNANDN2_1"][0] == "sum_off_n" and nodes["XSUMOFFN_1"][:2] == ("sum_off_p", "sum_off_n")
     assert nodes["XOPY_1"][1] == "out_on_p" and nodes["XOPD_1"][1] == "out_off_p"
+
+
+def test_committed_neuron_netlist_is_what_the_templates_write(tmp_path, capsys):
+    combined = tmp_path / "or_neuron.spice"
+    assert main(["netlist", SIZES, "--out", str(tmp_path / "netlist"), "--combined", str(combined)]) == 0
+    capsys.readouterr()
+    assert combined.read_text() == (REPO / "designs/or_neuron/or_neuron.spice").read_text()
+    ports = subcircuit_ports(combined.read_text())
+    assert ports["or_neuron"] == ["x1", "x2", "x3", "x4", "w1", "w2", "w3", "w4", "iref", "y", "en", "vdd", "vss"]

@@ -8,6 +8,7 @@ import pytest
 from swathsizer import timing
 from swathsizer.command import main
 from swathsizer.loop import Loop
+from swathsizer.operating import stack_share
 from swathsizer.sizing import SizingError, choose, quantity, sizes_text, size
 
 REPO = Path(__file__).resolve().parents[1]
@@ -159,8 +160,19 @@ def test_line_settling_by_hand():
 
 def test_comparator_threshold_and_hysteresis():
     sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
-    rising, falling = timing.comparator_threshold(sizes, hysteresis=0.01)
-    assert rising == pytest.approx(1.005, rel=1e-9) and falling == pytest.approx(0.995, rel=1e-9)
+    # the widened chain of two puts the centre within 0.5 % of I_ref at each sizing corner
+    for corner in ("tt_m40", "tt_27", "ss_m40", "ff_85"):
+        rising, falling = timing.comparator_threshold(sizes, corner, hysteresis=0.01)
+        assert rising - falling == pytest.approx(0.01, rel=0.01)
+        assert (rising + falling) / 2 == pytest.approx(1.0, abs=0.005)
     doubled = dict(sizes, or_branch=dict(sizes["or_branch"], references=dict(sizes["or_branch"]["references"])))
     doubled["or_branch"]["references"]["w"] *= 2
-    assert timing.comparator_threshold(doubled)[0] == pytest.approx(2.0, rel=1e-9)
+    centre = sum(timing.comparator_threshold(sizes, "tt_27"))
+    assert sum(timing.comparator_threshold(doubled, "tt_27")) == pytest.approx(2 * centre, rel=1e-9)
+
+
+def test_reference_widening_is_the_stack_loss():
+    # a chain of two 5.5/20 um segments at the bank unit's density loses about 3.4 % at tt_27
+    share = stack_share("pfet_01v8", "tt_27", 20.0, 2, 0.6, 0.5e-6 / (5.5 / 20))
+    assert share == pytest.approx(0.966, abs=0.005)
+    assert stack_share("pfet_01v8", "tt_27", 20.0, 1, 0.6, 1e-7) == 1.0

@@ -3,7 +3,7 @@
 * comparator node swings between its clamps. The figure is the largest move of another reference
 * copy's current after either step, in % of I_ref, seen through a 20 ns low-pass, which is much
 * faster than the output node. The bank gives the branch its biases, and the comparator clamps sit
-* on the cascode gates as the neuron ties them.
+* on V_R,n and the PMOS cascode gate as the neuron ties them.
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -29,7 +29,7 @@ CFILTER filtered 0 20p
 
 * BRANCH
 IIN bench sum PWL(0 0 2u 0 2.01u {1.125*iref} 8u {1.125*iref} 8.01u 0)
-XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
 VY y 0 0.8
 VYD y_dump 0 0.8
 VCO co 0 0.9

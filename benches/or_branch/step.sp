@@ -3,7 +3,7 @@
 * pin and a dump held at V_R,n, so the edge is the branch's and not a bench mirror's turn-on. The
 * delivered current is read through VIN and the output copy through VY, with an ideal I_ref on the
 * branch's reference pin. The bank gives the branch its gate line and biases, and the comparator
-* clamps sit on the cascode gates as the neuron ties them. Eight segments of 4 us hold 7, 9, 7, 9, 0, 9, 15 and 16 units; the steps
+* clamps sit on V_R,n and the PMOS cascode gate as the neuron ties them. Eight segments of 4 us hold 7, 9, 7, 9, 0, 9, 15 and 16 units; the steps
 * timed are 7 to 9, 9 to 7, 9 to 0, 0 to 9 and 15 to 16. Each is settled when the output copy stays
 * within 1 % of I_ref of its value in a separate operating point at the final input. The ratio
 * figure is the worst |output copy - x + w| at 1, 8 and 16 units, in % of I_ref.
@@ -36,7 +36,7 @@ EHOLD held 0 vrn 0 1
 * 50 fF stands for the x and w pins of the neuron and the upstream outputs on them
 VIN pin sum 0
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
 VY y held 0
 VYD y_dump held 0

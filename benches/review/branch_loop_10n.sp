@@ -35,7 +35,7 @@ CPIN sum 0 50f
 LBREAK sum sense 1e6
 CINJECT sense inject 1
 VINJECT inject 0 dc 0 ac 1
-XBRANCH sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
+XBRANCH sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
 VY y held 0
 VYD y_dump held 0

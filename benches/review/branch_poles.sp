@@ -32,7 +32,7 @@ EHOLD held 0 vrn 0 1
 * CLOSED LOOP
 IIN bench sum {1.125*iref}
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
 VY y held 0
 VYD y_dump held 0

@@ -33,7 +33,7 @@ EHOLD held 0 vrn 0 1
 * BRANCH
 IIN bench sum dc {1.5*iref} PWL(0 {0.5*iref} 100u {0.5*iref} 100.1u {1.5*iref})
 CPIN sum 0 50f
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vcasn vcasp en en_b vdd vss or_branch
+XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
 IREFPIN bench ref {iref}
 VY y held 0
 VYD y_dump held 0

@@ -47,7 +47,7 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 * INPUT DEVICE AND OUTPUT COPY
 {#- The input device's gate is the OTA output; the copies sit on the gate line behind R_z. #}
 {{- stack("M", mirror.fingers, mirror.series, "md", "fast", "vss", "vss", mirror) }}
-{{- stack("O", mirror.fingers, mirror.series, "od", "gate", "vss", "vss", mirror) }}
+{{- stack("O", output_copy.fingers, output_copy.series, "od", "gate", "vss", "vss", output_copy) }}
 {{- fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
 {{- fet("KM", 1, "sum", "vcasn", "md", "vss", cascode_n) }}
 {{- fet("KO", 1, "no", "vcasn", "od", "vss", cascode_n) }}
@@ -109,6 +109,14 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 * COMPARATOR CLAMPS
 {{- fet("CLN", 1, "vdd", "clamp_low", "ca", "vss", clamp_n) }}
 {{- fet("CLP", 1, "vss", "clamp_high", "ca", "vdd", clamp_p) }}
+
+* COMPARATOR HYSTERESIS
+{#- A long chain on the bias diode sinks about I_ref/800 from ca while s_a is high, 0.5 % of I_ref
+    at the input, so that an input exactly at the threshold resolves to one state. Otherwise it is
+    steered to vdd and never left open. #}
+{{- chain("HY", hysteresis.series, "hy", "nb", "vss", "vss", hysteresis) }}
+{{- fet("HYC", 1, "ca", "s_a", "hy", "vss", switch_n) }}
+{{- fet("HYD", 1, "vdd", "s_ab", "hy", "vss", switch_n) }}
 
 * COMPARATOR INVERTERS
 {{- inverter("I1", "ca", "s_a", inverter_n, inverter_p) }}

@@ -1,0 +1,469 @@
+* or_branch, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+
+.subckt or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss
+
+* INPUT DEVICE AND OUTPUT COPY
+XM_1 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XM_2 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XM_3 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XM_4 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XO_1 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XO_2 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XO_3 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XO_4 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XKM_1 sum vcasn md vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+XKO_1 no vcasn od vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+
+* COMPARATOR AND OR-SUM COPIES
+XC_1 cd gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XS_1 sd gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYC_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYC_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XKC_1 ca vcasn cd vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XKS_1 ns vcasn sd vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+
+* BIAS FROM THE BANK
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XDN_2 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* OTA, DEGENERATED SO THAT ITS TAIL SETS THE SLEW AND NOT ITS TRANSCONDUCTANCE
+XTA_1 ta nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XTA_2 ta nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XTB_1 tb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XTB_2 tb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XPA_1 load sense ta vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XPB_1 fast vrn tb vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XRD_1 tb_1 vdd ta vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XRD_2 tb_2 vdd tb_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XRD_3 tb_3 vdd tb_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XRD_4 tb_4 vdd tb_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XRD_5 tb vdd tb_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XLA_1 load load vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+XLB_1 fast load vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+
+* TRACKING ZERO
+XZN_1 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZN_2 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZP_1 pz pz vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=2.0
+XZC_1 vz pz vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=2.0
+XZR_1 vz vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_1 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_2 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_3 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_4 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_5 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_6 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_7 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZ_8 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XZS_1 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZS_2 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* GATE-LINE CAPACITANCE
+XCG_1 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_2 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_3 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_4 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_5 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_6 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_7 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_8 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_9 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_10 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_11 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_12 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_13 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_14 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_15 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_16 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_17 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_18 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_19 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_20 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_21 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+XCG_22 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
+
+* FLOOR OF THE OTA OUTPUT, NEAR THE GATE VOLTAGE FOR 1 % OF I_REF
+XBF_1 vfl_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XBF_2 vfl bank vfl_1 vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XFR_1 vfl vfl fl vss sky130_fd_pr__nfet_01v8 W=1.0 L=2.0
+XFD_1 fl fl vss vss sky130_fd_pr__nfet_01v8 W=10.0 L=4.0
+XFL_1 vdd vfl fast vss sky130_fd_pr__nfet_01v8 W=1.0 L=2.0
+
+* SLEW HELP WHILE SUM IS FAR ABOVE V_R
+XHU_1 vdd sum fast vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XHB_1 fast sum gate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+
+* REFERENCE COPIES ON THE BANK GATE
+XPC_1 pc_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XPC_2 pc bank pc_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XPS_1 ps_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XPS_2 ps bank ps_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XK_1 ca vcasp pc vdd sky130_fd_pr__pfet_01v8 W=1.0 L=1.0
+
+* COMPARATOR CLAMPS
+XCLN_1 vdd clamp_low ca vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.6
+XCLP_1 vss clamp_high ca vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.6
+
+* COMPARATOR HYSTERESIS
+XHY_1 hy_1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_2 hy_2 nb hy_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_3 hy_3 nb hy_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_4 hy_4 nb hy_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_5 hy_5 nb hy_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_6 hy_6 nb hy_5 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_7 hy_7 nb hy_6 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_8 hy_8 nb hy_7 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_9 hy_9 nb hy_8 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_10 hy nb hy_9 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHYC_1 ca s_a hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XHYD_1 vdd s_ab hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+
+* COMPARATOR INVERTERS
+XI1N_1 s_a ca vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XI1P_1 s_a ca vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4.0
+XI2N_1 s_ab s_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XI2P_1 s_ab s_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4.0
+
+* OR-SUM STEERING
+XI3N_1 s_a_late s_ab vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XI3P_1 s_a_late s_ab vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMNORN1_1 sum_on_p s_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMNORN2_1 sum_on_p s_a_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMNORP1_1 sum_on_p_stack s_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMNORP2_1 sum_on_p s_a_late sum_on_p_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMONN_1 sum_on_n sum_on_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMONP_1 sum_on_n sum_on_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMNANDN1_1 sum_off_n_stack s_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMNANDN2_1 sum_off_n s_a_late sum_off_n_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMNANDP1_1 sum_off_n s_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMNANDP2_1 sum_off_n s_a_late vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSUMOFFN_1 sum_off_p sum_off_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSUMOFFP_1 sum_off_p sum_off_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSNC_1 co sum_on_n ns vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XSND_1 co_dump sum_off_n ns vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XSPC_1 co sum_on_p ps vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.6
+XSPD_1 co_dump sum_off_p ps vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.6
+
+* OUTPUT STEERING
+XG1N_1 g_b g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG1P_1 g_b g vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG2N_1 g_late g_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG2P_1 g_late g_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTNORN1_1 out_on_p g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTNORN2_1 out_on_p g_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTNORP1_1 out_on_p_stack g vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTNORP2_1 out_on_p g_late out_on_p_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTONN_1 out_on_n out_on_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTONP_1 out_on_n out_on_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTNANDN1_1 out_off_n_stack g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTNANDN2_1 out_off_n g_late out_off_n_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTNANDP1_1 out_off_n g vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTNANDP2_1 out_off_n g_late vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XOUTOFFN_1 out_off_p out_off_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XOUTOFFP_1 out_off_p out_off_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XONY_1 y out_on_n no vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XOND_1 y_dump out_off_n no vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XOPY_1 y out_on_p ref vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.6
+XOPD_1 y_dump out_off_p ref vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.6
+
+* POWER-DOWN
+XPDN_1 sum en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDF_1 fast en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDG_1 gate en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDV_1 vfl en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDB_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDP_1 ca en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+.ends
+
+* or_refbank, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+
+.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+
+* INPUT DEVICE AND REFERENCES, ONE UNIT EACH UNDER ONE CASCODE EACH
+XI_1 di fast vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XI_2 di fast vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR1_1 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR1_2 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR2_1 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR2_2 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR3_1 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR3_2 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR4_1 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XR4_2 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XT_1 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XT_2 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XDUMMY_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XDUMMY_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XDUMMY_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XDUMMY_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XKI_1 iref vcasp di vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+XK1_1 r1 vcasp d1 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+XK2_1 r2 vcasp d2 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+XK3_1 r3 vcasp d3 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+XK4_1 r4 vcasp d4 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+XKT_1 t vcasp dt vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+
+* OTA, DEGENERATED SO THAT ITS TAILS SET THE SLEW AND NOT ITS TRANSCONDUCTANCE
+XTA_1 ta bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=4.0
+XTB_1 tb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=4.0
+XPA_1 load sense ta vdd sky130_fd_pr__pfet_01v8 W=8.0 L=1.0
+XPB_1 fast vrp tb vdd sky130_fd_pr__pfet_01v8 W=8.0 L=1.0
+XRD_1 tb vss ta vdd sky130_fd_pr__pfet_01v8 W=1.0 L=10.0
+XLA_1 load load vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+XLB_1 fast load vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+
+* INPUT NODE CAPACITANCE
+XCI_1 vdd iref vdd vdd sky130_fd_pr__pfet_01v8 W=8.0 L=10.0
+
+* NMOS BIAS
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* NMOS CASCODE GATE
+XBC_1 vcasn bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XCU_1 vcasn vcasn casn_mid vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XCL_1 casn_mid_1 vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XCL_2 casn_mid_2 vcasn casn_mid_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XCL_3 casn_mid vcasn casn_mid_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+
+* V_R,N, A STACK LIKE THE CASCODE GATE'S WITH ONE LOWER DEVICE
+XBR_1 vrn bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XVA_1 vrn vrn vrn_mid vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XVB_1 vrn_mid vrn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+
+* PMOS CASCODE GATE
+XPC_1 vcasp_1 vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
+XPC_2 vcasp vcasp vcasp_1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
+XPS_1 vcasp nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* V_R,P
+XPR_1 vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=20.0
+XRS_1 vrp nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* TRACKING ZERO
+XZN_1 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZN_2 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZP_1 pz pz vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=1.0
+XZC_1 vz pz vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=1.0
+XZR_1 vz vz fast vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XZ_1 bank vz fast vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XZS_1 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XZS_2 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* START-UP
+XEN_1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XEP_1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSB_1 bank arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
+XSB_2 bank arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
+XSC_1 vcasp arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
+XSD_1 flag bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=4.0
+XSD_2 flag bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=4.0
+XSW_1 flag arm sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSU_1 sink_1 vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XSU_2 sink_2 vdd sink_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XSU_3 sink_3 vdd sink_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XSU_4 sink vdd sink_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XL1N1_1 released en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL1N2_1 released held vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL1P1_1 released_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL1P2_1 released held released_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL2N1_1 held flag vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL2N2_1 held released vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL2P1_1 held_stack flag vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL2P2_1 held released held_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XA1N1_1 arm en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XA1N2_1 arm released vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XA1P1_1 arm_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XA1P2_1 arm released arm_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+
+* POWER-DOWN
+XPDB_1 bank en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDF_1 fast en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDI_1 iref en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDC_1 vcasp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDP_1 vrp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDN_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDV_1 vcasn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDR_1 vrn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDZ_1 vz en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDS_1 flag en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+.ends
+
+* or_neuron, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+
+.subckt or_neuron x1 x2 x3 x4 w1 w2 w3 w4 iref y en vdd vss
+
+* REFERENCE BANK
+XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XEN_1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XEP_1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+
+* INPUT BRANCHES
+XBRANCH1 x1 x1 y y_dump co co_dump r1 g1 s_a1 s_ab1 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+RJ1 x1 w1 sky130_fd_pr__res_generic_m1 W=1 L=1
+XBRANCH2 x2 x2 y y_dump co co_dump r2 g2 s_a2 s_ab2 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+RJ2 x2 w2 sky130_fd_pr__res_generic_m1 W=1 L=1
+XBRANCH3 x3 x3 y y_dump co co_dump r3 g3 s_a3 s_ab3 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+RJ3 x3 w3 sky130_fd_pr__res_generic_m1 W=1 L=1
+XBRANCH4 x4 x4 y y_dump co co_dump r4 g4 s_a4 s_ab4 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+RJ4 x4 w4 sky130_fd_pr__res_generic_m1 W=1 L=1
+
+* LOCAL BIAS
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XDN_2 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+
+* OR COMPARATOR
+XCR_1 pcr_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XCR_2 pcr bank pcr_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XKCR_1 co vcasp pcr vdd sky130_fd_pr__pfet_01v8 W=1.0 L=1.0
+XCLN_1 vdd vrn co vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.6
+XCLP_1 vss vcasp co vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.6
+XI1N_1 s_or_b co vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XI1P_1 s_or_b co vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4.0
+XI2N_1 s_or s_or_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XI2P_1 s_or s_or_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4.0
+
+* OR COMPARATOR HYSTERESIS
+XHY_1 hy_1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_2 hy_2 nb hy_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_3 hy_3 nb hy_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_4 hy_4 nb hy_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_5 hy_5 nb hy_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_6 hy_6 nb hy_5 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_7 hy_7 nb hy_6 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_8 hy_8 nb hy_7 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_9 hy_9 nb hy_8 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_10 hy nb hy_9 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHYC_1 co s_or_b hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XHYD_1 vdd s_or hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+
+* OUTPUT SELECTS
+XD1N_1 s_or_early_b s_or vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XD1P_1 s_or_early_b s_or vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XD2N_1 s_or_late s_or_early_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XD2P_1 s_or_late s_or_early_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XHIGHN1_1 or_high s_or_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XHIGHN2_1 or_high s_or_early_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XHIGHP1_1 or_high_stack s_or_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XHIGHP2_1 or_high s_or_early_b or_high_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XLOWN1_1 sat_select s_or vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XLOWN2_1 sat_select s_or_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XLOWP1_1 sat_select_stack s_or vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XLOWP2_1 sat_select s_or_late sat_select_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG1N1_1 g1_b_stack s_a1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG1N2_1 g1_b or_high g1_b_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG1P1_1 g1_b s_a1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG1P2_1 g1_b or_high vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XGI1N_1 g1 g1_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XGI1P_1 g1 g1_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG2N1_1 g2_b_stack s_a2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG2N2_1 g2_b or_high g2_b_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG2P1_1 g2_b s_a2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG2P2_1 g2_b or_high vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XGI2N_1 g2 g2_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XGI2P_1 g2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG3N1_1 g3_b_stack s_a3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG3N2_1 g3_b or_high g3_b_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG3P1_1 g3_b s_a3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG3P2_1 g3_b or_high vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XGI3N_1 g3 g3_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XGI3P_1 g3 g3_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG4N1_1 g4_b_stack s_a4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG4N2_1 g4_b or_high g4_b_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XG4P1_1 g4_b s_a4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XG4P2_1 g4_b or_high vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XGI4N_1 g4 g4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XGI4P_1 g4 g4_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+
+* SATURATION PATH
+XKD_1 t vcasn sd vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+XD_1 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XD_2 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XD_3 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XD_4 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XSC_1 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XSC_2 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XSC_3 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XSC_4 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
+XKSC_1 sat vcasn sc vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+
+* SATURATION STEERING
+XSL1N_1 sat_select_b sat_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSL1P_1 sat_select_b sat_select vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSL2N_1 sat_late sat_select_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSL2P_1 sat_late sat_select_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSATNORN1_1 sat_on_b sat_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSATNORN2_1 sat_on_b sat_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSATNORP1_1 sat_on_b_stack sat_select vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSATNORP2_1 sat_on_b sat_late sat_on_b_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSATONN_1 sat_on sat_on_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSATONP_1 sat_on sat_on_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSATNANDN1_1 sat_off_stack sat_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSATNANDN2_1 sat_off sat_late sat_off_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XSATNANDP1_1 sat_off sat_select vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSATNANDP2_1 sat_off sat_late vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XSAY_1 y sat_on sat vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+XSAD_1 y_dump sat_off sat vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
+
+* DUMP HOLDERS
+XHB_1 hold bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XHN_1 hold hold hold_x vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHU_1 hold_x hold_x hold_m vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XHL_1 hold_m hold_x vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHYF_1 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_2 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_3 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_4 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_5 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_6 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_7 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_8 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_9 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_10 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_11 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_12 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYF_13 vdd hold y_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHYS_1 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_2 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_3 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_4 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_5 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_6 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_7 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_8 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_9 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_10 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_11 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_12 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHYS_13 y_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHCF_1 vdd hold co_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHCF_2 vdd hold co_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHCF_3 vdd hold co_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHCF_4 vdd hold co_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHCF_5 vdd hold co_dump vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
+XHCS_1 co_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHCS_2 co_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHCS_3 co_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHCS_4 co_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+XHCS_5 co_dump nb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=4.0
+
+* POWER-DOWN
+XPDB_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDT_1 t en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDC_1 co en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDH_1 hold en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDY_1 y_dump en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDCD_1 co_dump en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+.ends

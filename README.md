@@ -2,12 +2,13 @@
 
 swathsizer sizes current-mode Łukasiewicz neurons on SKY130 (nfet_01v8 and pfet_01v8) from a requirement file. It writes each block's netlist from templates, draws its layout with Magic's SKY130 device generators, and proves the block with `signoff`. The users are a sensor-hub group that needs always-off, wake-on-event fuzzy rule evaluation.
 
-The first block is the 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20), with power-down. Its regulated input branch (`or_branch`), where an OTA holds the input node, and its regulated reference bank (`or_refbank`), with its start-up and the biases it hands to the branches, are drawn now. The AND neuron, a beta-multiplier I_ref reference with start-up and 4-bit trim, and an AND-OR logic processor follow. `swathsizer size requirements/or_neuron.toml` writes the cells' sizes, `designs/or_neuron/sizes.toml`, and the sizing report, `doc/sizing.md`, from the requirement file and the specification rows of the limits file. `doc/or_neuron_cells.md` describes the two cells and their results, and `doc/design_review.rst` the review findings and where each is covered. `benches/review/run DECK CORNER TEMP...` runs the review decks of `benches/review`, after `make`.
+The first block is the 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20), with power-down. Its regulated input branch (`or_branch`), where an OTA holds the input node, and its regulated reference bank (`or_refbank`), with its start-up and the biases it hands to the branches, are drawn now. The whole neuron (`or_neuron`) is a netlist written from templates, `designs/or_neuron/or_neuron.spice`, with xschem schematics of the same devices, and its static, Monte Carlo and power-down benches are xschem testbenches in `benches/or_neuron/`, judged on the schematic until the neuron is laid out (`doc/or_neuron.md`). The AND neuron, a beta-multiplier I_ref reference with start-up and 4-bit trim, and an AND-OR logic processor follow. `swathsizer size requirements/or_neuron.toml` writes the cells' sizes, `designs/or_neuron/sizes.toml`, and the sizing report, `doc/sizing.md`, from the requirement file and the specification rows of the limits file. `doc/or_neuron_cells.md` describes the two cells and their results, and `doc/design_review.rst` the review findings and where each is covered. `benches/review/run DECK CORNER TEMP...` runs the review decks of `benches/review`, after `make`.
 
 ## Set-up
 
     make                 # builds the OR neuron views from source into build/
     make size            # sizes the OR neuron from requirements/or_neuron.toml into designs/ and doc/sizing.md
+    make schematics      # the neuron's netlist, the cells' schematics and symbols, and the bench schematics
     make test            # every test, then signoff run signoff/or_neuron.toml
     make characterise    # g_m/I_D tables and the Pelgrom fit into data/sky130/, and doc/characterisation.md
 

@@ -10,7 +10,7 @@
 | or_branch.mirror | nfet_01v8 | 2.5 | 20 | 4 | 1 |
 | or_branch.copies | nfet_01v8 | 2.5 | 20 | 1 | 1 |
 | or_refbank.unit | pfet_01v8 | 5.5 | 20 | 2 | 1 |
-| or_branch.references | pfet_01v8 | 5.5 | 20 | 1 | 2 |
+| or_branch.references | pfet_01v8 | 5.7 | 20 | 1 | 2 |
 | or_branch.zero | nfet_01v8 | 0.5 | 2 | 8 | 1 |
 | or_branch.gate_capacitor | pfet_01v8 | 24 | 10 | 22 | 1 |
 
@@ -22,8 +22,8 @@
 | mc_error | at most 4 % of I_ref | regulated | 6.213 | 5.342 | 6.145 | 4.853 | 1.55 |
 | decision_settling | at most 500 ns | plain | 1174 | 1242 | 1179 | 1291 | 2.58 |
 | decision_settling | at most 500 ns | regulated | 2905 | 3974 | 2769 | 4784 | 9.57 |
-| enable_to_valid | at most 2000 ns | plain | 3.902e+04 | 3.824e+04 | 3.945e+04 | 3.694e+04 | 19.73 |
-| enable_to_valid | at most 2000 ns | regulated | 2.101e+04 | 2.794e+04 | 2.027e+04 | 3.367e+04 | 16.84 |
+| enable_to_valid | at most 2000 ns | plain | 3.963e+04 | 3.883e+04 | 4.007e+04 | 3.75e+04 | 20.04 |
+| enable_to_valid | at most 2000 ns | regulated | 2.116e+04 | 2.811e+04 | 2.043e+04 | 3.386e+04 | 16.93 |
 | supply_current | at most 40 uA | plain | 23.35 | 23.35 | 23.35 | 23.35 | 0.58 |
 | supply_current | at most 40 uA | regulated | 23.35 | 23.35 | 23.35 | 23.35 | 0.58 |
 
@@ -34,14 +34,14 @@ A worst over limit above 1 is a row that the candidate does not meet, by that fa
 | Figure | tt_m40 | tt_27 | ss_m40 | ff_85 |
 |---|---|---|---|---|
 | branch settling, worst small step (ns) | 2255 | 3311 | 2126 | 4122 |
-| bank wake (ns) | 9804 | 1.087e+04 | 9865 | 1.186e+04 |
-| least phase margin of every loop (deg) | 45.53 | 46.71 | 45.61 | 46.45 |
+| bank wake (ns) | 9961 | 1.104e+04 | 1.002e+04 | 1.204e+04 |
+| least phase margin of every loop (deg) | 45.6 | 46.79 | 45.61 | 46.52 |
 
 ## Binding rows
 
 - `mc_error`: 6.213 against 4 at tt_m40, not met, margin -2.213.
 - `decision_settling`: 4784 against 500 at ff_85, not met, margin -4284.
-- `enable_to_valid`: 3.367e+04 against 2000 at ff_85, not met, margin -3.167e+04.
+- `enable_to_valid`: 3.386e+04 against 2000 at ff_85, not met, margin -3.186e+04.
 - `supply_current`: 23.35 against 40 at tt_m40, met, margin 16.65.
 
 The search holds every loop at 45 degrees of margin at every sizing corner and input, and within that the matched devices are the pair with the least gate area that reaches the 3 sigma target of 3.2 % at tt_m40, or the pair with the least sigma when none does. These reach 6.21 % at tt_m40. Only the regulated candidate has cells to draw; the other is predicted beside it with the same devices.
