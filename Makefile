@@ -84,9 +84,11 @@ characterise: $(SWATHSIZER) $(PLOT_STAMP)
 	$(SWATHSIZER) report --plot doc/characterisation.png
 
 # TESTS
+# The time of each bench comes from the run folders that signoff leaves.
 test: all
 	$(VENV)/bin/pytest -q tests
-	signoff run signoff/or_neuron.toml
+	signoff run signoff/or_neuron.toml; status=$$?; \
+		$(SWATHSIZER) bench-times build/signoff/or_neuron/spec || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -159,3 +159,32 @@ def write_decks(decks, out):
     except OSError as error:
         raise BenchError(f"cannot write into {out}, {error.strerror}") from None
     return paths
+
+
+# TIMES
+
+def bench_times(folder):
+    """Runs and seconds of each bench in a signoff spec folder, each run from its deck's writing to its
+    log's last line."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BenchError(f"no run folder {folder}")
+    times = {}
+    for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+        seconds = []
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            deck, log = run / "run.sp", run / "run.log"
+            if not deck.is_file() or not log.is_file():
+                raise BenchError(f"{run} has no run.sp and run.log")
+            seconds.append(log.stat().st_mtime - deck.stat().st_mtime)
+        if seconds:
+            times[bench.name] = (len(seconds), sum(seconds))
+    if not times:
+        raise BenchError(f"{folder} holds no bench runs")
+    return times
+
+
+def times_text(times):
+    lines = ["bench          runs   seconds"]
+    lines += [f"{name:<14} {runs:>4} {seconds:>9.0f}" for name, (runs, seconds) in times.items()]
+    return "\n".join(lines)

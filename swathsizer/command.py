@@ -8,7 +8,7 @@ from swathsizer import pelgrom, report, sizing, tables
 from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
 from swathsizer.netlist import NetlistError, build_netlists, write_combined, write_netlists
 from swathsizer.ngspice import SimulationError, available_cores
-from swathsizer.benches import BenchError, bench_decks, write_decks
+from swathsizer.benches import BenchError, bench_decks, bench_times, times_text, write_decks
 from swathsizer.schematic import SchematicError, build_views, write_views
 
 EXIT_ERROR = 2
@@ -56,6 +56,10 @@ def make_parser():
     benches.add_argument("--decks", metavar="DIR", default="build/benches/or_neuron", help="where the decks go (default build/benches/or_neuron)")
     benches.add_argument("--symbols", metavar="DIR", default="designs/or_neuron", help="the cells' symbols (default designs/or_neuron)")
     benches.add_argument("--out", metavar="DIR", default="benches/or_neuron", help="where the schematics go (default benches/or_neuron)")
+
+    times = commands.add_parser("bench-times", help="print the runs and seconds of each bench of a signoff run")
+    times.add_argument("folder", metavar="DIR", nargs="?", default="build/signoff/or_neuron/spec",
+                       help="signoff's spec folder (default build/signoff/or_neuron/spec)")
 
     schematic = commands.add_parser("schematic", help="write xschem views of cell netlists and bench decks")
     schematic.add_argument("netlists", metavar="NETLIST", nargs="+",
@@ -177,6 +181,9 @@ def main(argv=None):
             return run_schematic(arguments)
         if arguments.command == "benches":
             return run_benches(arguments)
+        if arguments.command == "bench-times":
+            print(times_text(bench_times(arguments.folder)))
+            return 0
         if arguments.command == "characterise":
             return run_characterise(arguments, argv)
         if arguments.command == "pelgrom":

@@ -94,3 +94,28 @@ def pick_corners(corners, names, path=LIMITS):
         if name not in known:
             raise KitError(f"corner {name} is not in {path} (corners are {', '.join(known)})")
     return [known[name] for name in dict.fromkeys(names)]
+
+
+def write_files(texts, out, error=KitError):
+    """Writes each text into the folder under its file name, every one or none, and returns the paths."""
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise error(f"output {out} is not a directory")
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as failure:
+        raise error(f"cannot make output directory {out}, {failure.strerror}") from None
+    # Temporary files first so that a failed write leaves no file behind
+    staged = []
+    try:
+        for name, text in texts.items():
+            temporary = out / f".{name}.partial"
+            staged.append((temporary, out / name))
+            temporary.write_text(text)
+    except OSError as failure:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise error(f"cannot write into {out}, {failure.strerror}") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)
+    return [path for _, path in staged]

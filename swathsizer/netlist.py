@@ -5,7 +5,7 @@ from pathlib import Path
 import jinja2
 from jinja2 import meta, nodes
 
-from swathsizer.kit import DEVICES, KIT, read_toml
+from swathsizer.kit import DEVICES, KIT, read_toml, write_files
 from swathsizer.spice import multiplied_instances
 
 GROUP_KEYS = ("device", "w", "l", "fingers", "series")
@@ -235,29 +235,7 @@ def build_netlists(sizes_path, cells=None):
 
 def write_netlists(netlists, out):
     """Writes every netlist or none, and returns the written paths."""
-    out = Path(out)
-    if out.exists() and not out.is_dir():
-        raise NetlistError(f"output {out} is not a directory")
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise NetlistError(f"cannot make output directory {out}, {error.strerror}") from None
-
-    # Temporary files first so that a failed write leaves no netlist behind
-    staged = []
-    try:
-        for cell, text in netlists.items():
-            path = out / f"{cell}.spice"
-            temporary = out / f".{cell}.spice.partial"
-            staged.append((temporary, path))
-            temporary.write_text(text)
-    except OSError as error:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise NetlistError(f"cannot write into {out}, {error.strerror}") from None
-    for temporary, path in staged:
-        os.replace(temporary, path)
-    return [path for _, path in staged]
+    return write_files({f"{cell}.spice": text for cell, text in netlists.items()}, out, NetlistError)
 
 
 def write_combined(netlists, path):

@@ -5,7 +5,7 @@ import shutil
 from pathlib import Path
 from typing import NamedTuple
 
-from swathsizer.kit import PDK, pdk_root
+from swathsizer.kit import PDK, pdk_root, write_files
 from swathsizer.spice import INLINE_COMMENT, split_instance
 
 HEADER = "xschem version=3.4.7 file_version=1.2"
@@ -765,23 +765,4 @@ def build_views(paths, symbol_folders=()):
 
 def write_views(views, out):
     """Writes every view or none, and returns the written paths."""
-    out = Path(out)
-    if out.exists() and not out.is_dir():
-        raise SchematicError(f"output {out} is not a directory")
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise SchematicError(f"cannot make output directory {out}, {error.strerror}") from None
-    staged = []
-    try:
-        for name, text in views.items():
-            temporary = out / f".{name}.partial"
-            staged.append((temporary, out / name))
-            temporary.write_text(text)
-    except OSError as error:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise SchematicError(f"cannot write into {out}, {error.strerror}") from None
-    for temporary, path in staged:
-        os.replace(temporary, path)
-    return [path for _, path in staged]
+    return write_files(views, out, SchematicError)

@@ -1,11 +1,12 @@
 import importlib.util
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from decks import library, run
-from swathsizer.benches import ENVIRONMENT, MID_SCALE, PINS, BenchError, bench_decks, load_of, read_table
+from swathsizer.benches import ENVIRONMENT, MID_SCALE, PINS, BenchError, bench_decks, bench_times, load_of, read_table, times_text
 from swathsizer.command import main
 
 REPO = Path(__file__).resolve().parents[1]
@@ -226,3 +227,33 @@ def test_committed_schematics_are_what_benches_writes(tmp_path, monkeypatch):
     assert sorted(path.name for path in out.iterdir()) == sorted(f"{name}.sch" for name in BENCHES)
     for name in BENCHES:
         assert (out / f"{name}.sch").read_text() == (SCHEMATICS / f"{name}.sch").read_text(), name
+
+
+# BENCH TIMES
+
+def made_run(folder, start, end):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "run.log").write_text("log\n")
+    os.utime(folder / "run.sp", (start, start))
+    os.utime(folder / "run.log", (end, end))
+
+
+def test_bench_times_sum_each_benchs_runs(tmp_path):
+    made_run(tmp_path / "static" / "tt_27", 1000, 1037)
+    made_run(tmp_path / "static" / "ss_m40", 1000, 1092)
+    made_run(tmp_path / "montecarlo" / "tt_m40_sample_1", 2000, 2003)
+    times = bench_times(tmp_path)
+    assert times == {"montecarlo": (1, 3), "static": (2, 129)}
+    assert "static            2       129" in times_text(times)
+
+
+def test_bench_times_fail_without_runs(tmp_path):
+    with pytest.raises(BenchError, match="no run folder"):
+        bench_times(tmp_path / "missing")
+    with pytest.raises(BenchError, match="holds no bench runs"):
+        bench_times(tmp_path)
+    (tmp_path / "static" / "tt_27").mkdir(parents=True)
+    (tmp_path / "static" / "tt_27" / "run.sp").write_text("* deck\n")
+    with pytest.raises(BenchError, match="has no run.sp and run.log"):
+        bench_times(tmp_path)

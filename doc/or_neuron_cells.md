@@ -19,11 +19,11 @@ One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`
 | `vrn` | bias | V_R,n, the voltage the OTA holds `sum` at |
 | `vcasn` | bias | gate of the NMOS cascodes of the matched devices |
 | `vcasp` | bias | gate of the comparator reference cascode |
-| `clamp_low`, `clamp_high` | bias | gates of the comparator node clamps, tied to `vcasn` and `vcasp` |
+| `clamp_low`, `clamp_high` | bias | gates of the comparator node clamps, tied to `vrn` and `vcasp` |
 | `en`, `en_b` | digital in | enable and its complement, high `en` to operate |
 | `vdd`, `vss` | supply | 1.8 V |
 
-The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `step` and `kick` benches tie `clamp_low` to `vcasn` and `clamp_high` to `vcasp`, as the neuron will (design review, N12). They hold `y` at V_R,n. So do the branch's review decks below.
+The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `step` and `kick` benches tie `clamp_low` to `vrn` and `clamp_high` to `vcasp`, as the neuron does (design review, N12 and N15). They hold `y` at V_R,n. So do the branch's review decks below.
 
 | Devices | Group in sizes.toml | Size (µm) | Instances |
 |---|---|---|---|
@@ -249,17 +249,17 @@ M and O share their centroid, the array's centre, and so do the two reference ch
 
 | Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
 |---|---|---|---|---|
-| or_branch | 230.8 x 111.7 | 25783 | 7217, of which 1580 matched with dummies and 5280 gate-line capacitors | 2249 |
+| or_branch | 230.8 x 121.4 | 28017 | 7350, of which 5280 gate-line capacitors | 2370 |
 | or_refbank | 196.4 x 110.9 | 21773 | 2369, of which 1760 matched with dummies | 1760 |
 
-Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 2.07 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. About 28 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 1.90 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. About 26 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
 - `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and `branch_settling` by ten times (N5). Together they leave the 2 µs wake row and the 500 ns decision row of the neuron far out of reach with devices sized for the plan's mismatch.
-- The comparator has no hysteresis, which the plan gives both comparators (finding 6).
+- The comparator's hysteresis, a chain of ten 0.5/20 µm nfets on the bias diode, has its own band, which made `or_branch` 9.7 µm taller (design review, N16 and `doc/or_neuron.md`).
 - The bank at 10 nA and 100 nA has operating points only. Its loop margin and wake were run at 1 µA alone.
-- The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The compliance range of `y` is not stated yet.
+- The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The sizes now state V_Y = 0.9 V and a range of 0.8 to 1.0 V, which the neuron's static bench holds at both ends.
 - Nothing speeds the fall of x + w to 0, which leaves the gate line to the OTA's 0.25 µA side.
 - The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
 - The tool counts 23.4 µA of supply for the neuron at the worst grid point, the bank's 11 µA included, against the 40 µA row (`doc/sizing.md`).
