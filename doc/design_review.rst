@@ -261,5 +261,5 @@ Findings of this work
    * - N18
      - signoff runs ngspice in HSPICE compatibility mode for sky130, where a dc sweep solves every point afresh from the junction initialisation and does not start from the point before. A sweep from below and one from above then give the same threshold, with no hysteresis between them, and every point takes a full operating point: the static bench took 3 min 18 s at tt_27 with 180 points in that mode against 39 s in plain ngspice, in runs made while writing the bench and not in the project.
      - serious
-     - The static bench drops the sub-steps it had between table rows, and sets every node to its operating point at mid-scale, tt, 27 C, which ``swathsizer benches`` takes from a run of the montecarlo deck. Most points then converge without the gmin ladder, and the bench takes 37 s at 1 µA, 92 s at 100 nA and 49 s at 10 nA at tt_27 in ``signoff sim``. The plan's threshold search by DC sweeps from both sides (R8) cannot work under signoff in this form, so the ``decision`` bench (step 4) needs another search, such as a slow transient of a few points.
+     - The static bench drops the sub-steps it had between table rows, and sets every node to its operating point at mid-scale, tt, -40 C, at the seeded I_ref nearest the run's, which ``swathsizer benches`` takes from runs of the montecarlo deck. Seeds at 27 C had left the cold corners to the gmin ladder at every point, 190 to 220 s a run in CI. With the -40 C seeds the bench takes 75 s at 1 µA, 121 s at 100 nA and 68 s at 10 nA at sf_m40 in ``signoff sim``. The plan's threshold search by DC sweeps from both sides (R8) cannot work under signoff in this form, so the ``decision`` bench (step 4) needs another search, such as a slow transient of a few points.
      - The ``decision_threshold`` row's pending reason, and ``tests/test_threshold.py``, which runs the sweeps in plain ngspice.

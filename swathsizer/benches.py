@@ -24,9 +24,11 @@ ENVIRONMENT = jinja2.Environment(
 )
 
 
-# The operating point that seeds the benches' nodesets
-SEED_CORNER = ("tt", 27)
-SEED_IREF = 1e-6
+# The operating points that seed the benches' nodesets, one at each I_ref the limits file runs. Seeds
+# at -40 C served every corner within two minutes a run, where seeds at 27 C left the cold corners to
+# the gmin ladder at every point.
+SEED_CORNER = ("tt", -40)
+SEED_IREFS = (1e-6, 1e-7, 1e-8)
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PRINTED = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$", re.M)
 # Nodes that sources fix, which take no nodeset
@@ -94,8 +96,8 @@ def pin_currents(table):
     return currents
 
 
-def seed_nodesets(sizes_path, deck):
-    """Every node of the neuron and the bench at the deck's operating point at tt, 27 C, rounded to 10 mV.
+def seed_nodesets(sizes_path, deck, iref):
+    """Every node of the neuron and the bench at the deck's operating point at the seed corner, rounded to 10 mV.
 
     signoff runs ngspice in HSPICE compatibility mode, where each point of a dc sweep starts afresh
     from the junctions' first guesses and climbs a gmin ladder. Nodesets near a real operating point
@@ -109,7 +111,7 @@ def seed_nodesets(sizes_path, deck):
         write_netlists(build_netlists(sizes_path), folder)
         corner, temp = SEED_CORNER
         includes = "".join(f".include {folder / cell}.spice\n" for cell in ("or_refbank", "or_branch", "or_neuron"))
-        header = f"* seed\n.lib {library} {corner}\n.temp {temp}\n.param vdd=1.8 iref={SEED_IREF:g}\n{includes}"
+        header = f"* seed\n.lib {library} {corner}\n.temp {temp}\n.param vdd=1.8 iref={iref:g}\n{includes}"
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         (folder / "deck.sp").write_text(header + body)
         try:
@@ -123,8 +125,25 @@ def seed_nodesets(sizes_path, deck):
     return [(name, round(float(value), 2)) for name, value in voltages if name not in FIXED]
 
 
-def nodeset_lines(nodesets):
-    text = " ".join(f"v({name})={value:g}" for name, value in nodesets)
+def picked(values, irefs=SEED_IREFS):
+    """A node's seed as the deck reads it: the value at the nearest seeded I_ref, a plain number where all agree.
+    The expression has no spaces, so that a wrapped line never splits it."""
+    if len(set(values)) == 1:
+        return f"{values[0]:g}"
+    # the thresholds lie halfway between the seeds in log I_ref
+    expression = f"{values[-1]:g}"
+    for index in range(len(irefs) - 2, -1, -1):
+        between = (irefs[index] * irefs[index + 1]) ** 0.5
+        expression = f"(iref>{between:.3g}?{values[index]:g}:{expression})"
+    return "{" + expression[1:-1] + "}" if expression.startswith("(") else expression
+
+
+def nodeset_lines(seeds):
+    """Nodeset lines from the seeds at each I_ref, each a list of (node, volts) in the same order."""
+    names = [name for name, _ in seeds[0]]
+    if any([name for name, _ in seed] != names for seed in seeds):
+        raise BenchError("the seed operating points printed different nodes")
+    text = " ".join(f"v({name})={picked([seed[k][1] for seed in seeds])}" for k, name in enumerate(names))
     return textwrap.wrap(".nodeset " + text, 100, subsequent_indent="+ ", break_long_words=False, break_on_hyphens=False)
 
 
@@ -142,7 +161,7 @@ def bench_decks(sizes_path, table_path, seeded=True):
     values["nodesets"] = []
     if seeded:
         unseeded = ENVIRONMENT.get_template("benches/montecarlo.sp.j2").render(**values)
-        values["nodesets"] = nodeset_lines(seed_nodesets(sizes_path, unseeded))
+        values["nodesets"] = nodeset_lines([seed_nodesets(sizes_path, unseeded, iref) for iref in SEED_IREFS])
     return {name: ENVIRONMENT.get_template(f"benches/{name}.sp.j2").render(**values) for name in BENCHES}
 
 

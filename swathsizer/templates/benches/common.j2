@@ -34,9 +34,10 @@ VP{{ pin | upper }} d{{ pin }} {{ pin }} 0
 {%- endfor %}
 {%- endmacro %}
 {%- macro nodesets(lines) %}
-* The bank's start-up latch starts released, and every node of the neuron and the bench near its operating point at
-* mid-scale, tt, 27 C, which swathsizer benches takes from a run of the montecarlo deck. ngspice under signoff solves
-* each dc point afresh, and these starting values save most of its gmin steps.
+* The bank's start-up latch starts released, and every node of the neuron and the bench near its
+* operating point at mid-scale, tt, -40 C, at the seeded I_ref nearest to the run's, which swathsizer
+* benches takes from runs of the montecarlo deck. ngspice under signoff solves each dc point afresh,
+* and these starting values save most of its gmin steps.
 {%- if lines %}
 {%- for line in lines %}
 {{ line }}

@@ -47,18 +47,18 @@ Each pin is driven by a 2/2 um PMOS mirror on a separate 1.8 V bench supply and 
 | `montecarlo` | mid-scale, one mismatch sample | `error_pct`, signed |
 | `powerdown` | `en` low, I_ref and the inputs off | `idd_na` |
 
-signoff runs ngspice in HSPICE compatibility mode, where each point of a dc sweep is solved afresh (design review, N18). The static bench therefore starts every node from an operating point at mid-scale, tt, 27 C, which `swathsizer benches` takes from a run of the montecarlo deck. At tt_27 the static bench then takes 37 s at 1 uA, 92 s at 100 nA and 49 s at 10 nA in `signoff sim`.
+signoff runs ngspice in HSPICE compatibility mode, where each point of a dc sweep is solved afresh (design review, N18). The static and montecarlo benches therefore start every node from an operating point at mid-scale, tt, -40 C, at 1 uA, 100 nA or 10 nA, whichever is nearest the run's I_ref. `swathsizer benches` takes these seeds from runs of the montecarlo deck. Seeds at 27 C had left the cold corners to the gmin ladder at every point, 190 to 220 s a run in CI. With the -40 C seeds the static bench takes 75 s at 1 uA, 121 s at 100 nA and 68 s at 10 nA at sf_m40 in `signoff sim`.
 
 ## Results on the schematic
 
-From `signoff run signoff/or_neuron.toml` on this machine, 15 corners, before the nodesets were added (they leave the tt_27 figures unchanged in `signoff sim`), except the power-down row, which comes from `signoff sim` after the bench was mended.
+From `signoff run signoff/or_neuron.toml` in `.ci/run` on a fresh clone of a91ecfa, two cores, 15 corners, with seeds at 27 C. The seeds only change where the solver starts, and the figures at sf_m40 in `signoff sim` with the -40 C seeds agree.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | `static_error` | 1 % of I_ref | 0.369 % | ss_m40 |
 | `supply_current` | 40 uA | 32.84 uA | fs_85 |
 | `mc_error`, 3σ of 20 samples | 4 % of I_ref | 5.06 %, unmet | tt_m40 |
-| `powerdown_current` | 100 nA | 0.48 nA | tt_27 only |
+| `powerdown_current` | 100 nA | 0.48 nA | tt_27 |
 | `input_pin_voltage`, project, printed only | 1.5 V | 0.959 V | fs_m40 |
 | `static_error_100n`, stretch | 1 % | 3.89 %, unmet | ff_85 |
 | `static_error_10n`, stretch | 1 % | 14.8 %, unmet | ff_85 |
