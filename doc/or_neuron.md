@@ -51,7 +51,7 @@ signoff runs ngspice in HSPICE compatibility mode, where each point of a dc swee
 
 ## Results on the schematic
 
-From `signoff run signoff/or_neuron.toml` in `.ci/run` on a fresh clone of a91ecfa, two cores, 15 corners, with seeds at 27 C. The seeds only change where the solver starts, and the figures at sf_m40 in `signoff sim` with the -40 C seeds agree.
+From `signoff run signoff/or_neuron.toml` on this machine, 15 corners, before the benches had seeds, except the power-down row, which comes from `signoff sim` after its bench was mended. The seeds only change where the solver starts. `.ci/run` on a fresh clone of a91ecfa, with seeds at 27 C, printed the same mc_error and stretch figures.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
