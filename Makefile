@@ -1,7 +1,11 @@
 # OR neuron views from source, and the tests with sign-off.
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SIZES := designs/or_neuron/sizes.toml
+REQUIREMENTS := requirements/or_neuron.toml
+SIZING := build/sizing
+SIZES := $(SIZING)/sizes.toml
+FRONTIER := $(SIZING)/frontier.json
+SIZING_OUT := $(SIZES) $(SIZING)/sizing.md $(SIZING)/sizing_frontier.svg
 CELLS := or_branch or_refbank
 BENCHES := static montecarlo powerdown
 DECKS := $(BENCHES:%=build/xschem/benches/or_neuron/%.spice)
@@ -11,10 +15,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/or_neuron.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
 
-.PHONY: all netlists layouts decks size test characterise clean
+.PHONY: all sizing netlists layouts decks size test characterise clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts decks
+all: sizing netlists layouts decks
+sizing: $(SIZING_OUT)
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 decks: $(DECKS)
@@ -50,7 +55,7 @@ XSCHEM_TOP :=
 
 # Every cell the netlist command writes, which may be more than CELLS, the neuron's netlist in one
 # file, and the benches drawn from their templates
-schematics: $(SWATHSIZER)
+schematics: $(SWATHSIZER) $(SIZES)
 	netlists=$$($(SWATHSIZER) netlist $(SIZES) --out build/netlist --combined designs/or_neuron/or_neuron.spice | grep -v '^designs/') && \
 		$(SWATHSIZER) schematic $$netlists --out $(XSCHEM_CELLS)
 	$(SWATHSIZER) benches $(SIZES) --out benches/or_neuron
@@ -66,9 +71,22 @@ build/xschem/%.spice: %.sch $(wildcard $(XSCHEM_CELLS)/*.sch $(XSCHEM_CELLS)/*.s
 	@! grep -m 3 'IS MISSING' $@ || (echo "$@ lacks the symbols above"; exit 1)
 
 # SIZING
-# The sizes and the report are committed, so the build reads them and only this target writes them.
-size: $(SWATHSIZER)
-	$(SWATHSIZER) size requirements/or_neuron.toml --out $(SIZES) --report doc/sizing.md
+# Every build sizes the neuron from the requirement file, and the views are built from what it wrote.
+# The frontier's evaluation takes minutes, so it is a file of its own that the tool's models and the
+# tables rebuild, and a change to the regulated search alone reruns only that search. The frontier reads
+# quantities through sizing.py, which is left out of its prerequisites for that reason.
+FRONTIER_SOURCES := $(addprefix swathsizer/,frontier.py curves.py operating.py mismatch.py card.py timing.py loop.py kit.py tables.py)
+
+$(FRONTIER): $(REQUIREMENTS) $(FRONTIER_SOURCES) $(wildcard data/sky130/*) $(SWATHSIZER)
+	$(SWATHSIZER) frontier $(REQUIREMENTS) --out $@
+
+$(SIZING_OUT) &: $(FRONTIER) $(REQUIREMENTS) $(wildcard swathsizer/*.py) signoff/or_neuron.toml signoff/or_neuron.limits.toml
+	$(SWATHSIZER) size $(REQUIREMENTS) --frontier $(FRONTIER) --out $(SIZES) --report $(SIZING)/sizing.md
+
+# The committed sizes, report and plot, which signoff holds equal to the built ones
+size: $(SIZING_OUT)
+	cp $(SIZES) designs/or_neuron/sizes.toml
+	cp $(SIZING)/sizing.md $(SIZING)/sizing_frontier.svg doc/
 
 # CHARACTERISATION
 # The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which only this target installs.

@@ -263,3 +263,76 @@ Findings of this work
      - serious
      - The static bench drops the sub-steps it had between table rows, and sets every node to its operating point at mid-scale, tt, -40 C, at the seeded I_ref nearest the run's, which ``swathsizer benches`` takes from runs of the montecarlo deck. Seeds at 27 C had left the cold corners to the gmin ladder at every point, 190 to 220 s a run in CI. With the -40 C seeds the bench takes 75 s at 1 µA, 121 s at 100 nA and 68 s at 10 nA at sf_m40 in ``signoff sim``. The plan's threshold search by DC sweeps from both sides (R8) cannot work under signoff in this form, so the ``decision`` bench (step 4) needs another search, such as a slow transient of a few points.
      - The ``decision_threshold`` row's pending reason, and ``tests/test_threshold.py``, which runs the sweeps in plain ngspice.
+
+Fourth review: the frontier and the follower forms
+--------------------------------------------------
+
+After the regulated cells were measured, the plan was amended (plain and follower-driven candidates on their fronts, a follower bank with a start-up kick, a choice rule for rows that the frontier forbids) and given to one reviewer, who worked by hand and with short ngspice probes. The rows below say what this project does for each. ``swathsizer frontier`` and ``swathsizer size`` now place every candidate on its front (``doc/sizing.md``), and their models are held to the probe decks of ``swathsizer/probes.py`` in ``tests/test_frontier_predict.py``. The cells are redrawn at the chosen point in the next two steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - R9
+     - A pair sigma is the copy against its diode, so each device carries the pair's sigma over the root of two. Taken as a device's sigma, the budget reads 3 sigma the root of two too high.
+     - serious
+     - ``frontier.three_sigma`` takes pair sigmas and divides each by the root of two before the plan's sum. The choice holds the true 3 sigma to the budget's 3.2 % target, not to the 4 % row.
+     - ``tests/test_frontier.py`` holds 1.05/14 × 2 at 0.503 % with three-segment bank units at 0.198 % to the hand sum of 3.88 % within 2 %, and the planted fault ``sigma_root_two_dropped`` (the root of two left out) must fail it. The ``montecarlo`` bench at tt_m40 judges the neuron.
+   * - R10
+     - Bank units of three 20 µm segments at 4 µm leave the gate line too near vss for the follower's sink and the kick.
+     - serious
+     - The bank's unit is the narrowest whose line sits 0.2 V above vss at I_ref at tt_m40 and ss_m40 (``[frontier.bank]`` of the requirement file). The tool reads the line from its bank model with the width tables' V_GS shift, and puts the 4/20 × 3 unit's line at 58 mV at tt_m40 and 43 mV at ss_m40, 6 µm at 168 and 155 mV, 10 µm at 274 and 263 mV, as the reviewer found by hand.
+     - ``tests/test_frontier.py`` refuses 4/20 × 3 at tt_m40, and holds the bar just either side of a unit's line. ``tests/test_frontier_predict.py`` holds the model's line to the probe deck's operating point within 15 mV at the four sizing corners. The ``bank_wake`` bench after extraction comes with the bank's redraw.
+   * - R11
+     - A quarter copy of a 1.05 µm device is 0.26 µm wide, under the kit's 0.42 µm, and ngspice stops.
+     - moderate
+     - ``frontier.check_copies`` refuses a copy under 0.42 µm, and ``[frontier] widths`` must start at 0.42 µm over the smallest share (1.68 µm for quarters). This work found a second bound: at the ss corners the kit's nfet_01v8 model has no operating point at W = 0.42 µm and L = 19.9 to 20.1 µm (finding N20), so a 1.68/20 µm quarter copy is refused too.
+     - ``tests/test_frontier.py`` refuses 1.6 and 1.05 µm with quarter copies and passes 1.68 µm, and refuses a search that starts under the least width.
+   * - R12
+     - After power-down the branch's gate line starts at vss, not at the floor a plain mirror keeps between steps, so the branch's wake is longer than its step from 0.
+     - moderate
+     - Every branch candidate is timed from vss with its input ramped over 100 ns (``wake`` in ``frontier.EDGES``). The fronts take it on their time axis, and ``enable_to_valid`` takes the later of the bank's wake and the branch's.
+     - ``doc/sizing.md`` prints the wake from vss of every candidate. The neuron's ``wake`` bench from full power-down at 15 corners comes with the decision and wake benches; the redrawn branch's ``step`` bench prints the same wake.
+   * - R13
+     - The plain pin swings with its current, so a neuron whose ``y`` is held within ±100 mV cannot feed it.
+     - moderate
+     - None in this block. The follower-driven branch holds its pin at the line plus the follower's V_GS, 1.46 to 1.50 V at 2 I_ref at the sizing corners, which the processor must hold its layers between, or widen the driving neuron's compliance.
+     - The processor's top-level bench (next release).
+
+Findings of the frontier work
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - N19
+     - With quarter comparator copies the comparator node slews on 31 nA for an eighth of I_ref of overdrive. The tool's comparator model (``timing.comparator_slew``, about 40 fF over 0.55 V) puts that at about 650 ns, so no candidate met the 500 ns decision row, 773 ns at best, in a ``swathsizer size`` run made while writing the frontier.
+     - serious
+     - The comparator copy's share is a search variable (``comparator_shares``, a quarter or a full copy). A full copy slews four times faster for more gate charge on the line and 3 µA more supply, and the chosen point takes it.
+     - ``doc/sizing.md`` prints both shares for every branch. The ``decision`` bench will time the comparator itself, which the model has not been held to.
+   * - N20
+     - At the ss corners the kit's nfet_01v8 model finds no operating point at W = 0.42 µm with a segment of 19.9 to 20.1 µm, even at V_GS = 0, and one such device stops the whole run with a singular matrix (the width sweep of ``swathsizer characterise`` at every ss corner, and the probe deck of a 1.68/20 µm branch at ss_m40).
+     - moderate
+     - The width tables leave those devices out and name them in their manifest, and the tool refuses a copy of that size (``widths.UNSOLVABLE``).
+     - ``tests/test_widths.py`` and ``tests/test_frontier.py``.
+   * - N21
+     - A kick gated by an inverter on the bank's input node arms again whenever the node dips during the wake. With 0.44 pF on the node, the probe deck of a 6/20 × 2 bank rang between 0.5 and 2.7 µA for 6 µs at tt_m40, and the tool's model went into a limit cycle.
+     - serious
+     - A latch reset by ``enb`` holds the kick off once the node first passes the trip, in the probe deck and in the model. Larger node capacitors (a tenth to four tenths of the line) damp the loop.
+     - ``tests/test_frontier_predict.py`` holds the model's wake to the probe deck with the latch within 20 % at two points of the bank's front.
+   * - N22
+     - The card's Pelgrom expression at the tables' g_m/I_D reads pair sigma 6 % under a 200-sample tt_mm run at -40 °C for 1.68/20 µm and 8 to 9 % under for two-segment stacks (1.68/14 × 2, 5/12 × 2 and the pfet 6/20 × 2), in runs made while writing the frontier.
+     - moderate
+     - None yet. The bias is inside the 10 % the prediction test allows. A stack's segments do not weigh equally in its current, which the area term does not see, and is the first suspect.
+     - ``tests/test_frontier_predict.py`` at two points of each front.

@@ -1,11 +1,13 @@
 import argparse
 import shlex
 import sys
+import time
+from pathlib import Path
 
 import jinja2
 
-from swathsizer import pelgrom, report, sizing, tables
-from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners
+from swathsizer import frontier, fronts, pelgrom, report, sizing, tables, widths
+from swathsizer.kit import LIMITS, KitError, pick_corners, read_corners, read_toml
 from swathsizer.netlist import NetlistError, build_netlists, write_combined, write_netlists
 from swathsizer.ngspice import SimulationError, available_cores
 from swathsizer.benches import BenchError, bench_decks, bench_times, times_text, write_decks
@@ -68,7 +70,7 @@ def make_parser():
                            help="folder with symbols of cells that the netlists instantiate but do not define (repeatable)")
     schematic.add_argument("--out", metavar="DIR", default="designs/or_neuron", help="output directory (default designs/or_neuron)")
 
-    characterise = commands.add_parser("characterise", help="sweep nfet_01v8 and pfet_01v8 and write g_m/I_D tables")
+    characterise = commands.add_parser("characterise", help="sweep nfet_01v8 and pfet_01v8 and write g_m/I_D and width tables")
     characterise.add_argument("--limits", metavar="FILE", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
     characterise.add_argument("--corner", metavar="NAME", dest="corners", nargs="+", action="extend",
                               help="corners to run (default every corner of the limits file)")
@@ -78,6 +80,8 @@ def make_parser():
     characterise.add_argument("--out", metavar="DIR", default="data/sky130", help="table directory (default data/sky130)")
     characterise.add_argument("--work", metavar="DIR", default="build/characterise", help="run folders (default build/characterise)")
     characterise.add_argument("--jobs", metavar="N", type=positive, help="parallel ngspice runs (default the cores available)")
+    characterise.add_argument("--widths-only", action="store_true",
+                              help="write only the width tables and the manifest's width section, and leave the g_m/I_D tables")
 
     fit = commands.add_parser("pelgrom", help="single-pair mismatch runs and the fit of the mismatch coefficient")
     fit.add_argument("--samples", metavar="N", type=positive, default=pelgrom.SAMPLES,
@@ -91,6 +95,15 @@ def make_parser():
     size.add_argument("--out", metavar="FILE", default="designs/or_neuron/sizes.toml",
                       help="sizes file (default designs/or_neuron/sizes.toml)")
     size.add_argument("--report", metavar="FILE", default="doc/sizing.md", help="sizing report (default doc/sizing.md)")
+    size.add_argument("--frontier", metavar="FILE",
+                      help="the frontier's results from swathsizer frontier (default: evaluate the frontier here)")
+    size.add_argument("--jobs", metavar="N", type=positive, help="workers for the frontier (default: every core)")
+
+    front = commands.add_parser("frontier", help="evaluate the frontier's branch and bank candidates at the sizing corners")
+    front.add_argument("requirements", metavar="REQUIREMENTS", help="requirement file, such as requirements/or_neuron.toml")
+    front.add_argument("--out", metavar="FILE", default="build/sizing/frontier.json",
+                       help="results file (default build/sizing/frontier.json)")
+    front.add_argument("--jobs", metavar="N", type=positive, help="workers (default: every core)")
 
     report = commands.add_parser("report", help="write the characterisation report from the tables and the fit")
     report.add_argument("--data", metavar="DIR", default="data/sky130", help="tables and fit (default data/sky130)")
@@ -129,12 +142,19 @@ def run_characterise(arguments, argv):
     lengths = tuple(arguments.lengths) if arguments.lengths else tables.LENGTHS
     stacks = () if arguments.no_stack else tables.STACKS
     jobs = arguments.jobs or available_cores()
-    paths, wall = tables.characterise(corners, arguments.out, arguments.work, lengths, stacks, jobs)
     command = "swathsizer " + shlex.join(argv)
-    tables.write_manifest(arguments.out, command, corners, lengths, stacks, wall, jobs)
+    if not arguments.widths_only:
+        paths, wall = tables.characterise(corners, arguments.out, arguments.work, lengths, stacks, jobs)
+        # a new manifest drops the width section until the width tables below are written
+        tables.write_manifest(arguments.out, command, corners, lengths, stacks, wall, jobs)
+        for path in paths:
+            print(path)
+        print(f"characterise: {len(paths)} tables in {wall:.0f} s on {jobs} jobs", file=sys.stderr)
+    paths, wall = widths.characterise(corners, arguments.out, arguments.work, lengths, stacks, jobs)
+    widths.write_manifest_section(arguments.out, widths.manifest_section(command, corners, lengths, stacks, wall, jobs))
     for path in paths:
         print(path)
-    print(f"characterise: {len(paths)} tables in {wall:.0f} s on {jobs} jobs", file=sys.stderr)
+    print(f"characterise: {len(paths)} width tables in {wall:.0f} s on {jobs} jobs", file=sys.stderr)
     return 0
 
 
@@ -152,14 +172,41 @@ def run_pelgrom(arguments):
     return EXIT_UNMET if missed else 0
 
 
+def evaluate_frontier(requirements_path, jobs):
+    requirements = sizing.read_requirements(requirements_path)
+    raw = read_toml(requirements_path, "requirement file", sizing.SizingError)
+    return frontier.evaluate(requirements, raw, jobs or available_cores())
+
+
+def run_frontier(arguments):
+    started = time.monotonic()
+    record = evaluate_frontier(arguments.requirements, arguments.jobs)
+    print(fronts.write_results(arguments.out, record))
+    for refused in record["refused"]:
+        print(f"frontier: not evaluated: {refused['reason']}", file=sys.stderr)
+    print(f"frontier: {len(record['branches'])} branches and {len(record['banks'])} banks in "
+          f"{time.monotonic() - started:.0f} s", file=sys.stderr)
+    return 0
+
+
 def run_size(arguments):
     sizes, candidate, predictions, rows, wall = sizing.size(arguments.requirements)
     requirements = sizing.read_requirements(arguments.requirements)
-    text = sizing.sizes_text(sizes, candidate, predictions, rows, arguments.requirements)
-    report_text = sizing.report_text(sizes, candidate, predictions, rows, arguments.requirements, wall, requirements)
+    raw = read_toml(arguments.requirements, "requirement file", sizing.SizingError)
+    if arguments.frontier:
+        record = fronts.read_results(arguments.frontier)
+    else:
+        record = fronts.normalised(evaluate_frontier(arguments.requirements, arguments.jobs))
+    project = fronts.project_rows(raw)
+    decision = fronts.decide(record, raw, requirements, rows, project)
+    plot = Path(arguments.report).with_name(Path(arguments.report).stem + "_frontier.svg")
+    text = sizing.sizes_text(sizes, candidate, predictions, rows, arguments.requirements) + "\n" + fronts.sizes_tables(decision)
+    report_text = (sizing.report_text(sizes, candidate, predictions, rows, arguments.requirements, wall, requirements)
+                   + "\n" + fronts.report_section(record, decision, plot.name))
     print(sizing.write_sizes(text, arguments.out))
     print(sizing.write_sizes(report_text, arguments.report))
-    print(f"size: {candidate} candidate in {wall:.0f} s", file=sys.stderr)
+    print(sizing.write_sizes(fronts.plot_svg(record, decision["chosen"]["branch"]), plot))
+    print(f"size: {candidate} candidate in {wall:.0f} s; frontier: {decision['chosen']['name']}", file=sys.stderr)
     return 0
 
 
@@ -192,6 +239,8 @@ def main(argv=None):
             return run_report(arguments)
         if arguments.command == "size":
             return run_size(arguments)
+        if arguments.command == "frontier":
+            return run_frontier(arguments)
     except (UsageError, NetlistError, SchematicError, BenchError, KitError, SimulationError, tables.TableError, jinja2.TemplateError,
             OSError) as error:
         message = " ".join(str(error).split())

@@ -16,12 +16,22 @@ class OperatingError(KitError):
 
 
 class Point(NamedTuple):
-    """Small-signal figures of a device at a drain current per square, from the characterisation tables."""
+    """Small-signal figures of a device at a drain current per square, from the characterisation tables.
+    Charge derivatives are per um2 of gate, cXY of charge X by voltage Y, with the body held."""
     vgs: float
     gm_id: float
     gds_id: float
-    cgg_per_um2: float
+    gmbs_id: float
     inversion: float
+    cgg_per_um2: float
+    cgd_per_um2: float
+    cgs_per_um2: float
+    cdg_per_um2: float
+    cdd_per_um2: float
+    cds_per_um2: float
+    csg_per_um2: float
+    csd_per_um2: float
+    css_per_um2: float
 
 
 @lru_cache(maxsize=None)
@@ -77,6 +87,27 @@ def _at_length(device, corner, folder, length, segments, vds, density):
     return picked[0] + share * (picked[1] - picked[0])
 
 
+def tabled_lengths():
+    """Every total length the tables hold, with its segment count, shortest first."""
+    return sorted([(length, 1) for length in tables.LENGTHS]
+                  + [(segment * count, count) for segment, count in tables.STACKS])
+
+
+def bracket(length):
+    """The tabled lengths on either side of a total length L in um, and the share of the way from the
+    first to the second in log L. A chain of shorter segments between two tabled stacks is read between
+    them."""
+    lengths = tabled_lengths()
+    if not lengths[0][0] - 1e-12 <= length <= lengths[-1][0] + 1e-9:
+        raise OperatingError(f"L = {length:g} um is outside the tables' {lengths[0][0]:g} to {lengths[-1][0]:g} um")
+    for tabled in lengths:
+        if math.isclose(length, tabled[0], rel_tol=1e-9):
+            return tabled, tabled, 0.0
+    upper = next(index for index, tabled in enumerate(lengths) if tabled[0] > length)
+    lower, upper = lengths[upper - 1], lengths[upper]
+    return lower, upper, math.log(length / lower[0]) / math.log(upper[0] / lower[0])
+
+
 @lru_cache(maxsize=1_000_000)
 def point(device, corner, length, vds, density, folder=DATA):
     """Figures of a device of total length L in um at V_DS in V and a drain current per square in A,
@@ -84,50 +115,32 @@ def point(device, corner, length, vds, density, folder=DATA):
     if not density > 0:
         raise OperatingError(f"current per square {density!r} must be positive")
     table(device, corner, folder)
-    segment, count = segments_of(length)
-    if count > 1:
-        # a stack's rows carry its total length
-        values = _at_length(device, corner, folder, segment * count, count, vds, density)
+    lower, upper, share = bracket(length)
+    first = _at_length(device, corner, folder, lower[0], lower[1], vds, density)
+    if lower == upper:
+        values = first
     else:
-        lengths = tables.LENGTHS
-        if not lengths[0] <= length <= lengths[-1]:
-            raise OperatingError(f"L = {length:g} um is outside the tables' {lengths[0]:g} to {lengths[-1]:g} um")
-        upper = next(index for index, value in enumerate(lengths) if value >= length - 1e-12)
-        lower = max(upper - 1, 0)
-        if lengths[upper] == lengths[lower] or math.isclose(length, lengths[upper]):
-            values = _at_length(device, corner, folder, lengths[upper], 1, vds, density)
-        else:
-            first = _at_length(device, corner, folder, lengths[lower], 1, vds, density)
-            second = _at_length(device, corner, folder, lengths[upper], 1, vds, density)
-            share = math.log(length / lengths[lower]) / math.log(lengths[upper] / lengths[lower])
-            values = first + share * (second - first)
-    vgs, gm_id, gds_id, cgg, inversion = (float(value) for value in values)
-    return Point(vgs, gm_id, gds_id, cgg, inversion)
+        second = _at_length(device, corner, folder, upper[0], upper[1], vds, density)
+        values = first + share * (second - first)
+    return Point(*(float(value) for value in values))
 
 
 @lru_cache(maxsize=100_000)
 def density_range(device, corner, length, vds, folder=DATA):
     """The currents per square that every table row around L and V_DS holds."""
     frame = table(device, corner, folder)
-    segment, count = segments_of(length)
-    if count > 1:
-        near = [segment * count]
-    else:
-        lengths = tables.LENGTHS
-        if not lengths[0] <= length <= lengths[-1]:
-            raise OperatingError(f"L = {length:g} um is outside the tables' {lengths[0]:g} to {lengths[-1]:g} um")
-        upper = next(index for index, value in enumerate(lengths) if value >= length - 1e-12)
-        near = sorted({lengths[max(upper - 1, 0)], lengths[upper]})
+    lower, upper, _ = bracket(length)
     drains = sorted(set(frame["vds_v"]))
     if not drains[0] <= vds <= drains[-1]:
         raise OperatingError(f"V_DS = {vds:g} V is outside the tables' {drains[0]:g} to {drains[-1]:g} V")
-    upper = next(index for index, value in enumerate(drains) if value >= vds)
-    near_drains = {drains[max(upper - 1, 0)], drains[upper]}
-    rows = frame[frame["l_um"].isin(near) & (frame["segments"] == count) & frame["vds_v"].isin(near_drains)]
+    index = next(index for index, value in enumerate(drains) if value >= vds)
+    near_drains = {drains[max(index - 1, 0)], drains[index]}
     lows, highs = [], []
-    for _, group in rows.groupby(["l_um", "vds_v"]):
-        lows.append(group["id_per_square_a"].min())
-        highs.append(group["id_per_square_a"].max())
+    for tabled, count in {lower, upper}:
+        rows = frame[(frame["l_um"] == tabled) & (frame["segments"] == count) & frame["vds_v"].isin(near_drains)]
+        for _, group in rows.groupby("vds_v"):
+            lows.append(group["id_per_square_a"].min())
+            highs.append(group["id_per_square_a"].max())
     return max(lows), min(highs)
 
 

@@ -13,8 +13,9 @@ from swathsizer.ngspice import Run, simulate_all
 WIDTH = 2.0
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0)
 # Longer precise devices are series stacks of segments of at most 20 um.
-STACKS = ((20.0, 2),)
-DRAIN_VOLTAGES = (0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8)
+STACKS = ((20.0, 2), (20.0, 3))
+# The lowest two read a stack's bottom segment, which sits in triode.
+DRAIN_VOLTAGES = (0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8)
 GATE_STEP = 0.002
 GMIN = 1e-15
 # Five points a decade of drain current per square, 10 pA to 100 uA
@@ -22,12 +23,14 @@ DENSITY_EXPONENTS = range(-55, -19)
 # The inversion coefficient is scaled at this drain voltage, which saturates every length at its half point.
 SCALING_DRAIN_VOLTAGE = 0.9
 
+CAPACITANCES = tuple(f"c{charge}{voltage}_ff_per_um2" for charge in "gds" for voltage in "gds")
 COLUMNS = (
     "l_um", "segments", "w_um", "vds_v", "id_per_square_a", "inversion",
-    "vgs_v", "gm_id_per_v", "gds_id_per_v", "cgg_ff_per_um2",
+    "vgs_v", "gm_id_per_v", "gds_id_per_v", "gmbs_id_per_v", *CAPACITANCES,
 )
 KEYS = ("l_um", "segments", "vds_v", "id_per_square_a")
-VALUES = ("vgs_v", "gm_id_per_v", "gds_id_per_v", "cgg_ff_per_um2", "inversion")
+VALUES = ("vgs_v", "gm_id_per_v", "gds_id_per_v", "gmbs_id_per_v", "inversion", *CAPACITANCES)
+SEGMENT_PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
 FORMATS = {
     "l_um": "{:g}", "segments": "{:d}", "w_um": "{:g}", "vds_v": "{:g}", "id_per_square_a": "{:.6g}",
 }
@@ -106,7 +109,7 @@ def sweep_run(device, corner, devices, width=WIDTH, drain_voltages=DRAIN_VOLTAGE
                 name = instance(segment, swept.tag, index)
                 lines.append(f"{name} {upper} g {lower} 0 sky130_fd_pr__{device} W={width:g} L={swept.length:g}")
                 lower = upper
-                for param in ("gm", "gds", "cgg", "gmbs", "cgd", "cgs"):
+                for param in SEGMENT_PARAMETERS:
                     vectors.append(parameter(device, name, param))
     lines.append(".save " + " ".join(vectors))
     lines.append(f".dc vg 0 {sign * corner.vdd:g} {sign * GATE_STEP:g}")
@@ -116,26 +119,54 @@ def sweep_run(device, corner, devices, width=WIDTH, drain_voltages=DRAIN_VOLTAGE
 
 # SMALL-SIGNAL FIGURES OF A STACK
 
-def stack_figures(segments):
-    """Transconductance, output conductance and gate capacitance of a series stack, bottom segment first.
+# Charge derivatives that the tables keep, as (charge, voltage): cgd is the gate charge's by the drain
+# voltage, with the body held
+CHARGES = tuple((charge, voltage) for charge in "gds" for voltage in "gds")
 
-    Each segment gives gm, gds, gmbs, cgg, cgd and cgs as arrays (the kit's sign convention: cgd and cgs
-    are derivatives of the gate charge and negative). The bodies sit at the stack's source. The inner
-    nodes follow the gate, and the gate capacitance counts that motion."""
-    if len(segments) == 1:
-        only = segments[0]
-        return only["gm"], only["gds"], only["cgg"]
-    if len(segments) != 2:
-        raise TableError("stacks of more than two segments are not characterised")
-    bottom, top = segments
-    # The inner node m: bottom's drain, top's source. With the drain held, vm/vg; with the gate held, vm/vd.
-    loading = bottom["gds"] + top["gm"] + top["gds"] + top["gmbs"]
-    inner_from_gate = (top["gm"] - bottom["gm"]) / loading
-    inner_from_drain = top["gds"] / loading
-    gm = bottom["gm"] + bottom["gds"] * inner_from_gate
-    gds = bottom["gds"] * inner_from_drain
-    cgg = bottom["cgg"] + top["cgg"] + (bottom["cgd"] + top["cgs"]) * inner_from_gate
-    return gm, gds, cgg
+
+def stack_figures(segments):
+    """Conductances and charge derivatives of a series stack at its gate, drain and source, with its body
+    held at 0, bottom segment first.
+
+    Each segment gives gm, gds, gmbs, and the derivatives of its gate, drain and source charges by its
+    gate, drain and source voltages (cgg, cgd, cgs, cdg, ... css, in the kit's sign convention), as
+    arrays. The inner nodes follow the outer ones, and at first order in the frequency the charge that
+    flows into an inner node moves it too, which lags the drain current behind the gate. Returns gm,
+    gds and gmbs of the whole, and its charge derivatives keyed as the segments' are."""
+    count = len(segments)
+    points = len(segments[0]["gm"])
+    # nodes: gate, drain, source, then the inner nodes bottom first
+    size = 3 + count - 1
+    conductance = np.zeros((points, size, size))
+    capacitance = np.zeros((points, size, size))
+    for k, segment in enumerate(segments):
+        drain = 1 if k == count - 1 else 3 + k
+        source = 2 if k == 0 else 3 + k - 1
+        local = (0, drain, source)
+        transport = segment["gm"] + segment["gds"] + segment["gmbs"]
+        for sign, row in ((1, drain), (-1, source)):
+            conductance[:, row, 0] += sign * segment["gm"]
+            conductance[:, row, drain] += sign * segment["gds"]
+            conductance[:, row, source] -= sign * transport
+        for a, charge in enumerate("gds"):
+            for b, voltage in enumerate("gds"):
+                capacitance[:, local[a], local[b]] += segment[f"c{charge}{voltage}"]
+    outer, inner = slice(0, 3), slice(3, size)
+    if count == 1:
+        whole_g, whole_c = conductance[:, outer, outer], capacitance[:, outer, outer]
+    else:
+        solve = np.linalg.solve
+        follow = -solve(conductance[:, inner, inner], conductance[:, inner, outer])
+        lag = -solve(conductance[:, inner, inner], capacitance[:, inner, inner] @ follow + capacitance[:, inner, outer])
+        whole_g = conductance[:, outer, outer] + conductance[:, outer, inner] @ follow
+        whole_c = (capacitance[:, outer, outer] + capacitance[:, outer, inner] @ follow
+                   + conductance[:, outer, inner] @ lag)
+    figures = {"gm": whole_g[:, 1, 0], "gds": whole_g[:, 1, 1],
+               "gmbs": -(whole_g[:, 1, 0] + whole_g[:, 1, 1] + whole_g[:, 1, 2])}
+    for a, charge in enumerate("gds"):
+        for b, voltage in enumerate("gds"):
+            figures[f"c{charge}{voltage}"] = whole_c[:, a, b]
+    return figures
 
 
 # TABLES FROM A SWEEP
@@ -178,31 +209,32 @@ def sweep_rows(device, waves, devices, width=WIDTH, drain_voltages=DRAIN_VOLTAGE
             current = -sign * waves[f"i(v{swept.tag}v{index})"]
             segments = [
                 {param: waves[parameter(device, instance(segment, swept.tag, index), param)]
-                 for param in ("gm", "gds", "cgg", "gmbs", "cgd", "cgs")}
+                 for param in SEGMENT_PARAMETERS}
                 for segment in range(1, swept.segments + 1)
             ]
-            gm, gds, cgg = stack_figures(segments)
+            figures = stack_figures(segments)
             try:
                 vgs, current, kept = rising(vgs_all, current, grid[0] * width / swept.total_length)
             except TableError as error:
                 raise TableError(f"{device} L = {swept.total_length:g} um at V_DS = {vds:g} V: {error}") from None
             density = current * swept.total_length / width
-            per_drain.append((vds, vgs, current, density, gm[kept], gds[kept], cgg[kept]))
-        _, _, current, density, gm, _, _ = per_drain[scaling_index]
+            per_drain.append((vds, vgs, current, density, {name: value[kept] for name, value in figures.items()}))
+        _, _, current, density, figures = per_drain[scaling_index]
         try:
-            specific = specific_current(density, gm / current)
+            specific = specific_current(density, figures["gm"] / current)
         except TableError as error:
             raise TableError(f"{device} L = {swept.total_length:g} um: {error}") from None
-        for vds, vgs, current, density, gm, gds, cgg in per_drain:
+        for vds, vgs, current, density, figures in per_drain:
             log_density = np.log(density)
             targets = grid[(grid >= density[0]) & (grid <= density[-1])]
             log_targets = np.log(targets)
             area = width * swept.total_length
             columns = {
                 "vgs_v": np.interp(log_targets, log_density, vgs),
-                "gm_id_per_v": np.interp(log_targets, log_density, gm / current),
-                "gds_id_per_v": np.interp(log_targets, log_density, gds / current),
-                "cgg_ff_per_um2": np.interp(log_targets, log_density, cgg * 1e15 / area),
+                **{f"{name}_id_per_v": np.interp(log_targets, log_density, figures[name] / current)
+                   for name in ("gm", "gds", "gmbs")},
+                **{f"{name}_ff_per_um2": np.interp(log_targets, log_density, figures[name] * 1e15 / area)
+                   for name in (f"c{charge}{voltage}" for charge in "gds" for voltage in "gds")},
             }
             for k, target in enumerate(targets):
                 rows.append({

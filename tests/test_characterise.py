@@ -100,7 +100,8 @@ def test_a_stack_point_meets_an_ac_analysis_of_the_stack(tmp_path):
         f"xa inner g 0 0 sky130_fd_pr__nfet_01v8 W={w:g} L={segment:g}\n"
         f"xb d g inner 0 sky130_fd_pr__nfet_01v8 W={w:g} L={segment:g}\n"
         ".control\nop\nlet current = -i(vd)\nprint current\n"
-        "ac lin 1 10 10\nlet gm = -real(i(vd))\nlet cgg = -imag(i(vg)) / (2 * pi * 10)\nprint gm cgg\n"
+        "ac lin 1 10 10\nlet gm = -real(i(vd))\nlet cgg = -imag(i(vg)) / (2 * pi * 10)\n"
+        "let cdg = -imag(i(vd)) / (2 * pi * 10)\nprint gm cgg cdg\n"
         "alter vg acmag=0\nalter vd acmag=1\nac lin 1 10 10\nlet gds = -real(i(vd))\nprint gds\n.endc\n.end\n"
     )
     found = ngspice(tmp_path, deck)
@@ -109,6 +110,7 @@ def test_a_stack_point_meets_an_ac_analysis_of_the_stack(tmp_path):
     assert found["gm"] / current == pytest.approx(row["gm_id_per_v"], rel=0.01)
     assert found["gds"] / current == pytest.approx(row["gds_id_per_v"], rel=0.01)
     assert found["cgg"] * 1e15 / (w * 2 * segment) == pytest.approx(row["cgg_ff_per_um2"], rel=0.01)
+    assert found["cdg"] * 1e15 / (w * 2 * segment) == pytest.approx(row["cdg_ff_per_um2"], rel=0.02)
 
 
 def test_inversion_column_is_two_where_gm_id_is_half_its_largest():
@@ -162,7 +164,8 @@ def test_short_form_meets_the_committed_tables(tmp_path, capsys):
 
 def small_table(values):
     rows = [{"l_um": 20.0, "segments": 1, "w_um": 2.0, "vds_v": 0.9, "id_per_square_a": density, "inversion": 1.0,
-             "vgs_v": value, "gm_id_per_v": 10.0, "gds_id_per_v": 0.1, "cgg_ff_per_um2": 5.0}
+             "vgs_v": value, "gm_id_per_v": 10.0, "gds_id_per_v": 0.1, "gmbs_id_per_v": 3.0,
+             **{name: 1.0 for name in tables.CAPACITANCES}}
             for density, value in zip((1e-8, 1e-7), values)]
     return pd.DataFrame(rows)
 
@@ -221,7 +224,7 @@ def test_a_table_cut_and_given_a_new_end_line_fails_on_a_short_row(tmp_path):
     path = tmp_path / "table.csv"
     lines = (DATA / "gmid_nfet_01v8_tt_27.csv").read_text().splitlines()
     path.write_text("\n".join(lines[:10] + [lines[10][:12], "# end of table, 9 rows"]) + "\n")
-    with pytest.raises(tables.TableError, match="does not have 10 fields"):
+    with pytest.raises(tables.TableError, match="does not have 19 fields"):
         tables.read_table(path)
 
 

@@ -6,13 +6,13 @@ The first block is the 4-input OR neuron of "Łukasiewicz fuzzy logic networks a
 
 ## Set-up
 
-    make                 # builds the OR neuron views from source into build/
-    make size            # sizes the OR neuron from requirements/or_neuron.toml into designs/ and doc/sizing.md
+    make                 # sizes the OR neuron into build/sizing/ and builds its views from those sizes
+    make size            # the same sizing, copied to designs/or_neuron/sizes.toml, doc/sizing.md and its plot
     make schematics      # the neuron's netlist, the cells' schematics and symbols, and the bench schematics
     make test            # every test, then signoff run signoff/or_neuron.toml
-    make characterise    # g_m/I_D tables and the Pelgrom fit into data/sky130/, and doc/characterisation.md
+    make characterise    # g_m/I_D and width tables and the Pelgrom fit into data/sky130/, and doc/characterisation.md
 
-`make` creates a Python virtual environment in `.venv` and installs the package into it on first use. `make characterise` runs the full sweeps at the 15 corners of `signoff/or_neuron.limits.toml` and the 800-sample mismatch runs, outside CI. `doc/characterisation.md` describes the tables and the fit.
+`make` creates a Python virtual environment in `.venv` and installs the package into it on first use. Sizing is its first step. `swathsizer frontier requirements/or_neuron.toml` evaluates the plain and follower-driven branches and the follower bank on their speed-matching fronts at the sizing corners (about 2 minutes on six cores, and `make` gives it every core), and `swathsizer size` runs the regulated search, chooses among the fronts' combinations and writes the sizes, the report and its plot. `signoff` holds the committed copies equal to the built ones, so after a change that moves the sizing, `make size` and a commit of what it copied. The frontier's models are held to small ngspice decks written by `swathsizer/probes.py` (`tests/test_frontier_predict.py`). `make characterise` runs the full sweeps at the 15 corners of `signoff/or_neuron.limits.toml` and the 800-sample mismatch runs, outside CI. `doc/characterisation.md` describes the tables and the fit.
 
 ## Sign-off
 

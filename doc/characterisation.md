@@ -6,6 +6,7 @@ This is step 1 of the sizing tool. It gives the g_m/I_D tables of nfet_01v8 and 
 | Command | Writes |
 |---|---|
 | `swathsizer characterise` | `data/sky130/gmid_DEVICE_CORNER.csv`, one table per device and corner, and `data/sky130/tables.toml` |
+| `swathsizer characterise --widths-only --jobs 4` | `data/sky130/width_DEVICE_CORNER.csv`, one width table per device and corner, and the width section of `data/sky130/tables.toml` |
 | `swathsizer pelgrom` | `data/sky130/pelgrom.toml` |
 | `swathsizer report --plot doc/characterisation.png` | this note and its plot |
 
@@ -20,8 +21,8 @@ spicelib drives batch ngspice through the kit's `libs.tech/combined/sky130.lib.s
 | corners | tt_m40, tt_27, tt_85, ss_m40, ss_27, ss_85, ff_m40, ff_27, ff_85, sf_m40, sf_27, sf_85, fs_m40, fs_27, fs_85, read from the limits file |
 | width | 2 µm |
 | single-segment lengths | 0.5, 1, 2, 4, 8, 16, 20 µm |
-| series stacks | 2 segments of 20 µm |
-| V_DS | 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8 V |
+| series stacks | 2 segments of 20 µm, 3 segments of 20 µm |
+| V_DS | 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8 V |
 | gate step | 2.0 mV |
 | gmin | 1e-15 S |
 | table grid | 5 points a decade of I_D per square, 10 pA to 100 µA, within the swept range |
@@ -37,13 +38,39 @@ The table's axis is I_D per square (I_D · L / W). The other columns are interpo
 | `vgs_v` | gate-source voltage |
 | `gm_id_per_v` | g_m/I_D |
 | `gds_id_per_v` | g_ds/I_D |
-| `cgg_ff_per_um2` | C_gg over the gate area W · L |
+| `gmbs_id_per_v` | g_mbs/I_D |
+| `cgg_ff_per_um2` to `css_ff_per_um2` | derivatives of the gate, drain and source charges (g, d, s) by the gate, drain and source voltages with the body held, over the gate area W · L, in the kit's sign convention; `cdg_ff_per_um2` is mostly negative, so a diode-connected device's node carries C_gg + C_dg |
 
 PMOS figures are magnitudes. The sweep holds its source and body at 0 and drives gate and drain negative.
 
 - The default gmin of 1 pS adds about 1 pA at V_DS = 0.9 V, as much as the whole drain current of a 2/20 µm device at 10 pA per square, so the sweeps run with gmin at 1e-15 S.
 - The specific current per square is half the current per square at which g_m/I_D falls to half its largest value, at V_DS = 0.9 V, for each length and corner. This is where the EKV form 2 / (1 + √(1 + 4 IC)) gives one half.
 - A stack's g_m, g_ds and C_gg come from the segments' own small-signal figures, with the inner node following the gate. The bodies sit at the stack's source. A test holds one stack point (L = 40 µm, 100 nA per square, tt_27) against an AC analysis of the same stack within 1 %. In that test's run here the AC analysis read C_gg 0.5 % above the table, and g_m and g_ds within 0.01 %.
+
+## Width tables
+
+The tables above are at W = 2 µm. A device of another finger width sits at another V_GS for the same current per square, from the kit's width bins and its narrow-width terms. `data/sky130/width_DEVICE_CORNER.csv` holds that shift. One deck per device and corner feeds every diode-connected length and width from a current source of its own, and a DC sweep of one voltage steps all the sources together through the grid of currents, so each step is the operating point of every device at one current per square. `swathsizer.widths.vgs_shift` reads the shift interpolated in log L, log W and log I_D per square.
+
+| Quantity | Value |
+|---|---|
+| corners | tt_m40, tt_27, tt_85, ss_m40, ss_27, ss_85, ff_m40, ff_27, ff_85, sf_m40, sf_27, sf_85, fs_m40, fs_27, fs_85 |
+| widths | 0.42, 0.45, 0.48, 0.51, 0.53, 0.545, 0.55, 0.6, 0.65, 0.7, 0.77, 0.84, 0.92, 0.995, 1, 1.2, 1.4, 1.68, 2, 2.4, 2.995, 3, 3.5, 4, 4.5, 4.995, 5, 5.5, 6, 6.995, 7, 8.5, 10, 12, 15, 20, 28, 40 µm |
+| reference width | 2 µm |
+| single-segment lengths | 0.5, 1, 2, 4, 8, 16, 20 µm |
+| series stacks | 2 segments of 20 µm, 3 segments of 20 µm |
+| grid | 5 points a decade of I_D per square, 1.0 nA to 398 µA |
+
+| Column | Meaning |
+|---|---|
+| `l_um`, `segments`, `w_um` | total length, series segments, finger width |
+| `id_per_square_a` | I_D · L / W |
+| `vgs_v` | V_GS of the diode-connected device |
+| `vgs_shift_v` | V_GS less that at W = 2 µm at the same current per square |
+
+- A point at which the device needs V_GS above the corner's vdd is left out. The shift of a width that stays below vdd still counts from the reference width there.
+- The kit's nfet_01v8 finds no operating point at ss with W = 0.42 µm and 20 µm segments, not even at V_GS = 0, so those devices are left out.
+- The bins meet at 0.55, 1, 3, 5 and 7 µm. At ss and ff they do not meet, and V_GS steps by up to 20 mV at 0.55 µm and 5 mV at 1 µm below 10 µA per square, so each bin also ends on its last width on the 5 nm grid.
+- A test holds the table against operating points of a diode-connected nfet_01v8 W = 5 µm, L = 2 × 16 µm at 1 µA at tt_27 within 2 mV, and of a pfet_01v8 W = 10 µm, L = 2 × 20 µm likewise.
 
 ## g_m/I_D against I_D per square
 
@@ -133,10 +160,11 @@ Measured by the commands themselves, from the first run started to the last run 
 
 | Command | Runs | Jobs | Wall time |
 |---|---|---|---|
-| `swathsizer characterise` | 30 | 8 | 26 s |
+| `swathsizer characterise` | 30 | 8 | 43 s |
+| `swathsizer characterise --widths-only --jobs 4`, width tables | 30 | 4 | 42 s |
 | `swathsizer pelgrom` | 14 | 8 | 28 s |
 
 ## Not covered
 
-- The tables are at one width, 2 µm. The kit's continuous models vary with width, so a device far from it is read with an error that this note does not measure.
+- The g_m/I_D tables are at one width, 2 µm. The width tables give the shift of V_GS at other widths, but not the change of g_m/I_D, g_ds/I_D or the capacitances with width.
 - The mismatch runs are at tt_mm and 27 °C only. The card's mismatch term varies only the threshold and has no temperature in it, while g_m/I_D grows at −40 °C, so a current mismatch at tt_m40 takes the σ(ΔV_T) fitted here times the g_m/I_D of the tt_m40 table (design review, finding 4).
