@@ -11,6 +11,9 @@ BENCHES := static montecarlo powerdown
 DECKS := $(BENCHES:%=build/xschem/benches/or_neuron/%.spice)
 VENV := .venv
 SWATHSIZER := $(VENV)/bin/swathsizer
+# The tool runs from this folder's source, not through the editable install's path to the folder it was
+# installed from, so that a copy of the project (a planted fault's) runs its own source.
+TOOL := $(VENV)/bin/python -m swathsizer.command
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/or_neuron.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
@@ -32,7 +35,7 @@ $(SWATHSIZER): pyproject.toml
 
 # NETLISTS
 $(NETLISTS) &: $(SIZES) $(wildcard swathsizer/*.py swathsizer/templates/*.j2) $(SWATHSIZER)
-	$(SWATHSIZER) netlist $(SIZES) --out build/netlist
+	$(TOOL) netlist $(SIZES) --out build/netlist
 
 # LAYOUTS
 build/gds/%.gds: $(SIZES) layout/%.tcl $(LAYOUT_SOURCES) build/netlist/%.spice
@@ -56,9 +59,9 @@ XSCHEM_TOP :=
 # Every cell the netlist command writes, which may be more than CELLS, the neuron's netlist in one
 # file, and the benches drawn from their templates
 schematics: $(SWATHSIZER) $(SIZES)
-	netlists=$$($(SWATHSIZER) netlist $(SIZES) --out build/netlist --combined designs/or_neuron/or_neuron.spice | grep -v '^designs/') && \
-		$(SWATHSIZER) schematic $$netlists --out $(XSCHEM_CELLS)
-	$(SWATHSIZER) benches $(SIZES) --out benches/or_neuron
+	netlists=$$($(TOOL) netlist $(SIZES) --out build/netlist --combined designs/or_neuron/or_neuron.spice | grep -v '^designs/') && \
+		$(TOOL) schematic $$netlists --out $(XSCHEM_CELLS)
+	$(TOOL) benches $(SIZES) --out benches/or_neuron
 
 build/xschem/designs/%.spice: XSCHEM_TOP := set top_is_subckt 1
 build/xschem/%.spice: %.sch $(wildcard $(XSCHEM_CELLS)/*.sch $(XSCHEM_CELLS)/*.sym)
@@ -78,10 +81,10 @@ build/xschem/%.spice: %.sch $(wildcard $(XSCHEM_CELLS)/*.sch $(XSCHEM_CELLS)/*.s
 FRONTIER_SOURCES := $(addprefix swathsizer/,frontier.py curves.py operating.py mismatch.py card.py timing.py loop.py kit.py tables.py)
 
 $(FRONTIER): $(REQUIREMENTS) $(FRONTIER_SOURCES) $(wildcard data/sky130/*) $(SWATHSIZER)
-	$(SWATHSIZER) frontier $(REQUIREMENTS) --out $@
+	$(TOOL) frontier $(REQUIREMENTS) --out $@
 
 $(SIZING_OUT) &: $(FRONTIER) $(REQUIREMENTS) $(wildcard swathsizer/*.py) signoff/or_neuron.toml signoff/or_neuron.limits.toml
-	$(SWATHSIZER) size $(REQUIREMENTS) --frontier $(FRONTIER) --out $(SIZES) --report $(SIZING)/sizing.md
+	$(TOOL) size $(REQUIREMENTS) --frontier $(FRONTIER) --out $(SIZES) --report $(SIZING)/sizing.md
 
 # The committed sizes, report and plot, which signoff holds equal to the built ones
 size: $(SIZING_OUT)
@@ -97,16 +100,16 @@ $(PLOT_STAMP): pyproject.toml $(SWATHSIZER)
 	touch $@
 
 characterise: $(SWATHSIZER) $(PLOT_STAMP)
-	$(SWATHSIZER) characterise
-	$(SWATHSIZER) pelgrom
-	$(SWATHSIZER) report --plot doc/characterisation.png
+	$(TOOL) characterise
+	$(TOOL) pelgrom
+	$(TOOL) report --plot doc/characterisation.png
 
 # TESTS
 # The time of each bench comes from the run folders that signoff leaves.
 test: all
 	$(VENV)/bin/pytest -q tests
 	signoff run signoff/or_neuron.toml; status=$$?; \
-		$(SWATHSIZER) bench-times build/signoff/or_neuron/spec || status=1; exit $$status
+		$(TOOL) bench-times build/signoff/or_neuron/spec || status=1; exit $$status
 
 clean:
 	rm -rf build

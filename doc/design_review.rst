@@ -301,7 +301,7 @@ After the regulated cells were measured, the plan was amended (plain and followe
    * - R13
      - The plain pin swings with its current, so a neuron whose ``y`` is held within ±100 mV cannot feed it.
      - moderate
-     - None in this block. The follower-driven branch holds its pin at the line plus the follower's V_GS, 1.46 to 1.50 V at 2 I_ref at the sizing corners, which the processor must hold its layers between, or widen the driving neuron's compliance.
+     - None in this block. The follower-driven branch holds its pin at the line plus the follower's V_GS, which the chosen point puts at 1.31 to 1.49 V at 2 I_ref over the sizing corners (``doc/sizing.md``), so the processor must hold its layers apart or widen the driving neuron's compliance.
      - The processor's top-level bench (next release).
 
 Findings of the frontier work
@@ -327,7 +327,7 @@ Findings of the frontier work
      - The width tables leave those devices out and name them in their manifest, and the tool refuses a copy of that size (``widths.UNSOLVABLE``).
      - ``tests/test_widths.py`` and ``tests/test_frontier.py``.
    * - N21
-     - A kick gated by an inverter on the bank's input node arms again whenever the node dips during the wake. With 0.44 pF on the node, the probe deck of a 6/20 × 2 bank rang between 0.5 and 2.7 µA for 6 µs at tt_m40, and the tool's model went into a limit cycle.
+     - A kick gated by an inverter on the bank's input node arms again whenever the node dips during the wake. With 0.44 pF on the node, the probe deck of a 6/20 × 2 bank rang between 0.49 and 2.67 µA and was still 4 % off I_ref 6 µs after ``en`` at tt_m40, and the tool's model went into a limit cycle. Both runs were made while writing the frontier and are not in the project.
      - serious
      - A latch reset by ``enb`` holds the kick off once the node first passes the trip, in the probe deck and in the model. Larger node capacitors (a tenth to four tenths of the line) damp the loop.
      - ``tests/test_frontier_predict.py`` holds the model's wake to the probe deck with the latch within 20 % at two points of the bank's front.

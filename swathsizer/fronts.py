@@ -105,6 +105,21 @@ def together(decision):
     return never, best
 
 
+def conflicting_pairs(decision):
+    """Pairs of rows that no combination meets together, each with the combination nearest to both."""
+    bars = decision["bars"]
+    pairs = []
+    for index, first in enumerate(ROWS):
+        for second in ROWS[index + 1:]:
+            both = (first, second)
+            if any(all(combination["rows"][name] <= bars[name] for name in both) for combination in decision["combinations"]):
+                continue
+            nearest = min(decision["combinations"], key=lambda combination: (
+                round(max(combination["rows"][name] / bars[name] for name in both), 6), combination["name"]))
+            pairs.append((both, nearest))
+    return pairs
+
+
 # SIZES
 
 def _group(prefix, name, group):
@@ -271,6 +286,15 @@ def report_section(record, decision, plot_name):
     for name, figure in best.items():
         text = "no combination meets the rest" if figure is None else f"{float(figure):.4g} {UNITS[name]}"
         lines.append(f"| {name} | {text} | {bars[name]:g} |")
+    pairs = conflicting_pairs(decision)
+    if pairs:
+        lines += ["", "No combination meets both rows of these pairs. The closest takes the smaller of the two "
+                  "rows' larger shortfall over their bars:", "",
+                  "| Rows | Closest combination | Figures |", "|---|---|---|"]
+        for (first, second), combination in pairs:
+            lines.append(f"| {first} and {second} | {combination['name']} | "
+                         f"{float(combination['rows'][first]):.4g} {UNITS[first]} and "
+                         f"{float(combination['rows'][second]):.4g} {UNITS[second]} |")
     lines += ["", "The decision row's path is the branch's edge, then the comparator node's slew from a clamp to the "
               "inverter's trip on the comparator copy's overdrive, an eighth of I_ref times the copy's share (31 nA for "
               "a quarter copy). The steering pair and `y` on its held load are not counted, and the s_OR comparator "

@@ -187,8 +187,13 @@ def check_sizes(sizes, cells=None):
     load = sizes.get("load", {})
     if not isinstance(load, dict) or not all(is_number(value) for value in load.values()):
         raise NetlistError("load must be a table of voltages")
+    # the frontier's choice rides along for the cells to be redrawn
+    frontier = ("frontier_branch", "frontier_bank", "frontier_prediction")
+    for key in frontier:
+        if not isinstance(sizes.get(key, {}), dict):
+            raise NetlistError(f"{key} must be a table")
     for key in sizes:
-        if key in ("kit", "candidate", "prediction", "load"):
+        if key in ("kit", "candidate", "prediction", "load", *frontier):
             continue
         if key not in templates:
             raise NetlistError(f"{key} is not a cell with a template (cells are {', '.join(sorted(templates))})")

@@ -225,3 +225,12 @@ def test_missing_garbled_or_short_results_fail(tmp_path):
     path.write_text(json.dumps(short))
     with pytest.raises(FrontierError, match="lacks from_zero at tt_27"):
         fronts.read_results(path)
+
+
+def test_conflicting_pairs_name_the_nearest_in_both_orders():
+    # each meets one of the two rows, and the nearer misses its other row by less
+    near = combination("near", mc_error=1.1)
+    far = combination("far", bank_wake=1.3)
+    for order in ([near, far], [far, near]):
+        pairs = fronts.conflicting_pairs({"bars": BARS, "combinations": order})
+        assert [(rows, item["name"]) for rows, item in pairs] == [(("mc_error", "bank_wake"), "near")]

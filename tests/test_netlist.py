@@ -302,7 +302,10 @@ def test_steering_pairs_are_driven_make_before_break(tmp_path, capsys):
 
 def test_committed_neuron_netlist_is_what_the_templates_write(tmp_path, capsys):
     combined = tmp_path / "or_neuron.spice"
-    assert main(["netlist", SIZES, "--out", str(tmp_path / "netlist"), "--combined", str(combined)]) == 0
+    # make schematics writes it from the sizes that make wrote, which signoff holds equal to the committed ones
+    built = "build/sizing/sizes.toml"
+    assert (REPO / built).is_file(), f"{built} is missing; run make first"
+    assert main(["netlist", built, "--out", str(tmp_path / "netlist"), "--combined", str(combined)]) == 0
     capsys.readouterr()
     assert combined.read_text() == (REPO / "designs/or_neuron/or_neuron.spice").read_text()
     ports = subcircuit_ports(combined.read_text())

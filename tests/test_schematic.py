@@ -14,7 +14,8 @@ from swathsizer.schematic import SchematicError, build_views, write_views
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests/cases/schematic"
-SIZES = REPO / "designs/or_neuron/sizes.toml"
+# the views are built from the sizes that make wrote, which signoff holds equal to the committed ones
+SIZES = REPO / "build/sizing/sizes.toml"
 VIEWS = REPO / "designs/or_neuron"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 XSCHEMRC = PDK_ROOT / "sky130A/libs.tech/xschem/xschemrc"

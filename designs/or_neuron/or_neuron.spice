@@ -1,4 +1,4 @@
-* or_branch, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+* or_branch, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
 
 .subckt or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss
 
@@ -182,7 +182,7 @@ XPDB_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XPDP_1 ca en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
 .ends
 
-* or_refbank, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+* or_refbank, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
 
 .subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
 
@@ -296,7 +296,7 @@ XPDZ_1 vz en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XPDS_1 flag en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 .ends
 
-* or_neuron, written by swathsizer netlist from designs/or_neuron/sizes.toml; do not edit
+* or_neuron, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
 
 .subckt or_neuron x1 x2 x3 x4 w1 w2 w3 w4 iref y en vdd vss
 

@@ -53,9 +53,9 @@ The search does not hold these. Each should keep 30 degrees to stay damped.
 | Corner | branch at 0.125, 1.125 and 2 I_ref (deg) | bank (deg) |
 |---|---|---|
 | tt_m40 | 48.2, 25.5, 18.4 | 5.5 |
-| tt_27 | 50.4, 27.7, 20.0 | 9.9 |
+| tt_27 | 50.3, 27.7, 20.0 | 9.9 |
 | ss_m40 | 48.1, 25.5, 18.4 | 4.7 |
-| ff_85 | 51.5, 28.8, 20.9 | 10.8 |
+| ff_85 | 51.1, 28.8, 20.9 | 10.8 |
 
 ## Speed and accuracy
 
@@ -68,6 +68,142 @@ For a fixed sigma the input node's tau = C_gg / g_m times sigma squared times I 
 | ss_m40 | 64.42 | 0.378 | 15 |
 | ff_85 | 78.92 | 0.296 | 11.8 |
 
-## Benchmark
+## Speed-matching frontier
 
-One `swathsizer size` run took 10 s on one core of this machine, against a goal of one minute on two cores.
+`swathsizer frontier` sizes the plain and the follower-driven branch and the follower bank on their fronts, at the sizing corners (tt_m40, tt_27, ss_m40, ff_85). Each branch is the narrowest matched stack whose pin stays within 1.5 V at 2 I_ref at every sizing corner, with every copy at least 0.42 um wide and, for the follower, every device saturated at I_ref/8. The follower's damping is the R-C of the grid with the fastest small steps and step to 2 I_ref at tt_27. Each bank unit is the narrowest whose gate line sits 200 mV above vss at tt_m40 and ss_m40.
+
+The edges come from the tool's own large-signal models of each circuit, integrated in time: the plain branch's pin with its gate and drain charge, and the follower branch's pin, damping node, gate line and the input stack's inner node with every segment's charge derivatives, all from the tables in `data/sky130/`. Pair sigma is the card's Pelgrom expression at the device's g_m/I_D at tt_m40 and I_ref, as the 200-sample runs that hold it measure it, and the neuron's 3 sigma takes each device's sigma as the pair's over the root of two (design review, R9). The step to 0 is timed until the output copy falls below I_ref, where the comparator steers it away from `y`.
+
+![Pair sigma against the worst branch settling](sizing_frontier.svg)
+
+### Plain branch
+
+| Matched device (W/L um x segments) | comparator copy | pair sigma at tt_m40 (%) | small steps (ns) | to and from 2 I_ref (ns) | from 0 (ns) | to 0, until below I_ref (ns) | wake from vss (ns) | highest pin at 2 I_ref (V) | on the front |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.68/8 | 0.25 | 1.617 | 89 | 97 | 159 | 7 | 252 | 0.858 | yes |
+| 1.68/10 | 0.25 | 1.298 | 111 | 141 | 209 | 9 | 314 | 0.889 | yes |
+| 1.68/12 | 0.25 | 1.086 | 155 | 171 | 259 | 13 | 374 | 0.915 | yes |
+| 1.68/14 | 0.25 | 0.932 | 179 | 211 | 305 | 13 | 432 | 0.940 | yes |
+| 1.68/16 | 0.25 | 0.813 | 215 | 273 | 381 | 17 | 520 | 0.964 | yes |
+| 1.68/18 | 0.25 | 0.723 | 257 | 309 | 445 | 21 | 598 | 0.986 | yes |
+| 2/20 | 0.25 | 0.635 | 319 | 391 | 549 | 25 | 730 | 0.969 | yes |
+| 1.68/12 x 2 | 0.25 | 0.543 | 375 | 499 | 621 | 29 | 814 | 1.060 | yes |
+| 1.68/14 x 2 | 0.25 | 0.465 | 481 | 581 | 807 | 39 | 1034 | 1.112 | yes |
+| 1.68/16 x 2 | 0.25 | 0.408 | 615 | 675 | 937 | 47 | 1198 | 1.157 | yes |
+| 1.68/18 x 2 | 0.25 | 0.363 | 679 | 817 | 1060 | 51 | 1360 | 1.203 | yes |
+| 2/20 x 2 | 0.25 | 0.321 | 871 | 981 | 1324 | 67 | 1710 | 1.172 | yes |
+| 1.68/8 | 1 | 1.617 | 111 | 121 | 197 | 9 | 302 | 0.858 |  |
+| 1.68/10 | 1 | 1.298 | 141 | 179 | 263 | 11 | 382 | 0.889 |  |
+| 1.68/12 | 1 | 1.086 | 197 | 217 | 329 | 13 | 462 | 0.915 |  |
+| 1.68/14 | 1 | 0.932 | 231 | 271 | 387 | 15 | 538 | 0.940 |  |
+| 1.68/16 | 1 | 0.813 | 277 | 353 | 487 | 19 | 654 | 0.964 |  |
+| 1.68/18 | 1 | 0.723 | 333 | 401 | 571 | 25 | 758 | 0.986 |  |
+| 2/20 | 1 | 0.635 | 415 | 511 | 709 | 29 | 936 | 0.969 |  |
+| 1.68/12 x 2 | 1 | 0.543 | 487 | 651 | 799 | 33 | 1046 | 1.060 |  |
+| 1.68/14 x 2 | 1 | 0.465 | 629 | 761 | 1044 | 45 | 1336 | 1.112 |  |
+| 1.68/16 x 2 | 1 | 0.408 | 803 | 887 | 1216 | 53 | 1558 | 1.157 |  |
+| 1.68/18 x 2 | 1 | 0.363 | 891 | 1076 | 1374 | 59 | 1772 | 1.203 |  |
+| 2/20 x 2 | 1 | 0.321 | 1146 | 1296 | 1720 | 75 | 2244 | 1.172 |  |
+
+### Follower-driven branch
+
+| Matched device (W/L um x segments) | comparator copy | follower (uA) | damping (kohm, pF) | pair sigma at tt_m40 (%) | small steps (ns) | to and from 2 I_ref (ns) | from 0 (ns) | to 0, until below I_ref (ns) | wake from vss (ns) | highest pin at 2 I_ref (V) | on the front |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2.5/8 x 2 | 0.25 | 2 | 30, 0.25 | 0.774 | 87 | 169 | 217 | 23 | 590 | 1.491 |  |
+| 3/8 x 2 | 0.25 | 3 | 30, 0.25 | 0.760 | 77 | 145 | 195 | 23 | 588 | 1.477 | yes |
+| 3/10 x 2 | 0.25 | 2 | 120, 0.25 | 0.610 | 139 | 183 | 285 | 27 | 892 | 1.495 | yes |
+| 4/10 x 2 | 0.25 | 3 | 60, 0.25 | 0.594 | 159 | 231 | 341 | 31 | 950 | 1.463 | yes |
+| 4/12 x 2 | 0.25 | 2 | 60, 0.5 | 0.496 | 161 | 305 | 329 | 43 | 1168 | 1.474 |  |
+| 4/12 x 2 | 0.25 | 3 | 30, 0.5 | 0.496 | 147 | 269 | 343 | 43 | 1020 | 1.488 | yes |
+| 4/14 x 2 | 0.25 | 2 | 60, 0.5 | 0.427 | 291 | 353 | 333 | 53 | 1296 | 1.497 | yes |
+| 5/14 x 2 | 0.25 | 3 | 60, 0.5 | 0.419 | 253 | 293 | 431 | 55 | 1712 | 1.476 | yes |
+| 5/16 x 2 | 0.25 | 2 | 30, 1 | 0.367 | 299 | 579 | 673 | 77 | 1850 | 1.480 |  |
+| 5/16 x 2 | 0.25 | 3 | 60, 0.5 | 0.367 | 305 | 429 | 637 | 65 | 2668 | 1.494 |  |
+| 5/18 x 2 | 0.25 | 2 | 60, 1 | 0.328 | 367 | 595 | 697 | 81 | 2180 | 1.498 | yes |
+| 6/18 x 2 | 0.25 | 3 | 60, 1 | 0.323 | 355 | 411 | 657 | 85 | 2468 | 1.482 | yes |
+| 6/20 x 2 | 0.25 | 2 | 60, 1 | 0.292 | 581 | 681 | 697 | 105 | 3146 | 1.483 |  |
+| 6/20 x 2 | 0.25 | 3 | 60, 1 | 0.292 | 329 | 527 | 637 | 97 | 2810 | 1.497 | yes |
+| 2.5/8 x 2 | 1 | 2 | 60, 0.25 | 0.774 | 89 | 179 | 183 | 23 | 598 | 1.491 |  |
+| 3/8 x 2 | 1 | 3 | 60, 0.25 | 0.760 | 81 | 145 | 183 | 23 | 628 | 1.477 |  |
+| 3/10 x 2 | 1 | 2 | 120, 0.25 | 0.610 | 153 | 211 | 299 | 31 | 992 | 1.495 | chosen |
+| 4/10 x 2 | 1 | 3 | 30, 0.5 | 0.594 | 141 | 267 | 327 | 37 | 984 | 1.463 |  |
+| 4/12 x 2 | 1 | 2 | 60, 0.5 | 0.496 | 301 | 353 | 313 | 47 | 1216 | 1.474 |  |
+| 4/12 x 2 | 1 | 3 | 60, 0.5 | 0.496 | 177 | 267 | 347 | 43 | 1174 | 1.488 |  |
+| 4/14 x 2 | 1 | 2 | 120, 0.5 | 0.427 | 241 | 427 | 595 | 53 | 2862 | 1.497 |  |
+| 5/14 x 2 | 1 | 3 | 60, 0.5 | 0.419 | 307 | 449 | 521 | 59 | 1966 | 1.476 |  |
+| 5/16 x 2 | 1 | 2 | 120, 0.5 | 0.367 | 361 | 483 | 1650 | 71 | not settled | 1.480 |  |
+| 5/16 x 2 | 1 | 3 | 30, 1 | 0.367 | 303 | 531 | 517 | 75 | 1822 | 1.494 | yes |
+| 5/18 x 2 | 1 | 2 | 60, 1 | 0.328 | 325 | 713 | 635 | 89 | 2278 | 1.498 |  |
+| 6/18 x 2 | 1 | 3 | 60, 1 | 0.323 | 307 | 565 | 623 | 91 | 2626 | 1.482 |  |
+| 6/20 x 2 | 1 | 2 | 120, 1 | 0.292 | 453 | 853 | 1390 | 107 | not settled | 1.483 |  |
+| 6/20 x 2 | 1 | 3 | 60, 1 | 0.292 | 499 | 629 | 663 | 103 | 3080 | 1.497 |  |
+
+The front is the set of branches that no other branch of the same form beats on both the pair sigma and the worst of its settling and its wake from vss.
+
+### Follower bank
+
+| Unit (W/L um x segments) | input device | input capacitor (pF) | follower (uA) | pair sigma at tt_m40 (%) | coherent term (%^2) | worst wake (ns) | lowest gate line (V) | on the front |
+|---|---|---|---|---|---|---|---|---|
+| 3/20 | 3/20 | 0.23 | 3 | 0.536 | 2.870 | 1072 | 0.264 | chosen |
+| 3/20 | 3/20 | 0.46 | 3 | 0.536 | 2.870 | 710 | 0.264 |  |
+| 3/20 | 3/20 | 0.92 | 3 | 0.536 | 2.870 | 1348 | 0.264 |  |
+| 3/20 | 3/20 | 0.23 | 6 | 0.536 | 2.870 | 704 | 0.264 |  |
+| 3/20 | 3/20 | 0.46 | 6 | 0.536 | 2.870 | 550 | 0.264 | yes |
+| 3/20 | 3/20 | 0.92 | 6 | 0.536 | 2.870 | 1550 | 0.264 |  |
+| 6/20 x 2 | 6/20 x 2 | 0.88 | 3 | 0.269 | 0.721 | 4050 | 0.249 |  |
+| 6/20 x 2 | 6/20 x 2 | 1.8 | 3 | 0.269 | 0.721 | 2822 | 0.249 |  |
+| 6/20 x 2 | 6/20 x 2 | 3.5 | 3 | 0.269 | 0.721 | 5196 | 0.249 |  |
+| 6/20 x 2 | 6/20 x 2 | 0.88 | 6 | 0.269 | 0.721 | 2538 | 0.249 |  |
+| 6/20 x 2 | 6/20 x 2 | 1.8 | 6 | 0.269 | 0.721 | 2312 | 0.249 | yes |
+| 6/20 x 2 | 6/20 x 2 | 3.5 | 6 | 0.269 | 0.721 | 5956 | 0.249 |  |
+| 8/20 x 3 | 8/20 x 3 | 1.7 | 3 | 0.179 | 0.321 | 8274 | 0.217 |  |
+| 8/20 x 3 | 8/20 x 3 | 3.5 | 3 | 0.179 | 0.321 | 5874 | 0.217 |  |
+| 8/20 x 3 | 8/20 x 3 | 7 | 3 | 0.179 | 0.321 | not settled | 0.217 |  |
+| 8/20 x 3 | 8/20 x 3 | 1.7 | 6 | 0.179 | 0.321 | 5520 | 0.217 |  |
+| 8/20 x 3 | 8/20 x 3 | 3.5 | 6 | 0.179 | 0.321 | 4886 | 0.217 | yes |
+| 8/20 x 3 | 8/20 x 3 | 7 | 6 | 0.179 | 0.321 | not settled | 0.217 |  |
+
+The coherent term is the bank's share of the variance of `y` at mid-scale, four references and their shared input device.
+
+### Not evaluated
+
+- bank 3/20, 1 pF, 3 uA: an input device of 2 units, 6/20 x 2 um, reads its references +9.62 % off at ff_85, past the bank's 0.1 % ratio row, since the kit's width bins and the longer stack move its V_SG
+
+### Chosen point
+
+The choice takes the combination of branch and bank that meets the most binding rows, then the one whose largest shortfall is the smallest fraction of its bar, or, where every row is met, the one with the largest least margin. The bar is the row's limit, except for the 3 sigma, whose bar is the budget's target of 3.2 % for the true 3 sigma, so that the 20-sample row passes at about 95 % of seeds.
+
+**follower 3/10 x 2, comparator copy 1, follower 2 uA with bank 3/20, 0.23 pF, 3 uA** meets 5 of the 6 binding rows.
+
+| Row | Predicted | Bar | Limit | Margin to the bar |
+|---|---|---|---|---|
+| mc_error | 6.541 % of I_ref | 3.2 | 4 | -104 % |
+| decision_settling | 299 ns | 500 | 500 | +40 % |
+| enable_to_valid | 1238 ns | 2000 | 2000 | +38 % |
+| supply_current | 38.34 uA | 40 | 40 | +4 % |
+| branch_settling | 299 ns | 350 | 350 | +15 % |
+| bank_wake | 1072 ns | 1500 | 1500 | +29 % |
+
+### Rows that cannot be met together
+
+For each of the other rows, the best figure among the combinations that meet the rest of them:
+
+| Row | Best figure | Bar |
+|---|---|---|
+| mc_error | 6.541 % of I_ref | 3.2 |
+| decision_settling | no combination meets the rest | 500 |
+| enable_to_valid | no combination meets the rest | 2000 |
+| supply_current | no combination meets the rest | 40 |
+| branch_settling | no combination meets the rest | 350 |
+| bank_wake | no combination meets the rest | 1500 |
+
+No combination meets both rows of these pairs. The closest takes the smaller of the two rows' larger shortfall over their bars:
+
+| Rows | Closest combination | Figures |
+|---|---|---|
+| mc_error and decision_settling | follower 5/14 x 2, comparator copy 1, follower 3 uA with bank 8/20 x 3, 1.7 pF, 3 uA | 3.297 % of I_ref and 521 ns |
+| mc_error and enable_to_valid | follower 5/14 x 2, comparator copy 1, follower 3 uA with bank 6/20 x 2, 1.8 pF, 6 uA | 3.804 % of I_ref and 2478 ns |
+| mc_error and branch_settling | follower 4/14 x 2, comparator copy 0.25, follower 2 uA with bank 8/20 x 3, 1.7 pF, 3 uA | 3.348 % of I_ref and 353 ns |
+| mc_error and bank_wake | follower 3/10 x 2, comparator copy 0.25, follower 2 uA with bank 6/20 x 2, 1.8 pF, 6 uA | 4.842 % of I_ref and 2312 ns |
+
+The decision row's path is the branch's edge, then the comparator node's slew from a clamp to the inverter's trip on the comparator copy's overdrive, an eighth of I_ref times the copy's share (31 nA for a quarter copy). The steering pair and `y` on its held load are not counted, and the s_OR comparator on `co` is taken as fast as the branch's.
