@@ -53,7 +53,7 @@ class Device:
         self.squares = curves.squares(group)
         self.drains = curves.drains(group["device"], corner)
         gates = np.arange(GATE_LOW, VDD + 1e-9, GATE_STEP)
-        rows = [curves._at(group["device"], corner, self.length, drain, gates) for drain in self.drains]
+        rows = [curves.at(group["device"], corner, self.length, drain, gates) for drain in self.drains]
         # plain lists, which index faster than arrays one value at a time
         self.log_current = [list(np.log(row[0] * self.squares)) for row in rows]
         self.cgg = [list(row[1] * 1e-15 * self.area) for row in rows]

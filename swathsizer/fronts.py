@@ -1,10 +1,9 @@
 import json
 import math
-import tomllib
 from pathlib import Path
 
 from swathsizer import frontier
-from swathsizer.frontier import (DECISION_EDGES, FrontierError, bank_name, bank_term, branch_name, branch_settling,
+from swathsizer.frontier import (FrontierError, bank_name, bank_term, branch_name, branch_settling,
                                  choose, describe, limits_of, pareto, parse_frontier, rows, score, worst_edge)
 from swathsizer.kit import read_toml
 from swathsizer.sizing import need
@@ -236,6 +235,10 @@ def report_section(record, decision, plot_name):
         "200-sample runs that hold it measure it, and the neuron's 3 sigma takes each device's sigma as the pair's "
         "over the root of two (design review, R9). The step to 0 is timed until the output copy falls below I_ref, where the comparator steers "
         "it away from `y`.",
+        "",
+        "The regulated candidate is the measured reference. Its cells took 1.3 to 4 µs for the branch's steps and "
+        "9.9 to 16.7 µs for the bank's wake after extraction (`doc/or_neuron_cells.md`), and the tool's predictions "
+        "for them are the regulated rows above.",
         "",
         f"![Pair sigma against the worst branch settling]({plot_name})",
         "",

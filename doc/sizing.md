@@ -74,6 +74,8 @@ For a fixed sigma the input node's tau = C_gg / g_m times sigma squared times I 
 
 The edges come from the tool's own large-signal models of each circuit, integrated in time: the plain branch's pin with its gate and drain charge, and the follower branch's pin, damping node, gate line and the input stack's inner node with every segment's charge derivatives, all from the tables in `data/sky130/`. Pair sigma is the card's Pelgrom expression at the device's g_m/I_D at tt_m40 and I_ref, as the 200-sample runs that hold it measure it, and the neuron's 3 sigma takes each device's sigma as the pair's over the root of two (design review, R9). The step to 0 is timed until the output copy falls below I_ref, where the comparator steers it away from `y`.
 
+The regulated candidate is the measured reference. Its cells took 1.3 to 4 µs for the branch's steps and 9.9 to 16.7 µs for the bank's wake after extraction (`doc/or_neuron_cells.md`), and the tool's predictions for them are the regulated rows above.
+
 ![Pair sigma against the worst branch settling](sizing_frontier.svg)
 
 ### Plain branch
