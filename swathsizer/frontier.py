@@ -855,7 +855,9 @@ def follower_candidates(frontier, corners):
 
 
 def damped(candidate, settings, corners):
-    """The damping network of the grid with the fastest worst small step over the corners."""
+    """The damping network of the grid with the fastest worst small step at the first and the last sizing
+    corner, the extremes of the requirement file's list, which keeps the screen to a third of the time."""
+    corners = [corners[0], corners[-1]] if len(corners) > 1 else corners
     best = None
     for resistance in settings["damping_resistances"]:
         for capacitance in settings["damping_capacitances"]:

@@ -224,7 +224,8 @@ def report_section(record, decision, plot_name):
         f"at the sizing corners ({corners}). Each branch is the narrowest matched stack whose pin stays within "
         f"{decision['settings']['pin_limit']:g} V at 2 I_ref at every sizing corner, with every copy at least 0.42 um "
         "wide and, for the follower, every device saturated at I_ref/8. The follower's damping is the R-C of the grid "
-        "with the fastest small steps and step to 2 I_ref at tt_27. Each bank unit is the narrowest whose gate line "
+        f"with the fastest worst small step at {record['corners'][0]} and {record['corners'][-1]}. Each bank unit is "
+        "the narrowest whose gate line "
         f"sits {1e3 * decision['settings']['bank']['headroom']:.0f} mV above vss at "
         f"{' and '.join(decision['settings']['bank']['headroom_corners'])}.",
         "",

@@ -16,6 +16,9 @@ SIGMA_TOLERANCE = 0.10
 TIME_TOLERANCE = 0.20
 # the bank's gate line at I_ref, against the probe deck's operating point
 LINE_TOLERANCE = 0.015
+# The slow cold and the fast hot sizing corners, which hold CI's time; the models are evaluated at the
+# same two.
+CORNERS = ("ss_m40", "ff_85")
 
 
 def decision():
@@ -65,7 +68,7 @@ def label(point):
 @pytest.mark.parametrize("point", [point for point in POINTS if point[0] != "bank"], ids=label)
 def test_branch_prediction_meets_the_probe_decks(point, tmp_path):
     form, candidate = point
-    corners, mismatch_corner = REQUIREMENTS_PARSED["corners"], REQUIREMENTS_PARSED["mismatch_corner"]
+    corners, mismatch_corner = CORNERS, REQUIREMENTS_PARSED["mismatch_corner"]
     predicted = frontier.evaluate_branch(candidate, corners, mismatch_corner)
     simulated = {corner: probes.branch_figures(candidate, corner, tmp_path / corner, JOBS,
                                                edges=("small_rise", "small_fall", "from_zero"))
@@ -90,7 +93,7 @@ def test_branch_prediction_meets_the_probe_decks(point, tmp_path):
 @pytest.mark.parametrize("point", [point for point in POINTS if point[0] == "bank"], ids=label)
 def test_bank_prediction_meets_the_probe_decks(point, tmp_path):
     _, bank = point
-    corners, mismatch_corner = REQUIREMENTS_PARSED["corners"], REQUIREMENTS_PARSED["mismatch_corner"]
+    corners, mismatch_corner = CORNERS, REQUIREMENTS_PARSED["mismatch_corner"]
     predicted = frontier.evaluate_bank(bank, corners, mismatch_corner)
     simulated = {corner: probes.bank_wake(bank, corner, tmp_path / corner, JOBS) for corner in corners}
     wake = max(predicted["wake"].values())

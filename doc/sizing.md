@@ -70,7 +70,7 @@ For a fixed sigma the input node's tau = C_gg / g_m times sigma squared times I 
 
 ## Speed-matching frontier
 
-`swathsizer frontier` sizes the plain and the follower-driven branch and the follower bank on their fronts, at the sizing corners (tt_m40, tt_27, ss_m40, ff_85). Each branch is the narrowest matched stack whose pin stays within 1.5 V at 2 I_ref at every sizing corner, with every copy at least 0.42 um wide and, for the follower, every device saturated at I_ref/8. The follower's damping is the R-C of the grid with the fastest small steps and step to 2 I_ref at tt_27. Each bank unit is the narrowest whose gate line sits 200 mV above vss at tt_m40 and ss_m40.
+`swathsizer frontier` sizes the plain and the follower-driven branch and the follower bank on their fronts, at the sizing corners (tt_m40, tt_27, ss_m40, ff_85). Each branch is the narrowest matched stack whose pin stays within 1.5 V at 2 I_ref at every sizing corner, with every copy at least 0.42 um wide and, for the follower, every device saturated at I_ref/8. The follower's damping is the R-C of the grid with the fastest worst small step at tt_m40 and ff_85. Each bank unit is the narrowest whose gate line sits 200 mV above vss at tt_m40 and ss_m40.
 
 The edges come from the tool's own large-signal models of each circuit, integrated in time: the plain branch's pin with its gate and drain charge, and the follower branch's pin, damping node, gate line and the input stack's inner node with every segment's charge derivatives, all from the tables in `data/sky130/`. Pair sigma is the card's Pelgrom expression at the device's g_m/I_D at tt_m40 and I_ref, as the 200-sample runs that hold it measure it, and the neuron's 3 sigma takes each device's sigma as the pair's over the root of two (design review, R9). The step to 0 is timed until the output copy falls below I_ref, where the comparator steers it away from `y`.
 
@@ -135,7 +135,7 @@ The regulated candidate is the measured reference. Its cells took 1.3 to 4 µs f
 | 5/14 x 2 | 1 | 3 | 60, 0.5 | 0.419 | 307 | 449 | 521 | 59 | 1966 | 1.476 |  |
 | 5/16 x 2 | 1 | 2 | 120, 0.5 | 0.367 | 361 | 483 | 1650 | 71 | not settled | 1.480 |  |
 | 5/16 x 2 | 1 | 3 | 30, 1 | 0.367 | 303 | 531 | 517 | 75 | 1822 | 1.494 | yes |
-| 5/18 x 2 | 1 | 2 | 60, 1 | 0.328 | 325 | 713 | 635 | 89 | 2278 | 1.498 |  |
+| 5/18 x 2 | 1 | 2 | 120, 0.5 | 0.328 | 413 | 625 | not settled | 83 | not settled | 1.498 |  |
 | 6/18 x 2 | 1 | 3 | 60, 1 | 0.323 | 307 | 565 | 623 | 91 | 2626 | 1.482 |  |
 | 6/20 x 2 | 1 | 2 | 120, 1 | 0.292 | 453 | 853 | 1390 | 107 | not settled | 1.483 |  |
 | 6/20 x 2 | 1 | 3 | 60, 1 | 0.292 | 499 | 629 | 663 | 103 | 3080 | 1.497 |  |
