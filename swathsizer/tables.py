@@ -266,38 +266,46 @@ def write_table(path, device, corner, rows, width=WIDTH):
     return path
 
 
-def read_table(path):
-    """A table as a DataFrame, after checking its first line, its columns, its trailer and every value."""
+def read_rows(path, columns, error=TableError, what="table"):
+    """A generated CSV as a DataFrame, after checking its first line, its column header, its trailer and
+    every value. The width tables share this form."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: table does not exist (make characterise writes it)")
+        raise error(f"{path}: {what} does not exist (make characterise writes it)")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith(GENERATED):
-        raise TableError(f"{path}: first line does not say that swathsizer characterise generated it")
-    if len(lines) < 3 or lines[1] != ",".join(COLUMNS):
-        raise TableError(f"{path}: second line is not the column header {','.join(COLUMNS)}")
+        raise error(f"{path}: first line does not say that swathsizer characterise generated it")
+    if len(lines) < 3 or lines[1] != ",".join(columns):
+        raise error(f"{path}: second line is not the column header {','.join(columns)}")
     body = lines[2:]
     if not body or not body[-1].startswith("# end of table, "):
-        raise TableError(f"{path}: table is truncated (no end line)")
+        raise error(f"{path}: {what} is truncated (no end line)")
     try:
         count = int(body[-1].removeprefix("# end of table, ").removesuffix(" rows"))
     except ValueError:
-        raise TableError(f"{path}: end line {body[-1]!r} is garbled") from None
+        raise error(f"{path}: end line {body[-1]!r} is garbled") from None
     data = body[:-1]
     if len(data) != count:
-        raise TableError(f"{path}: table is truncated or padded, {len(data)} rows where the end line says {count}")
+        raise error(f"{path}: {what} is truncated or padded, {len(data)} rows where the end line says {count}")
+    if not data:
+        raise error(f"{path}: {what} has no rows")
     fields = [line.split(",") for line in data]
-    if any(len(row) != len(COLUMNS) for row in fields):
-        raise TableError(f"{path}: a row does not have {len(COLUMNS)} fields")
-    frame = pd.DataFrame(fields, columns=COLUMNS)
+    if any(len(row) != len(columns) for row in fields):
+        raise error(f"{path}: a row does not have {len(columns)} fields")
+    frame = pd.DataFrame(fields, columns=columns)
     try:
         frame = frame.astype(float)
-    except ValueError as error:
-        raise TableError(f"{path}: a value is not a number ({error})") from None
+    except ValueError as failure:
+        raise error(f"{path}: a value is not a number ({failure})") from None
     if not np.all(np.isfinite(frame.to_numpy())):
-        raise TableError(f"{path}: a value is not finite")
+        raise error(f"{path}: a value is not finite")
     frame["segments"] = frame["segments"].astype(int)
     return frame
+
+
+def read_table(path):
+    """A table as a DataFrame, after checking its first line, its columns, its trailer and every value."""
+    return read_rows(path, COLUMNS)
 
 
 # COMPARING

@@ -4,7 +4,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
 from swathsizer import tables
 from swathsizer.kit import DEVICES, model_library, polarity
@@ -151,37 +150,7 @@ def write_width_table(path, device, corner, rows):
 def read_width_table(path):
     """A width table as a DataFrame, after checking its first line, its columns, its trailer, every value,
     that no point comes twice and that the shift at the tables' own width is 0."""
-    path = Path(path)
-    if not path.is_file():
-        raise WidthError(f"{path}: width table does not exist (make characterise writes it)")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith(GENERATED):
-        raise WidthError(f"{path}: first line does not say that swathsizer characterise generated it")
-    if len(lines) < 3 or lines[1] != ",".join(COLUMNS):
-        raise WidthError(f"{path}: second line is not the column header {','.join(COLUMNS)}")
-    body = lines[2:]
-    if not body[-1].startswith("# end of table, "):
-        raise WidthError(f"{path}: width table is truncated (no end line)")
-    try:
-        count = int(body[-1].removeprefix("# end of table, ").removesuffix(" rows"))
-    except ValueError:
-        raise WidthError(f"{path}: end line {body[-1]!r} is garbled") from None
-    data = body[:-1]
-    if len(data) != count:
-        raise WidthError(f"{path}: width table is truncated or padded, {len(data)} rows where the end line says {count}")
-    if not data:
-        raise WidthError(f"{path}: width table has no rows")
-    fields = [line.split(",") for line in data]
-    if any(len(row) != len(COLUMNS) for row in fields):
-        raise WidthError(f"{path}: a row does not have {len(COLUMNS)} fields")
-    frame = pd.DataFrame(fields, columns=COLUMNS)
-    try:
-        frame = frame.astype(float)
-    except ValueError as error:
-        raise WidthError(f"{path}: a value is not a number ({error})") from None
-    if not np.all(np.isfinite(frame.to_numpy())):
-        raise WidthError(f"{path}: a value is not finite")
-    frame["segments"] = frame["segments"].astype(int)
+    frame = tables.read_rows(path, COLUMNS, WidthError, "width table")
     if frame.duplicated(["l_um", "w_um", "id_per_square_a"]).any():
         raise WidthError(f"{path}: a length, width and current per square comes twice")
     if frame.groupby("l_um")["segments"].nunique().max() > 1:
