@@ -336,3 +336,33 @@ Findings of the frontier work
      - moderate
      - None yet. The bias is inside the 10 % the prediction test allows. A stack's segments do not weigh equally in its current, which the area term does not see, and is the first suspect.
      - ``tests/test_frontier_predict.py`` at two points of each front.
+
+Findings of the drawn follower branch
+-------------------------------------
+
+The regulated branch left the neuron and CI when the follower-driven branch was drawn. Its review decks (``branch_loop.sp``, ``branch_loop_10n.sp``, ``branch_poles.sp``, ``branch_step_10n.sp`` and ``input_pin_buffered.sp``) and the tests that held the tool's loop and settling predictions to them left with it. The findings above that cite them keep the figures those runs gave, and the decks are in the history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - N23
+     - The frontier's quarter copies are the input device at a quarter of its width, which R11 only bounds at 0.42 µm. The kit's width bins make 0.75/10 × 2 read 0.214 to 0.272 of 3/10 × 2 over the five processes at −40, 27 and 85 °C, so the OR comparator of the neuron built that way missed eq. (20) by up to 44 % of I_ref near its threshold (static bench on the schematic at tt_27, 2.90 % mean).
+     - serious
+     - The drawn input device is two fingers of half the width, and a quarter copy is one finger in twice the segments, widened 2.5 % for what the longer stack loses. Its gate area is the input device's again, which the frontier's model does not price.
+     - ``swathsizer.sizing.part_copy`` and its tests, the static bench in ``signoff run`` (``doc/or_neuron_cells.md``). The frontier still prices quarter copies by width, which is open.
+   * - N24
+     - On the extracted branch every step that flips the comparator settles in 515 to 924 ns against 267 to 315 ns on the schematic. The comparator node swings rail to rail on about 45 fF of wiring, 6.4 fF of it to ``sum``, and holds the input node and the comparator copy away while it swings. Without the capacitors on ``ca`` the tt_27 deck gave 390 ns, without any of the branch's 272 ns.
+     - serious
+     - None yet. A compact comparator, a comparator copy kept saturated through the swing, or the comparator copy off the fast line are the next attempts (``doc/or_neuron_cells.md``). ``branch_settling`` stays in ``signoff/pending`` with 690 ns at fs_85.
+     - The step bench on the extracted cell in ``signoff run``; ``tests/test_drawn_predict.py`` lists the model's misses on these edges.
+   * - N25
+     - The neuron with the drawn branch and today's bank draws 41.3 to 42.0 µA at its worst static point (static bench on the schematic at tt_27, ss_m40 and fs_85) against the 40 µA row, where the frontier predicted 38.3 µA. The frontier counts the branches' bias once for all four, not the cascode-gate copy of each branch, and the full comparator reference costs 4 × 0.75 µA.
+     - serious
+     - None yet. A comparator copy of half the input device, one of its two fingers against one bank unit finger, saves 2 µA at the same line capacitance; the follower bank of the next issue and a cascode gate shared by the four branches save about 1.2 µA more. The frontier's supply count must take them before it chooses again.
+     - The static bench in ``signoff run``; ``supply_current`` stays in ``signoff/pending``.

@@ -2,29 +2,6 @@
 
 namespace eval or_branch {}
 
-# A diffusion run from a rail strip: each piece is n fingers of one device, in units of two fingers
-# that share the drain. A piece of odd n ends on its drain. A finger of a piece with series s is s
-# segments, whose inner strips are named after the drain, the tag and the finger.
-proc or_branch::run {type w l rail pieces {tag ""}} {
-    set strips [list $rail]
-    set gates {}
-    foreach piece $pieces {
-        lassign $piece drain gate n series
-        if {$series eq ""} {
-            set series 1
-        }
-        for {set k 1} {$k <= $n} {incr k} {
-            for {set j 1} {$j < $series} {incr j} {
-                lappend gates $gate
-                lappend strips "${drain}_${tag}${k}_$j"
-            }
-            lappend gates $gate
-            lappend strips [expr {$k % 2 ? $drain : $rail}]
-        }
-    }
-    return [rows::group $type $w $l $strips $gates]
-}
-
 # A series chain of n segments from source to drain on one diffusion, inner strips named after the drain.
 proc or_branch::chain {type w l source gate drain n} {
     set strips [list $source]
@@ -33,14 +10,6 @@ proc or_branch::chain {type w l source gate drain n} {
     }
     lappend strips $drain
     return [rows::group $type $w $l $strips [lrepeat $n $gate]]
-}
-
-# Element k of n of a series chain from the rail to the drain, its inner nodes named drain_1 and up
-# as the netlist template names them.
-proc or_branch::link {type w l rail drain gate k n} {
-    set source [expr {$k == 1 ? $rail : "${drain}_[expr {$k - 1}]"}]
-    set end [expr {$k == $n ? $drain : "${drain}_$k"}]
-    return [single $type $w $l $source $gate $end]
 }
 
 proc or_branch::single {type w l source gate drain} {
@@ -101,130 +70,139 @@ proc or_branch::pair {lower upper select late name n_drain p_drain destination d
         [single pfet $w $l $p_drain ${name}_off_p $dump]
 }
 
+# COMMON CENTROID
+# Two rows where each device has a piece in the lower row and a like piece at the mirrored place in
+# the upper row, so that all share the array's centroid. A device is {drain gate w l fingers series
+# stacked}: parallel chains of segments from the rail, inner nodes named as the netlist template's
+# stack (drain_finger_segment) or chain (drain_segment) names them. An even chain splits in its
+# middle, odd chains go to the rows finger by finger, and a lone odd finger pairs with the next one of
+# its size. A dummy ends each row. Returns the lower and the upper row.
+proc or_branch::centroid {type rail devices dummy} {
+    set lower {}
+    set upper {}
+    set waiting {}
+    foreach device $devices {
+        lassign $device drain gate w l fingers series stacked
+        set nodes {}
+        for {set f 1} {$f <= $fingers} {incr f} {
+            set chain [list $rail]
+            for {set k 1} {$k < $series} {incr k} {
+                lappend chain [expr {$stacked ? "${drain}_${f}_$k" : "${drain}_$k"}]
+            }
+            lappend chain $drain
+            lappend nodes $chain
+        }
+        if {$series % 2 == 0} {
+            set half [expr {$series / 2}]
+            foreach chain $nodes {
+                lappend lower [rows::group $type $w $l [lrange $chain 0 $half] [lrepeat $half $gate]]
+                lappend upper [rows::group $type $w $l [lreverse [lrange $chain $half end]] [lrepeat $half $gate]]
+            }
+            continue
+        }
+        set pieces [lmap chain $nodes {rows::group $type $w $l $chain [lrepeat $series $gate]}]
+        if {$fingers % 2} {
+            if {[llength $waiting] && [lrange $waiting 0 2] eq [list $w $l $series]} {
+                lappend lower [lindex $waiting 3]
+                lappend upper [rows::reversed [lindex $pieces 0]]
+                set pieces [lrange $pieces 1 end]
+                set waiting {}
+            } else {
+                set waiting [list $w $l $series [lindex $pieces end]]
+                set pieces [lrange $pieces 0 end-1]
+            }
+        }
+        set half [expr {[llength $pieces] / 2}]
+        foreach down [lrange $pieces 0 $half-1] up [lrange $pieces $half end] {
+            lappend lower $down
+            lappend upper [rows::reversed $up]
+        }
+    }
+    if {[llength $waiting]} {
+        error "or_branch: a lone finger of [lrange $waiting 0 1] has no partner in its array"
+    }
+    return [list [concat [list $dummy] $lower [list $dummy]] [concat [list $dummy] [lreverse $upper] [list $dummy]]]
+}
+
 proc or_branch::draw {sizes} {
-    foreach group {mirror output_copy copies cascode_n copy_cascode references bank_copy floor_copy ota_tail
-                   ota_pair ota_load degeneration zero_mirror zero gate_capacitor floor floor_diode slew_up bypass
-                   hysteresis cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
-                   powerdown_n powerdown_p} {
+    set groups {mirror output_copy comparator_copy or_sum_copy cascode_n comparator_cascode or_sum_cascode
+                cascode_replica follower sink damping_resistor damping_capacitor comparator_reference references
+                hysteresis cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
+                powerdown_n powerdown_p}
+    foreach group $groups {
         set $group [list [dict get $sizes or_branch.$group.w] [dict get $sizes or_branch.$group.l]]
         lassign [set $group] $group.w $group.l
+        foreach key {fingers series} {
+            set $group.$key [expr {[dict exists $sizes or_branch.$group.$key] ?
+                [dict get $sizes or_branch.$group.$key] : 1}]
+        }
     }
-    set mirror_fingers [dict get $sizes or_branch.mirror.fingers]
-    set mirror_series [dict get $sizes or_branch.mirror.series]
-    set output_series [dict get $sizes or_branch.output_copy.series]
-    set copy_fingers [dict get $sizes or_branch.copies.fingers]
-    set copy_series [dict get $sizes or_branch.copies.series]
-    set bank_copy_series [dict get $sizes or_branch.bank_copy.series]
-    set floor_copy_series [dict get $sizes or_branch.floor_copy.series]
-    set reference_series [dict get $sizes or_branch.references.series]
-    set degeneration_series [dict get $sizes or_branch.degeneration.series]
-    set hysteresis_series [dict get $sizes or_branch.hysteresis.series]
-    set zero_fingers [dict get $sizes or_branch.zero.fingers]
-    set capacitor_fingers [dict get $sizes or_branch.gate_capacitor.fingers]
-    if {$mirror_fingers % 2} {
-        error "or_branch: mirror.fingers $mirror_fingers is odd"
-    }
+    set resistor_device [dict get $sizes or_branch.damping_resistor.device]
 
     # MATCHED NMOS ARRAY
-    # The lower row is a dummy with half of M, then C, then half of O with a dummy, each on a
-    # diffusion of its own. The upper row is the same turned end for end with S for C, so that M and
-    # O have half their fingers in either row at mirrored places and C and S share the middle column.
-    # Stacked fingers keep their segments side by side on the diffusion; the rows' inner strips carry
-    # the row's tag so that no two share a net.
-    set half [expr {$mirror_fingers / 2}]
-    foreach tag {a b} copy {cd sd} {
-        set mirror_row($tag) [list \
-            [run nfet ${mirror.w} ${mirror.l} vss [list {vss vss 1} [list md fast $half $mirror_series]] $tag] \
-            [run nfet ${copies.w} ${copies.l} vss [list [list $copy gate $copy_fingers $copy_series]] $tag] \
-            [run nfet ${output_copy.w} ${output_copy.l} vss [list [list od gate $half $output_series] {vss vss 1}] $tag]]
+    # The input device, its copies and the cascode gate's replica
+    set devices {}
+    foreach {drain gate group} {md line mirror od line output_copy sd line or_sum_copy cd line comparator_copy
+                                cf cf mirror} {
+        lappend devices [list $drain $gate [set $group.w] [set $group.l] [set $group.fingers] [set $group.series] 1]
     }
-    set matched_n [rows::matched ptap vss $mirror_row(a) [turned $mirror_row(b)]]
+    lassign [centroid nfet vss $devices [single nfet ${mirror.w} ${mirror.l} vss vss vss]] lower upper
+    set matched_n [rows::matched ptap vss $lower $upper]
+
+    # CASCODES
+    set cascodes [rows::segment ptap vss [list \
+        [single nfet ${cascode_n.w} ${cascode_n.l} md vcas sum] \
+        [single nfet ${cascode_n.w} ${cascode_n.l} od vcas no] \
+        [single nfet ${or_sum_cascode.w} ${or_sum_cascode.l} sd vcas ns] \
+        [single nfet ${comparator_cascode.w} ${comparator_cascode.l} cd vcas ca] \
+        [single nfet ${cascode_replica.w} ${cascode_replica.l} cf vcas vcas]]]
 
     # MATCHED PMOS ARRAY
-    # The chains' odd elements fill the lower row and their even elements the upper row, each
-    # element a diffusion of its own. PC comes first in the lower row and PS in the upper, and each
-    # row is symmetric about the middle, so that both chains have the array's centroid in x and
-    # the same one in y. A dummy ends each row.
-    set dummy [single pfet ${references.w} ${references.l} vdd vdd vdd]
-    foreach row {1 2} {
-        set first [expr {$row == 1 ? "pc" : "ps"}]
-        set second [expr {$row == 1 ? "ps" : "pc"}]
-        set left {}
-        set right {}
-        for {set k $row} {$k <= $reference_series} {incr k 2} {
-            lappend left [link pfet ${references.w} ${references.l} vdd $first bank $k $reference_series]
-            set right [linsert $right 0 [rows::reversed \
-                [link pfet ${references.w} ${references.l} vdd $second bank $k $reference_series]]]
-        }
-        set reference_row($row) [concat [list $dummy] $left $right [list $dummy]]
+    # The comparator and OR-sum references and the two bias copies on the bank gate
+    set devices [list \
+        [list pc bank ${comparator_reference.w} ${comparator_reference.l} ${comparator_reference.fingers} \
+            ${comparator_reference.series} 1]]
+    foreach drain {ps nb vcas} {
+        lappend devices [list $drain bank ${references.w} ${references.l} 1 ${references.series} 0]
     }
-    set matched_p [rows::matched ntap vdd $reference_row(1) $reference_row(2)]
+    lassign [centroid pfet vdd $devices \
+        [single pfet ${comparator_reference.w} ${comparator_reference.l} vdd vdd vdd]] lower upper
+    set matched_p [rows::matched ntap vdd $lower $upper]
 
-    # REGULATION, NMOS
-    # bias diode, OTA tails and the two replica sinks, two fingers each on one diffusion
-    set tail_strips {vss}
-    foreach net {nb ta tb fast pz} {
-        lappend tail_strips $net vss
+    # FOLLOWER
+    # Its parallel fingers are drawn as an even count of fingers of at most 5 um, with the line on
+    # both ends of the diffusion.
+    set total [expr {${follower.w} * ${follower.fingers}}]
+    set count [expr {2 * int(ceil($total / 10.0))}]
+    set strips [list line]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend strips [expr {$k % 2 ? "vdd" : "line"}]
     }
-    set zero_strips {vz fast}
-    for {set k 1} {$k <= $zero_fingers} {incr k} {
-        lappend zero_strips [expr {$k % 2 ? "gate" : "fast"}]
+    set follower [rows::isolated line vdd [list \
+        [rows::group nfet [rows::snap [expr {$total / $count}]] ${follower.l} $strips [lrepeat $count sum]]]]
+
+    # SINK, BIAS DIODE AND DAMPING
+    # The bias diode shares its source with the line's sink fingers.
+    set strips {nb vss}
+    for {set k 1} {$k <= ${sink.fingers}} {incr k} {
+        lappend strips [expr {$k % 2 ? "line" : "vss"}]
     }
-    set degeneration_strips {ta}
-    for {set k 1} {$k < $degeneration_series} {incr k} {
-        lappend degeneration_strips tb_$k
-    }
-    lappend degeneration_strips tb
-    set cascodes [rows::segment ptap vss [list \
-        [single nfet ${cascode_n.w} ${cascode_n.l} md vcasn sum] \
-        [single nfet ${copy_cascode.w} ${copy_cascode.l} cd vcasn ca] \
-        [single nfet ${copy_cascode.w} ${copy_cascode.l} sd vcasn ns] \
-        [single nfet ${cascode_n.w} ${cascode_n.l} od vcasn no]]]
-    set zero_n [rows::segment ptap vss [list \
-        [single nfet ${slew_up.w} ${slew_up.l} fast sum vdd] \
-        [single nfet ${bypass.w} ${bypass.l} gate sum fast] \
-        [rows::group nfet ${zero.w} ${zero.l} $zero_strips [lrepeat [expr {$zero_fingers + 1}] vz]] \
-        [single nfet ${floor.w} ${floor.l} fast vfl vdd] \
-        [single nfet ${floor.w} ${floor.l} fl vfl vfl] \
-        [single nfet ${floor_diode.w} ${floor_diode.l} vss fl fl] \
-        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {gate vss vfl} {en_b en_b}] \
-        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {sum vss fast} {en_b en_b}] \
-        [single nfet ${powerdown_n.w} ${powerdown_n.l} vss en_b nb]]]
-    set ota_n [rows::segment ptap vss [list \
-        [rows::group nfet ${ota_tail.w} ${ota_tail.l} $tail_strips [lrepeat 10 nb]] \
-        [single nfet ${ota_pair.w} ${ota_pair.l} ta sense load] \
-        [single nfet ${ota_pair.w} ${ota_pair.l} tb vrn fast]]]
-    set degeneration [rows::segment ptap vss [list [rows::group nfet ${degeneration.w} ${degeneration.l} \
-        $degeneration_strips [lrepeat $degeneration_series vdd]]]]
+    set sink [rows::segment ptap vss [list \
+        [rows::group nfet ${sink.w} ${sink.l} $strips [lrepeat [expr {${sink.fingers} + 1}] nb]]]]
+    set damping [rows::segment ptap vss [list \
+        [rows::resistor $resistor_device ${damping_resistor.w} ${damping_resistor.l} {sum damp}] \
+        [single nfet ${damping_capacitor.w} ${damping_capacitor.l} vss damp vss]]]
+    set powerdown [rows::segment ptap vss [list \
+        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {sum vss line} {en_b en_b}] \
+        [rows::group nfet ${powerdown_n.w} ${powerdown_n.l} {nb vss vcas} {en_b en_b}]]]
 
     # COMPARATOR HYSTERESIS
     # The chain is turned end for end, so that hy starts at the left under the comparator's switches
     # and its capacitance, which it shares with ca at each switch, stays small.
     set hysteresis_chain [rows::segment ptap vss [list [rows::reversed \
-        [chain nfet ${hysteresis.w} ${hysteresis.l} vss nb hy $hysteresis_series]]]]
+        [chain nfet ${hysteresis.w} ${hysteresis.l} vss nb hy ${hysteresis.series}]]]]
 
-    # REGULATION, PMOS
-    set ota_p [rows::segment ntap vdd [list \
-        [rows::group pfet ${ota_load.w} ${ota_load.l} {load vdd fast} {load load}] \
-        [rows::group pfet ${zero_mirror.w} ${zero_mirror.l} {pz vdd vz} {pz pz}]]]
-    set bank_p [rows::segment ntap vdd [list \
-        [chain pfet ${bank_copy.w} ${bank_copy.l} vdd bank nb $bank_copy_series] \
-        [chain pfet ${floor_copy.w} ${floor_copy.l} vdd bank vfl $floor_copy_series]]]
-    # Each gate capacitor is drawn as split fingers of 1/split its width, in parallel, half of them
-    # in either row of a band of their own.
-    set split 2
-    set total [expr {$capacitor_fingers * $split}]
-    set lower_count [expr {($total + 1) / 2}]
-    foreach side {lower upper} count [list $lower_count [expr {$total - $lower_count}]] {
-        set capacitor($side) {}
-        if {$count > 0} {
-            set capacitor($side) [list [rows::segment ntap vdd [list \
-                [rows::group pfet [expr {${gate_capacitor.w} / $split}] ${gate_capacitor.l} \
-                    [lrepeat [expr {$count + 1}] vdd] [lrepeat $count gate]]]]]
-        }
-    }
-
-    # COMPARATOR, CLAMPS AND POWER-DOWN
+    # COMPARATOR AND CLAMPS
     # The hysteresis switches share their strip on hy.
     set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd] \
         [rows::group nfet ${switch_n.w} ${switch_n.l} {ca hy vdd} {s_a s_ab}]]
@@ -251,18 +229,18 @@ proc or_branch::draw {sizes} {
     set out_steering [list [rows::segment ntap vdd $p_list] [rows::segment ptap vss $n_list]]
 
     # FLOOR PLAN
-    # Bands from the bottom. Rows of short devices, whose stubs are dense, face rows of long ones.
-    # The hysteresis chain is nearly as wide as the cell, so it has a band of its own. It sits above
-    # the comparator, where only the spine of nb grows and those of the regulation's nets do not.
-    set ports {sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high
-               en en_b vdd vss}
+    # Bands from the bottom. The arrays are the widest rows, so the cascodes join the logic band. The
+    # follower's deep n-well keeps 4.5 um from every other n-well, so it sits between NMOS segments
+    # at the end of its row and faces the line's sink, which ends the other row. The hysteresis chain
+    # is nearly as wide as the cell, so it has a band of its own.
+    set ports {sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss}
     set bands [list \
-        [rows::band [list $matched_n] [list $cascodes] {}] \
-        [rows::band [list $matched_p] [list $ota_n $zero_n] [list $ota_p $bank_p]] \
-        [rows::band {} [concat $comparator $sum_steering $out_steering] [list $degeneration]] \
-        [rows::band {} [list $hysteresis_chain] {}] \
-        [rows::band {} $capacitor(lower) $capacitor(upper)]]
+        [rows::band [list $matched_n] {} {}] \
+        [rows::band [list $matched_p] {} {}] \
+        [rows::band {} [concat $comparator $sum_steering [list $powerdown $sink]] \
+            [concat $out_steering [list $damping $follower $cascodes]]] \
+        [rows::band {} [list $hysteresis_chain] {}]]
     return [rows::stack or_branch $bands $ports \
-        {vss md od cd sd fast gate vz vfl fl nb ta tb load sum vcasn ca hy ns no en_b s_a s_ab co co_dump
-         y y_dump g clamp_low clamp_high vdd bank pc ps vcasp ref en}]
+        {vss md_1_1 od_1_1 sd_1_1 cd_1_1 cf_1_1 md od sd cd cf line vcas sum damp nb ca hy ns no en_b s_a s_ab
+         co co_dump y y_dump g clamp_low clamp_high vdd bank pc ps ps_1 vcasp ref en}]
 }

@@ -7,7 +7,8 @@
 # caller chooses every strip's net and every gate's net. Every terminal is taken by a via to metal2
 # and a vertical stub into the channel, where each net has a metal3 track that it shares with nets
 # clear of its span. Gate contacts face the channel in both rows. A net in several bands joins its
-# tracks with a metal4 spine.
+# tracks with a metal4 spine. A resistor group is a poly resistor laid along the row, and an isolated
+# segment is a p-tap ring inside a deep n-well whose n-well ring is tied to a net of its own.
 
 namespace eval rows {
     variable grid 0.005
@@ -23,6 +24,7 @@ namespace eval rows {
     variable band_gap 1.5
     variable spine_pitch 1.0
     variable spine_width 0.4
+    variable isolation 1.45
 }
 
 # GEOMETRY HELPERS
@@ -60,19 +62,35 @@ proc rows::group {type w l strips gates} {
         set bar [expr {$w / 2.0 + 0.14}]
     }
     set half [expr {$nf * $pitch / 2.0 + 0.3}]
-    # A finger too short for a gate stub between its strip stubs takes its gate out to the right
-    # along a metal1 strap, clear of the strips' ends.
+    # Fingers too short for a gate stub between their strip stubs take their gates out to the right
+    # along one metal1 strap, clear of the strips' ends, so they must share one gate net.
     set strap 0
     if {$pitch < 2.0 * ($stub_width + 0.14)} {
-        if {$nf != 1} {
-            error "group $type w=$w l=$l: short fingers are drawn one to a group"
+        if {[llength [lsort -unique $gates]] != 1} {
+            error "group $type w=$w l=$l: short fingers must share one gate net"
         }
-        set strap [expr {$pitch / 2.0 + 0.45}]
+        set strap [expr {$nf * $pitch / 2.0 + 0.45}]
         set half [expr {$strap + 0.5}]
     }
     return [dict create type $type w $w l $l nf $nf pitch $pitch strips $strips gates $gates \
         strip_y [expr {$diff_bottom + $w / 2.0}] bar_y $bar low $diff_bottom high [expr {$bar + 0.115}] \
         half $half strap $strap facing up]
+}
+
+# A poly resistor of the kit's generator, turned to lie along the row with its two ends as strips.
+# Its body is 0.16 um shorter than l, and each end is a contact head of 2.16 um whose via sits
+# 1.08 um from the body.
+proc rows::resistor {device w l ends} {
+    if {[llength $ends] != 2} {
+        error "resistor $device: [llength $ends] ends"
+    }
+    if {![string match res_xhigh_po_* $device]} {
+        error "resistor $device: only the xhigh_po generator is drawn"
+    }
+    set body [expr {$l - 0.16}]
+    set pitch [expr {$body + 2.16}]
+    return [dict create type $device w $w l $l nf 1 pitch $pitch strips $ends gates {} strip_y 0.0 \
+        bar_y 0.0 low -0.5 high 0.5 half [expr {$body / 2.0 + 2.16 + 0.3}] strap 0 facing up]
 }
 
 # The group with its gate contacts facing up or down.
@@ -96,6 +114,9 @@ proc rows::reversed {group {map {}}} {
     set gates [lmap net [lreverse [dict get $group gates]] {
         expr {[dict exists $map $net] ? [dict get $map $net] : $net}
     }]
+    if {[string match res_* [dict get $group type]]} {
+        return [resistor [dict get $group type] [dict get $group w] [dict get $group l] $strips]
+    }
     return [group [dict get $group type] [dict get $group w] [dict get $group l] $strips $gates]
 }
 
@@ -105,6 +126,17 @@ proc rows::group_cell {group} {
     set l [dict get $group l]
     set nf [dict get $group nf]
     set facing [dict get $group facing]
+    if {[string match res_* $type]} {
+        set name [string map {. p} "${type}_l${l}"]
+        if {[lsearch -exact [cellname list allcells] $name] < 0} {
+            load $name -silent
+            box values 0 0 0 0
+            set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+                [list w $w l $l nx 1 guard 0 full_metal 1]]
+            sky130::sky130_fd_pr__${type}_draw $parameters
+        }
+        return $name
+    }
     set name [string map {. p} "${type}_w${w}_l${l}_f${nf}_${facing}"]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         load $name -silent
@@ -122,6 +154,22 @@ proc rows::group_cell {group} {
 # aligned on the edge that faces the channel. An array has lower and upper groups instead.
 proc rows::segment {ring net groups} {
     return [dict create ring $ring net $net groups $groups]
+}
+
+# A segment whose p-tap ring on net sits in a deep n-well, with the n-well ring's taps on well. The
+# deep n-well reaches isolation past the ring's centre line and its n-well ring 0.4 um further.
+proc rows::isolated {net well groups} {
+    return [dict create ring isolated net $net well $well groups $groups]
+}
+
+# How far a segment's wells reach past its ring's centre line.
+proc rows::outset {segment} {
+    variable well_margin
+    variable isolation
+    if {[dict get $segment ring] eq "isolated"} {
+        return [expr {$isolation + 0.4}]
+    }
+    return $well_margin
 }
 
 proc rows::matched {ring net lower upper} {
@@ -165,14 +213,16 @@ proc rows::place_groups {groups x edge side} {
         }
         set bar_y [expr {$centre_y + [dict get $group bar_y]}]
         set strap [dict get $group strap]
+        set gates [dict get $group gates]
+        if {$strap > 0} {
+            set gate_x [expr {$centre_x + (0.5 - $nf / 2.0) * $pitch}]
+            lappend terminals [list [lindex $gates 0] [expr {$centre_x + $strap}] $bar_y strap $gate_x]
+            set gates {}
+        }
         set k 0
-        foreach net [dict get $group gates] {
+        foreach net $gates {
             set gate_x [expr {$centre_x + ($k + 0.5 - $nf / 2.0) * $pitch}]
-            if {$strap > 0} {
-                lappend terminals [list $net [expr {$centre_x + $strap}] $bar_y strap $gate_x]
-            } else {
-                lappend terminals [list $net $gate_x $bar_y gate]
-            }
+            lappend terminals [list $net $gate_x $bar_y gate]
             incr k
         }
         set cursor [expr {$cursor + 2.0 * $half + $group_gap}]
@@ -184,6 +234,7 @@ proc rows::place_groups {groups x edge side} {
 # Returns the placed segment with its terminals and ring box.
 proc rows::place_segment {segment x edge side} {
     variable ring_clearance
+    variable isolation
     lassign [place_groups [dict get $segment groups] [expr {$x + 0.17 + $ring_clearance}] $edge $side] \
         placed terminals right far
     set right [expr {$right + $ring_clearance + 0.17}]
@@ -199,6 +250,12 @@ proc rows::place_segment {segment x edge side} {
         set ring_y [lindex $ring 1]
     }
     lappend terminals [list [dict get $segment net] [expr {[lindex $ring 0] + 0.5}] $ring_y ring]
+    # the n-well ring's tap runs 0.03 um outside the deep n-well
+    if {[dict get $segment ring] eq "isolated"} {
+        set offset [expr {$isolation + 0.03}]
+        set well_y [expr {$side eq "lower" ? $ring_y + $offset : $ring_y - $offset}]
+        lappend terminals [list [dict get $segment well] [expr {[lindex $ring 0] - $isolation + 0.5}] $well_y ring]
+    }
     dict set segment groups $placed
     dict set segment terminals $terminals
     dict set segment ring_box $ring
@@ -233,18 +290,29 @@ proc rows::move_segment {segment dx dy} {
 # DRAWING
 proc rows::draw_segment {segment} {
     variable well_margin
+    variable isolation
     foreach group [dict get $segment groups] {
         set name [group_cell $group]
         box [snap [dict get $group x]]um [snap [dict get $group y]]um \
             [snap [dict get $group x]]um [snap [dict get $group y]]um
-        getcell $name child 0 0
+        if {[string match res_* [dict get $group type]]} {
+            getcell $name 90 child 0 0
+        } else {
+            getcell $name child 0 0
+        }
     }
     lassign [dict get $segment ring_box] x1 y1 x2 y2
     set width [expr {$x2 - $x1}]
     set height [expr {$y2 - $y1}]
     set centre_x [expr {($x1 + $x2) / 2.0}]
     set centre_y [expr {($y1 + $y2) / 2.0}]
-    if {[dict get $segment ring] eq "ptap"} {
+    # deep n-well with its n-well ring and taps
+    if {[dict get $segment ring] eq "isolated"} {
+        box [snap [expr {$x1 - $isolation}]]um [snap [expr {$y1 - $isolation}]]um \
+            [snap [expr {$x2 + $isolation}]]um [snap [expr {$y2 + $isolation}]]um
+        sky130::deep_nwell_draw
+    }
+    if {[dict get $segment ring] ne "ntap"} {
         set parameters [dict merge $sky130::ruleset [sky130::sky130_fd_pr__nfet_01v8_defaults] \
             {plus_diff_type psd plus_contact_type psc sub_type psub}]
     } else {
@@ -351,7 +419,8 @@ proc rows::clear_shift {terminals lower_terminals ranks} {
 proc rows::assign_tracks {ranked lower upper spines} {
     variable stub_width
     variable stub_space
-    set limit [expr {$stub_width + $stub_space}]
+    # clear_shift may leave stubs exactly the limit apart, which rounding must not count as a meeting
+    set limit [expr {$stub_width + $stub_space - 0.001}]
     set spans {}
     foreach terminal [concat $lower $upper] {
         lassign $terminal net x
@@ -447,6 +516,7 @@ proc rows::draw_channel {terminals track_y ports spines labelled_name} {
 proc rows::place_band {band order} {
     variable segment_gap
     variable ring_clearance
+    variable well_margin
     # ranks
     set lower_terminals {}
     set upper_terminals {}
@@ -490,19 +560,21 @@ proc rows::place_band {band order} {
     # lower row
     set placed_lower {}
     foreach segment [dict get $band lower] {
-        set segment [place_segment $segment $x 0.0 lower]
+        set extra [expr {[outset $segment] - $well_margin}]
+        set segment [place_segment $segment [expr {$x + $extra}] 0.0 lower]
         lappend placed_lower $segment
         lappend lower_terminals {*}[dict get $segment terminals]
-        set x [expr {[lindex [dict get $segment ring_box] 2] + $segment_gap}]
+        set x [expr {[lindex [dict get $segment ring_box] 2] + $extra + $segment_gap}]
     }
     # upper row
     set placed_upper {}
     set x $first_upper
     foreach segment [dict get $band upper] {
-        set segment [place_segment $segment $x 0.0 upper]
+        set extra [expr {[outset $segment] - $well_margin}]
+        set segment [place_segment $segment [expr {$x + $extra}] 0.0 upper]
         set segment [move_segment $segment [clear_shift [dict get $segment terminals] $lower_terminals $ranks] 0]
         lappend placed_upper $segment
-        set x [expr {[lindex [dict get $segment ring_box] 2] + $segment_gap}]
+        set x [expr {[lindex [dict get $segment ring_box] 2] + $extra + $segment_gap}]
     }
     return [dict create arrays $arrays lower $placed_lower upper $placed_upper ranked $ranked]
 }
@@ -563,7 +635,7 @@ proc rows::route_band {band spines local} {
     set edge [expr {$channel_top + $well_margin + 0.2 + 0.17 + $ring_clearance}]
     set segments [dict get $band lower]
     foreach segment [dict get $band upper] {
-        lappend segments [move_segment $segment 0 $edge]
+        lappend segments [move_segment $segment 0 [expr {$edge + [outset $segment] - $well_margin}]]
     }
     # arrays, with a ring round both halves whose wall meets the net's track across the channel
     set inset 0.085
@@ -585,8 +657,8 @@ proc rows::route_band {band spines local} {
     set top $channel_top
     foreach segment $segments {
         lassign [dict get $segment ring_box] x1 y1 x2 y2
-        set bottom [expr {min($bottom, $y1 - $inset - $well_margin)}]
-        set top [expr {max($top, $y2 + $inset + $well_margin)}]
+        set bottom [expr {min($bottom, $y1 - $inset - [outset $segment])}]
+        set top [expr {max($top, $y2 + $inset + [outset $segment])}]
     }
     set terminals {}
     foreach segment $segments {

@@ -199,14 +199,20 @@ def run_size(arguments):
         record = fronts.normalised(evaluate_frontier(arguments.requirements, arguments.jobs))
     project = fronts.project_rows(raw)
     decision = fronts.decide(record, raw, requirements, rows, project)
+    # the branch is drawn in the form that the frontier chose, on the regulated search's bank
+    branch = decision["chosen"]["branch"]["candidate"]
+    drawn, searched = candidate, sizes
+    if branch["form"] != "regulated":
+        drawn, sizes = branch["form"], sizing.follower_branch(sizes, branch, requirements["iref"], sizing.read_drawn(raw))
     plot = Path(arguments.report).with_name(Path(arguments.report).stem + "_frontier.svg")
-    text = sizing.sizes_text(sizes, candidate, predictions, rows, arguments.requirements) + "\n" + fronts.sizes_tables(decision)
-    report_text = (sizing.report_text(sizes, candidate, predictions, rows, arguments.requirements, wall, requirements)
+    text = sizing.sizes_text(sizes, drawn, predictions, rows, arguments.requirements) + "\n" + fronts.sizes_tables(decision)
+    report_text = (sizing.report_text(searched, candidate, predictions, rows, arguments.requirements, wall, requirements, drawn)
                    + "\n" + fronts.report_section(record, decision, plot.name))
     print(sizing.write_sizes(text, arguments.out))
     print(sizing.write_sizes(report_text, arguments.report))
     print(sizing.write_sizes(fronts.plot_svg(record, decision["chosen"]["branch"]), plot))
-    print(f"size: {candidate} candidate in {wall:.0f} s; frontier: {decision['chosen']['name']}", file=sys.stderr)
+    print(f"size: {candidate} search in {wall:.0f} s; frontier: {decision['chosen']['name']}; cells drawn as {drawn}",
+          file=sys.stderr)
     return 0
 
 

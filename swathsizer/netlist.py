@@ -26,7 +26,9 @@ STACK_WIDENING = 0.06
 FINGERS_PER_UNIT = 2
 
 TEMPLATE_SUFFIX = ".spice.j2"
-CANDIDATES = ("plain", "regulated")
+CANDIDATES = ("plain", "regulated", "follower")
+# Resistors that a template may draw, with the width the kit fixes for each
+RESISTORS = {"res_xhigh_po_0p35": 0.35}
 
 ENVIRONMENT = jinja2.Environment(
     loader=jinja2.PackageLoader("swathsizer", "templates"),
@@ -88,8 +90,10 @@ def check_group(cell, group, table, counted):
             raise NetlistError(f"{where} has no {key}")
 
     device = table["device"]
-    if device not in DEVICES:
-        raise NetlistError(f"{where}.device is {device!r} but must be one of {', '.join(DEVICES)}")
+    if device not in DEVICES and device not in RESISTORS:
+        raise NetlistError(f"{where}.device is {device!r} but must be one of {', '.join((*DEVICES, *RESISTORS))}")
+    if device in RESISTORS and table["w"] != RESISTORS[device]:
+        raise NetlistError(f"{where}.w is {table['w']!r} but {device} is {RESISTORS[device]:g} um wide")
     for key in ("w", "l"):
         if not is_number(table[key]) or table[key] <= 0:
             raise NetlistError(f"{where}.{key} is {table[key]!r} but must be a positive number in um")
@@ -107,7 +111,7 @@ def check_group(cell, group, table, counted):
         raise NetlistError(f"{where}.l is {l} um, above the {MAXIMUM_L:g} um limit")
     if l < MINIMUM_L:
         raise NetlistError(f"{where}.l is {l} um, below the kit minimum of {MINIMUM_L:g} um")
-    if w < MINIMUM_W:
+    if w < MINIMUM_W and device not in RESISTORS:
         raise NetlistError(f"{where}.w is {w} um, below the kit minimum of {MINIMUM_W:g} um")
     return {"device": device, "w": w, "l": l, **counts}
 
@@ -126,27 +130,48 @@ def check_cell(cell, table, groups):
     return checked
 
 
-def check_or_branch(branch, refbank):
-    # Finger patterns
-    if branch["mirror"]["fingers"] % 4:
-        raise NetlistError(
-            f"or_branch.mirror.fingers is {branch['mirror']['fingers']} "
-            "but must be a multiple of 4 for the ABBA pattern in units of two fingers"
-        )
+def nominal_share(group, mirror):
+    """A copy's share of the input device by its fingers and segments, before any widening."""
+    return group["fingers"] * mirror["series"] / (mirror["fingers"] * group["series"])
 
-    # Copy and reference ratios
+
+def check_or_branch(branch, refbank):
+    """The copies against the input device and their cascodes against its cascode, each at one density,
+    and the references against a bank unit."""
     if refbank is None:
         raise NetlistError("or_branch.references is sized against or_refbank.unit, and there is no or_refbank table")
-    mirror, copies, references = branch["mirror"], branch["copies"], branch["references"]
+    mirror, cascode = branch["mirror"], branch["cascode_n"]
+    for copy_name, cascode_name in (("comparator_copy", "comparator_cascode"), ("or_sum_copy", "or_sum_cascode")):
+        group = branch[copy_name]
+        # a part copy is the input device's segment in more of them, widened by what the stack loses
+        if not math.isclose(group["l"], mirror["l"], rel_tol=1e-9) or group["series"] % mirror["series"]:
+            raise NetlistError(f"or_branch.{copy_name} is {group['series']} segments of {group['l']} um, which must be "
+                               f"the input device's {mirror['l']} um segment, in a multiple of its {mirror['series']}")
+        if not 1.0 <= group["w"] / mirror["w"] <= 1 + STACK_WIDENING:
+            raise NetlistError(f"or_branch.{copy_name}.w is {group['w']} um, which must be the input device's "
+                               f"{mirror['w']} um, or at most {100 * STACK_WIDENING:g} % wider for a longer stack")
+        share = nominal_share(group, mirror)
+        group = branch[cascode_name]
+        if not math.isclose(group["l"], cascode["l"], rel_tol=1e-9):
+            raise NetlistError(f"or_branch.{cascode_name}.l is {group['l']} um but must equal or_branch.cascode_n.l, {cascode['l']} um")
+        cascode_share = group["w"] / cascode["w"]
+        if abs(cascode_share / share - 1) > RATIO_TOLERANCE:
+            raise NetlistError(
+                f"or_branch.{cascode_name} is {cascode_share:.4g} of the input cascode but or_branch.{copy_name} is "
+                f"{share:.4g} of the input device, {100 * abs(cascode_share / share - 1):.2f} % apart where at most "
+                f"{100 * RATIO_TOLERANCE:g} % is allowed")
     unit = refbank["unit"]
-    if not math.isclose(copies["l"], mirror["l"], rel_tol=1e-9):
-        raise NetlistError(f"or_branch.copies.l is {copies['l']} um but must equal or_branch.mirror.l, {mirror['l']} um")
+    reference = branch["comparator_reference"]
+    fingers = FINGERS_PER_UNIT * nominal_share(branch["comparator_copy"], mirror)
+    if (reference["w"], reference["l"], reference["series"], reference["fingers"]) != (
+            unit["w"], unit["l"], unit["series"], fingers):
+        raise NetlistError(f"or_branch.comparator_reference must be {fingers:g} fingers of or_refbank.unit, the "
+                           "comparator copy's share of a bank reference")
+    # the OR-sum reference is a chain of unit fingers as long as the OR-sum copy's share asks
+    references = branch["references"]
     if not math.isclose(references["l"], unit["l"], rel_tol=1e-9):
         raise NetlistError(f"or_branch.references.l is {references['l']} um but must equal or_refbank.unit.l, {unit['l']} um")
-    if copies["series"] != mirror["series"]:
-        raise NetlistError(f"or_branch.copies.series is {copies['series']} but must equal or_branch.mirror.series, {mirror['series']}")
-    copy_ratio = copies["w"] * copies["fingers"] / (mirror["w"] * mirror["fingers"])
-
+    copy_ratio = nominal_share(branch["or_sum_copy"], mirror)
     reference_ratio = references["w"] * unit["series"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
     widening = STACK_WIDENING if references["series"] > unit["series"] else 0.0
     excess = reference_ratio / copy_ratio - 1
@@ -155,20 +180,8 @@ def check_or_branch(branch, refbank):
         if widening:
             allowed += f" below and {100 * (RATIO_TOLERANCE + widening):g} % above for a widened chain"
         raise NetlistError(
-            f"or_branch copies are {copy_ratio:.4g} of the input device but references are {reference_ratio:.4g} "
+            f"or_branch OR-sum copy is {copy_ratio:.4g} of the input device but its reference is {reference_ratio:.4g} "
             f"of a bank unit, {100 * abs(excess):.2f} % apart where {allowed} is allowed"
-        )
-
-    # Quarter cascodes at the density of the input device's cascode
-    cascode, copy_cascode = branch["cascode_n"], branch["copy_cascode"]
-    if not math.isclose(copy_cascode["l"], cascode["l"], rel_tol=1e-9):
-        raise NetlistError(f"or_branch.copy_cascode.l is {copy_cascode['l']} um but must equal or_branch.cascode_n.l, {cascode['l']} um")
-    cascode_ratio = copy_cascode["w"] / cascode["w"]
-    if abs(cascode_ratio / copy_ratio - 1) > RATIO_TOLERANCE:
-        raise NetlistError(
-            f"or_branch copy cascodes are {cascode_ratio:.4g} of the input cascode but copies are {copy_ratio:.4g} "
-            f"of the input device, {100 * abs(cascode_ratio / copy_ratio - 1):.2f} % apart where at most "
-            f"{100 * RATIO_TOLERANCE:g} % is allowed"
         )
 
 

@@ -18,6 +18,10 @@ KIT_RESISTORS = {
     f"sky130_fd_pr__res_generic_{layer}": f"sky130_fd_pr/res_generic_{layer}.sym" for layer in ("m1", "m2", "m3", "m4", "m5")
 }
 KIT_PARAMETERS = {"w": "W", "l": "L"}
+# Poly resistors of a fixed width, three terminals (both ends and the body) with a length
+KIT_POLY_RESISTORS = {"sky130_fd_pr__res_xhigh_po_0p35": "sky130_fd_pr/res_xhigh_po_0p35.sym"}
+# The kit symbol's format adds m=, which the templates leave out
+POLY_RESISTOR_FORMAT = "@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L mult=@mult"
 
 # Element letter, symbol and the number of nodes before the value
 SOURCES = {
@@ -335,6 +339,24 @@ def kit_resistor(name, words, where):
     return Element(name, KIT_RESISTORS[model], tuple(words[1:3]), attributes, group_of(name))
 
 
+def kit_poly_resistor(name, nodes, model, parameters, where):
+    if len(name) < 2:
+        raise SchematicError(f"{where}: kit resistor {name} must be an X instance")
+    if len(nodes) != 3:
+        raise SchematicError(f"{where}: {model} takes 3 nodes (both ends and the body), not {len(nodes)}")
+    unknown = sorted(set(parameters) - {"l", "mult"})
+    if unknown:
+        raise SchematicError(f"{where}: {name} has parameter {unknown[0]}, and only L and mult are carried")
+    if "l" not in parameters:
+        raise SchematicError(f"{where}: {name} has no L")
+    if parameters.get("mult", "1") != "1":
+        raise SchematicError(f"{where}: {name} has mult={parameters['mult']}, where every resistor must be its own instance")
+    instance = name[1:]
+    attributes = {"name": instance, "L": parameters["l"], "mult": 1, "model": model.removeprefix("sky130_fd_pr__"),
+                  "spiceprefix": "X", "format": POLY_RESISTOR_FORMAT}
+    return Element(instance, KIT_POLY_RESISTORS[model], nodes, attributes, group_of(instance))
+
+
 def cell_element(name, nodes, model, parameters, library, where):
     reference = library.cell(model)
     if reference is None:
@@ -388,6 +410,8 @@ def element(line, library, where):
             check_net(node, where)
         if model in KIT_SYMBOLS:
             return kit_element(name, nodes, model, parameters, library, where)
+        if model in KIT_POLY_RESISTORS:
+            return kit_poly_resistor(name, nodes, model, parameters, where)
         return cell_element(name, nodes, model, parameters, library, where)
     if letter == "r" and len(words) > 3 and words[3] in KIT_RESISTORS:
         made = kit_resistor(name, words, where)

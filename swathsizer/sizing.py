@@ -150,6 +150,27 @@ def parse_requirements(raw):
     return requirements
 
 
+def read_drawn(raw):
+    """Values that the drawn follower branch takes in place of the frontier's choice, from [drawn]."""
+    table = raw.get("drawn", {})
+    if not isinstance(table, dict):
+        raise SizingError("drawn must be a table")
+    unknown = sorted(set(table) - {"damping_resistance", "comparator_share"})
+    if unknown:
+        raise SizingError(f"drawn.{unknown[0]} is not a value the drawn branch takes (it takes damping_resistance "
+                          "and comparator_share)")
+    drawn = {}
+    if "damping_resistance" in table:
+        drawn["damping_resistance"] = positive(quantity(table["damping_resistance"], "ohm", "drawn.damping_resistance"),
+                                               "drawn.damping_resistance")
+    if "comparator_share" in table:
+        share = table["comparator_share"]
+        if share not in (0.5, 1.0, 1):
+            raise SizingError(f"drawn.comparator_share is {share!r} but must be 0.5 or 1, a finger or both of the input device")
+        drawn["comparator_share"] = float(share)
+    return drawn
+
+
 def read_specification(path):
     """Limits of the rows the tool predicts, and the sizing corners, from the locked limits file."""
     limits = read_toml(path, "limits file", SizingError)
@@ -219,6 +240,102 @@ def stacked(device, w, l, series, fingers=None):
     if fingers is not None:
         group["fingers"] = fingers
     return group
+
+
+# THE FOLLOWER-DRIVEN BRANCH
+
+# The damping resistor is xhigh_po poly 0.35 um wide, and the damping capacitor an nfet's gate in
+# inversion, each sized from ngspice at tt, 27 C (7.36 kohm per um of length and 7.73 fF/um^2).
+RESISTOR = "res_xhigh_po_0p35"
+RESISTOR_WIDTH = 0.35
+OHM_PER_UM = 7.36e3
+GATE_FARAD_PER_UM2 = 7.73e-15
+# The follower's sink and its bias diode are fingers of one size, and the diode carries the quarter of
+# I_ref that a bank copy gives.
+BIAS_SHARE = 0.25
+# The comparator's hysteresis at the input, as a fraction of I_ref
+HYSTERESIS = 0.005
+KEPT = ("cascode", "inverter_n", "inverter_p", "switch_n", "switch_p", "logic_n", "logic_p", "clamp_n", "clamp_p",
+        "powerdown_n", "powerdown_p", "references")
+# A part copy narrower than the input device reads low from the kit's width bins, and by an amount that
+# moves with the process (0.75/10 x 2 reads 0.214 to 0.272 of 3/10 x 2 over the corners, ngspice operating
+# points). So the drawn input device is two fingers of half its width, and a quarter copy is one such
+# finger in twice as many segments. That stack reads 0.239 to 0.255 of the input device over the five
+# processes at -40, 27 and 85 C, 0.244 in the mean, and is widened by what it loses.
+NMOS_STACK_WIDENING = 1.025
+DRAWN_FINGERS = 2
+
+
+def scaled(group, share, fingers=None):
+    table = dict(group, w=round(group["w"] * share, 4))
+    if fingers is not None:
+        table["fingers"] = fingers
+    return table
+
+
+def drawn_mirror(mirror):
+    """The frontier's input device as the cell draws it, in fingers of one width for its part copies."""
+    return dict(mirror, w=round(mirror["w"] / DRAWN_FINGERS, 4), fingers=DRAWN_FINGERS * mirror.get("fingers", 1))
+
+
+def part_copy(mirror, share):
+    """A copy of a share of the drawn input device: all of it, one finger, or one finger of twice the
+    segments."""
+    if share == 1.0:
+        return copy.deepcopy(mirror)
+    if mirror["fingers"] * share == 1.0:
+        return dict(mirror, fingers=1)
+    if mirror["fingers"] * share == 0.5:
+        return dict(mirror, w=round(mirror["w"] * NMOS_STACK_WIDENING, 2), fingers=1, series=2 * mirror["series"])
+    raise SizingError(f"a copy of {share:g} of the input device is neither one of its {mirror['fingers']} fingers "
+                      "nor one finger of twice its segments")
+
+
+def follower_branch(sizes, candidate, iref, drawn=None):
+    """The or_branch groups of the frontier's follower-driven choice, on the bank and fixed groups that
+    the regulated search wrote. Drawn values from the requirement file replace the choice's damping."""
+    if candidate.get("form") != "follower":
+        raise SizingError(f"the frontier chose a {candidate.get('form')} branch, and only the follower form has a template")
+    output_share, comparator_share, or_sum_share = candidate["copy_shares"]
+    comparator_share = (drawn or {}).get("comparator_share", comparator_share)
+    if output_share != 1.0:
+        raise SizingError(f"the output copy is {output_share:g} of the input device, and the template draws it at 1")
+    old = sizes["or_branch"]
+    branch = {name: copy.deepcopy(old[name]) for name in KEPT}
+    mirror = drawn_mirror(candidate["mirror"])
+    cascode = dict(candidate["cascode"])
+    branch["mirror"] = mirror
+    branch["output_copy"] = copy.deepcopy(mirror)
+    branch["comparator_copy"] = part_copy(mirror, comparator_share)
+    branch["or_sum_copy"] = part_copy(mirror, or_sum_share)
+    branch["cascode_n"] = cascode
+    branch["comparator_cascode"] = scaled(cascode, comparator_share)
+    branch["or_sum_cascode"] = scaled(cascode, or_sum_share)
+    # the replica carries a quarter of I_ref at the density the input cascode has at I_ref
+    branch["cascode_replica"] = scaled(cascode, BIAS_SHARE)
+    branch["follower"] = dict(candidate["follower"])
+    sink = candidate["sink"]
+    fingers = max(1, round(candidate["follower_current"] / (BIAS_SHARE * iref)))
+    branch["sink"] = {"device": sink["device"], "w": round(sink["w"] / fingers, 4), "l": sink["l"], "fingers": fingers}
+    resistance = (drawn or {}).get("damping_resistance", candidate["damping_resistance"])
+    length = round(resistance / OHM_PER_UM, 2)
+    branch["damping_resistor"] = {"device": RESISTOR, "w": RESISTOR_WIDTH, "l": length}
+    side = round(math.sqrt(candidate["damping_capacitance"] / GATE_FARAD_PER_UM2), 2)
+    branch["damping_capacitor"] = {"device": "nfet_01v8", "w": side, "l": side}
+    unit = sizes["or_refbank"]["unit"]
+    branch["comparator_reference"] = dict(unit, fingers=round(UNIT_FINGERS * comparator_share))
+    # the chain's current on the bias diode is its W/L over the diode's, at I_ref/4
+    hysteresis = copy.deepcopy(old["hysteresis"])
+    finger = branch["sink"]["w"] / branch["sink"]["l"]
+    per_segment = BIAS_SHARE * hysteresis["w"] / hysteresis["l"] / finger
+    hysteresis["series"] = max(1, round(per_segment / (HYSTERESIS * comparator_share)))
+    branch["hysteresis"] = hysteresis
+    followed = copy.deepcopy(sizes)
+    followed["or_branch"] = branch
+    # the saturation path's diode and copy are the output copy again
+    followed["or_neuron"]["mirror"] = copy.deepcopy(mirror)
+    followed["or_neuron"]["cascode_n"] = copy.deepcopy(cascode)
+    return followed
 
 
 # FIGURES OF ONE DESIGN POINT
@@ -474,7 +591,8 @@ def sizes_text(sizes, candidate, predictions, rows, source):
         f'candidate = "{candidate}"',
         "",
     ]
-    for name in ("mc_error", "decision_settling", "enable_to_valid", "supply_current"):
+    # a candidate of the frontier carries its predictions in the frontier's tables
+    for name in ("mc_error", "decision_settling", "enable_to_valid", "supply_current") if candidate in predictions else ():
         limit = rows[name]["max"]
         lines.append(f"[prediction.{name}]")
         lines.append(f'unit = "{rows[name].get("unit", "")}"')
@@ -527,15 +645,21 @@ def speed_accuracy(sizes, corner, iref):
     return tau, sigma, figures.gm_id
 
 
-def report_text(sizes, candidate, predictions, rows, source, wall, requirements):
+def report_text(sizes, candidate, predictions, rows, source, wall, requirements, drawn=None):
     corners = list(predictions[candidate])
     lines = [
         f"<!-- {GENERATED.removeprefix('# ')} from {source}; do not edit -->",
         "# Sizing of the OR neuron",
         "",
-        f"`swathsizer size {source}` chose the **{candidate}** candidate. Figures are the tool's predictions at the "
-        f"sizing corners, from the characterisation tables in `data/sky130/` and the Pelgrom fit.",
+        f"`swathsizer size {source}` chose the **{candidate}** candidate in its own search. Figures are the tool's "
+        f"predictions at the sizing corners, from the characterisation tables in `data/sky130/` and the Pelgrom fit.",
         "",
+    ]
+    if drawn and drawn != candidate:
+        lines += [f"The cells take the **{drawn}** branch that the frontier chose (the last section), with the drawn "
+                  "values of the requirement file's `[drawn]` table, on the bank of this search. The tables below are the "
+                  f"{candidate} search's.", ""]
+    lines += [
         "## Matched devices",
         "",
         "| Group | Device | W (um) | L (um) | Fingers | Segments in series |",

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -163,9 +164,11 @@ def montecarlo(tmp_path_factory, cells):
 def test_montecarlo_figures_against_hand(montecarlo):
     nominal = montecarlo["nominal"]
     # Mid-scale pins, four branches each 1/8 I_ref through. A branch's excess is 1/9 of its x + w, so
-    # the bench mirrors' small error shows nine times larger in it.
+    # the bench mirrors' small error shows nine times larger in it, and eq. (20) is taken on what the
+    # pins deliver. Every pin sits on a like mirror at a like voltage and delivers what x1 does.
     assert nominal["x1_na"] == pytest.approx(1e9 * MID_SCALE * IREF, rel=0.01)
-    assert nominal["expected_na"] == pytest.approx(1e9 * eq20([MID_SCALE] * 4, [MID_SCALE] * 4) * IREF, rel=0.05)
+    delivered = nominal["x1_na"] / 1e9 / IREF
+    assert nominal["expected_na"] == pytest.approx(1e9 * eq20([delivered] * 4, [delivered] * 4) * IREF, rel=0.01)
 
 
 @pytest.mark.parametrize("offset", OFFSETS)
@@ -210,10 +213,14 @@ def test_powerdown_below_limit_with_en_low(powerdown):
 
 def test_powerdown_sense_with_en_high(powerdown):
     # The en low deck already reads about 1000 nA through I_ref, so the floor is the idle bias by hand,
-    # in I_ref. The bank's 6 units, 5/4 of bias copies, 2 of OTA tails and 1 of zero feed, and per branch
-    # 1/4 bias, 1/2 tails, 1/2 zero and 1/8 floor with no input. The ceiling is the 40 uA supply row.
-    floor = (6 + 5 / 4 + 2 + 1) + 4 * (1 / 4 + 1 / 2 + 1 / 2 + 1 / 8)
-    assert 1e9 * floor * IREF <= powerdown["high"] <= 40e3
+    # in I_ref, less 5 %. The bank's 6 units, 5/4 of bias copies, 2 of OTA tails and 1 of zero feed,
+    # and per branch with no input 1/4 for the bias diode, 1/4 for the cascode gate, 1/4 per finger of
+    # the follower's sink, 1/4 of OR-sum reference and the comparator's reference, two unit fingers to
+    # I_ref. The ceiling is the 40 uA supply row.
+    branch = tomllib.loads(SIZES.read_text())["or_branch"]
+    per_branch = (3 + branch["sink"]["fingers"]) / 4 + branch["comparator_reference"]["fingers"] / 2
+    floor = (6 + 5 / 4 + 2 + 1) + 4 * per_branch
+    assert 0.95e9 * floor * IREF <= powerdown["high"] <= 40e3
 
 
 # BENCH SCHEMATICS

@@ -181,7 +181,7 @@ def test_supply_of_a_follower_neuron_by_hand():
     ('or_sum_share = 0.25', 'or_sum_share = 1.5', "at most 1"),
     ('headroom = "0.2 V"', 'headroom = "0.2 furlongs"', "not a number with a unit"),
     ('currents = ["2 uA", "3 uA"]', 'currents = []', "list of quantities"),
-    ('follower = { device = "nfet_01v8", w = 40.0, l = 0.5 }', 'follower = { device = "nokit", w = 40.0, l = 0.5 }', "device group"),
+    ('follower = { device = "nfet_01v8", w = 40.0, l = 0.5, fingers = 2 }', 'follower = { device = "nokit", w = 40.0, l = 0.5, fingers = 2 }', "device group"),
 ])
 def test_bad_frontier_requirements_are_refused(old, new, words):
     text = REQUIREMENTS.read_text()

@@ -13,8 +13,7 @@ SIZES = REPO / "designs/or_neuron/sizes.toml"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 CELLS = ("or_branch", "or_refbank")
 PORTS = {
-    "or_branch": "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b "
-    "vdd vss".split(),
+    "or_branch": "sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss".split(),
     "or_refbank": "iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss".split(),
 }
 

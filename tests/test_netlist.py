@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from swathsizer.command import main
-from swathsizer.netlist import check_sizes, read_sizes
+from swathsizer.netlist import RESISTORS, check_sizes, read_sizes
 from swathsizer.spice import multiplied_instances, read_instances, subcircuit_ports
 
 REPO = Path(__file__).resolve().parents[1]
@@ -16,24 +16,21 @@ SIZES = "designs/or_neuron/sizes.toml"
 
 # Group that sizes each instance name prefix
 BRANCH_GROUPS = {
-    "M": "mirror", "O": "output_copy", "DUMMYM": "mirror", "KM": "cascode_n", "KO": "cascode_n",
-    "C": "copies", "S": "copies", "DUMMYC": "copies", "KC": "copy_cascode", "KS": "copy_cascode",
-    "BN": "bank_copy", "DN": "ota_tail", "TA": "ota_tail", "TB": "ota_tail", "ZN": "ota_tail", "ZS": "ota_tail",
-    "PA": "ota_pair", "PB": "ota_pair", "RD": "degeneration", "LA": "ota_load", "LB": "ota_load",
-    "ZP": "zero_mirror", "ZC": "zero_mirror", "ZR": "zero", "Z": "zero", "CG": "gate_capacitor",
-    "BF": "floor_copy", "FR": "floor", "FL": "floor", "FD": "floor_diode", "HU": "slew_up", "HB": "bypass",
-    "PC": "references", "PS": "references", "DUMMYP": "references",
+    "M": "mirror", "O": "output_copy", "C": "comparator_copy", "S": "or_sum_copy", "DUMMYM": "mirror",
+    "KM": "cascode_n", "KO": "cascode_n", "KC": "comparator_cascode", "KS": "or_sum_cascode",
+    "F": "follower", "FS": "sink", "RD": "damping_resistor", "CD": "damping_capacitor",
+    "BN": "references", "DN": "sink", "BC": "references", "KR": "cascode_replica", "MR": "mirror",
+    "PC": "comparator_reference", "PS": "references", "DUMMYP": "comparator_reference",
     "K": "cascode",
     "CLN": "clamp_n", "CLP": "clamp_p", "HY": "hysteresis", "HYC": "switch_n", "HYD": "switch_n",
     "I1N": "inverter_n", "I2N": "inverter_n", "I1P": "inverter_p", "I2P": "inverter_p",
     "SNC": "switch_n", "SND": "switch_n", "ONY": "switch_n", "OND": "switch_n",
     "SPC": "switch_p", "SPD": "switch_p", "OPY": "switch_p", "OPD": "switch_p",
-    "PDN": "powerdown_n", "PDP": "powerdown_p", "PDF": "powerdown_n", "PDG": "powerdown_n",
-    "PDV": "powerdown_n", "PDB": "powerdown_n",
+    "PDN": "powerdown_n", "PDP": "powerdown_p", "PDG": "powerdown_n", "PDV": "powerdown_n", "PDB": "powerdown_n",
     "I3N": "logic_n", "I3P": "logic_p", "G1N": "logic_n", "G1P": "logic_p", "G2N": "logic_n", "G2P": "logic_p",
 }
 # Instances of one group whose count the template fixes
-BRANCH_COUNTS = {"DN": 2, "TA": 2, "TB": 2, "ZN": 2, "ZS": 2, "ZR": 1, "DUMMYM": 2, "DUMMYC": 2, "DUMMYP": 4}
+BRANCH_COUNTS = {"DN": 1, "DUMMYM": 2, "DUMMYP": 2}
 # Make-before-break drives of the OR-sum and output pairs
 for pair in ("SUM", "OUT"):
     for gate in ("NOR", "NAND"):
@@ -133,7 +130,9 @@ def test_committed_sizes_write_every_netlist(tmp_path, capsys):
         for instance in instances:
             group = sizes[cell][groups[prefix(instance.name)]]
             assert instance.model == f"sky130_fd_pr__{group['device']}", instance.name
-            assert (instance.w, instance.l) == (group["w"], group["l"]), instance.name
+            # the kit fixes a poly resistor's width, so its line carries the length alone
+            width = None if group["device"] in RESISTORS else group["w"]
+            assert (instance.w, instance.l) == (width, group["l"]), instance.name
 
 
 def test_no_instance_carries_multiplier(tmp_path, capsys):
@@ -153,7 +152,7 @@ def test_port_lists(tmp_path, capsys):
     ports = subcircuit_ports((out / "or_branch.spice").read_text())
     ports.update(subcircuit_ports((out / "or_refbank.spice").read_text()))
     assert " ".join(["or_branch", *ports["or_branch"]]) == (
-        "or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
+        "or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss"
     )
     assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
 
@@ -198,19 +197,76 @@ def test_length_past_limit_refused(tmp_path, capsys):
 
 # REFUSED SIZES FILES
 
+def committed(cell, group, key):
+    return tomllib.loads(committed_text())[cell][group][key]
+
+
+def share(group):
+    """A part copy's share of the input device by its fingers and segments."""
+    mirror, copy = committed("or_branch", "mirror", "fingers"), committed("or_branch", group, "fingers")
+    return copy * committed("or_branch", "mirror", "series") / (mirror * committed("or_branch", group, "series"))
+
+
+def cascode_width(group, factor):
+    """The width of a part copy's cascode at factor times its copy's density."""
+    return f"{committed('or_branch', 'cascode_n', 'w') * share(group.replace('cascode', 'copy')) * factor:.5g}"
+
+
+def reference_width(excess):
+    """The width of the OR-sum reference chain at excess over the OR-sum copy's share of a bank unit."""
+    unit = committed("or_refbank", "unit", "w") / committed("or_refbank", "unit", "series")
+    return f"{2 * unit * committed('or_branch', 'references', 'series') * share('or_sum_copy') * (1 + excess):.5g}"
+
+
+def copy_width(factor):
+    return f"{committed('or_branch', 'mirror', 'w') * factor:.5g}"
+
+
 REFUSALS = {
     "garbled": (lambda text: text.replace('device = "nfet_01v8"', 'device = nfet_01v8', 1), ["not valid TOML"]),
     "missing key": (lambda text: edited(text, "or_branch.mirror", "l"), ["or_branch.mirror has no l"]),
     "nokit": (lambda text: text.replace('kit = "sky130"', 'kit = "nokit"'), ["'nokit'"]),
-    "copies 10 % wide": (lambda text: edited(text, "or_branch.copies", "w", "1.1"), ["copies", "references", "0.5 %"]),
     "narrow": (lambda text: edited(text, "or_branch.inverter_n", "w", "0.4"), ["or_branch.inverter_n.w", "0.42"]),
     "short": (lambda text: edited(text, "or_branch.switch_n", "l", "0.1"), ["or_branch.switch_n.l", "0.15"]),
-    "mirror fingers": (lambda text: edited(text, "or_branch.mirror", "fingers", "6"), ["or_branch.mirror.fingers", "multiple of 4"]),
     "series on a single device": (lambda text: edited(text, "or_branch.cascode", "l", "1.0\nseries = 2"), ["or_branch.cascode.series", "does not read"]),
-    "copies length": (lambda text: edited(text, "or_branch.copies", "l", "10.0"), ["or_branch.copies.l", "or_branch.mirror.l"]),
-    "copy cascode 1 % wide": (lambda text: edited(text, "or_branch.copy_cascode", "w", "0.505"), ["copy cascodes", "0.5 %"]),
-    "copy cascode length": (lambda text: edited(text, "or_branch.copy_cascode", "l", "1.0"), ["or_branch.copy_cascode.l", "or_branch.cascode_n.l"]),
     "bad device": (lambda text: edited(text, "or_refbank.cascode", "device", '"pfet_03v3"'), ["or_refbank.cascode.device"]),
+    # part copies and their cascodes
+    "comparator copy length": (lambda text: edited(text, "or_branch.comparator_copy", "l", "8.0"),
+                               ["or_branch.comparator_copy is", "segments of 8.0 um"]),
+    "OR-sum copy segments": (lambda text: edited(text, "or_branch.or_sum_copy", "series", "3"),
+                             ["or_branch.or_sum_copy is 3 segments", "in a multiple of"]),
+    "OR-sum copy past its widening": (lambda text: edited(text, "or_branch.or_sum_copy", "w", copy_width(1.065)),
+                                      ["or_branch.or_sum_copy.w", "6 % wider"]),
+    "comparator copy narrow": (lambda text: edited(text, "or_branch.comparator_copy", "w", copy_width(0.995)),
+                               ["or_branch.comparator_copy.w", "must be the input device's"]),
+    "OR-sum cascode 0.6 % wide": (lambda text: edited(text, "or_branch.or_sum_cascode", "w", cascode_width("or_sum_cascode", 1.006)),
+                                  ["or_branch.or_sum_cascode is", "or_branch.or_sum_copy is", "0.5 %"]),
+    "OR-sum cascode 0.6 % narrow": (lambda text: edited(text, "or_branch.or_sum_cascode", "w", cascode_width("or_sum_cascode", 0.994)),
+                                    ["or_branch.or_sum_cascode is", "0.5 %"]),
+    "comparator cascode 0.6 % wide": (
+        lambda text: edited(text, "or_branch.comparator_cascode", "w", cascode_width("comparator_cascode", 1.006)),
+        ["or_branch.comparator_cascode is", "or_branch.comparator_copy is", "0.5 %"]),
+    "OR-sum cascode length": (lambda text: edited(text, "or_branch.or_sum_cascode", "l", "2.0"),
+                              ["or_branch.or_sum_cascode.l", "or_branch.cascode_n.l"]),
+    # references against a bank unit
+    "comparator reference width": (lambda text: edited(text, "or_branch.comparator_reference", "w", "5.0"),
+                                   ["or_branch.comparator_reference must be", "or_refbank.unit"]),
+    "comparator reference fingers": (
+        lambda text: edited(text, "or_branch.comparator_reference", "fingers", str(committed("or_branch", "comparator_reference", "fingers") + 1)),
+        ["or_branch.comparator_reference must be", "or_refbank.unit"]),
+    "comparator reference chained": (lambda text: edited(text, "or_branch.comparator_reference", "series", "2"),
+                                     ["or_branch.comparator_reference must be"]),
+    "OR-sum reference past its widening": (lambda text: edited(text, "or_branch.references", "w", reference_width(0.066)),
+                                           ["OR-sum copy", "its reference", "6.5 % above"]),
+    "OR-sum reference narrow": (lambda text: edited(text, "or_branch.references", "w", reference_width(-0.006)),
+                                ["OR-sum copy", "its reference", "0.5 % below"]),
+    "OR-sum reference length": (lambda text: edited(text, "or_branch.references", "l", "10.0"),
+                                ["or_branch.references.l", "or_refbank.unit.l"]),
+    # the damping resistor at the kit's width
+    "resistor width": (lambda text: edited(text, "or_branch.damping_resistor", "w", "0.36"),
+                       ["or_branch.damping_resistor.w", "0.35 um wide"]),
+    "resistor of another kind": (lambda text: edited(text, "or_branch.damping_resistor", "device", '"res_high_po_0p35"'),
+                                 ["or_branch.damping_resistor.device", "res_xhigh_po_0p35"]),
 }
 
 
@@ -243,9 +299,19 @@ def test_unknown_cell(tmp_path, capsys):
     assert not out.exists()
 
 
-def test_copy_cascode_just_inside_the_ratio_passes(tmp_path, capsys):
+JUST_INSIDE = {
+    "OR-sum cascode 0.4 % wide": lambda text: edited(text, "or_branch.or_sum_cascode", "w", cascode_width("or_sum_cascode", 1.004)),
+    "OR-sum cascode 0.4 % narrow": lambda text: edited(text, "or_branch.or_sum_cascode", "w", cascode_width("or_sum_cascode", 0.996)),
+    "OR-sum copy within its widening": lambda text: edited(text, "or_branch.or_sum_copy", "w", copy_width(1.055)),
+    "OR-sum reference within its widening": lambda text: edited(text, "or_branch.references", "w", reference_width(0.064)),
+    "OR-sum reference just narrow": lambda text: edited(text, "or_branch.references", "w", reference_width(-0.004)),
+}
+
+
+@pytest.mark.parametrize("change", JUST_INSIDE.values(), ids=JUST_INSIDE.keys())
+def test_just_inside_each_ratio_passes(tmp_path, capsys, change):
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(edited(committed_text(), "or_branch.copy_cascode", "w", "0.502"))
+    sizes.write_text(change(committed_text()))
     assert run_netlist(sizes, tmp_path / "netlist", capsys) == (0, "")
 
 
@@ -258,34 +324,55 @@ def test_reference_copies_are_series_chains(tmp_path, capsys):
     out = tmp_path / "netlist"
     assert run_netlist(SIZES, out, capsys)[0] == 0
     nodes = {instance.name: instance.nodes for instance in read_instances((out / "or_branch.spice").read_text())}
-    series = tomllib.loads(committed_text())["or_branch"]["references"]["series"]
-    assert nodes["XPC_1"] == ("pc_1", "bank", "vdd", "vdd")
-    for k in range(2, series):
-        assert nodes[f"XPC_{k}"] == (f"pc_{k}", "bank", f"pc_{k - 1}", "vdd")
-    assert nodes[f"XPC_{series}"] == ("pc", "bank", f"pc_{series - 1}", "vdd")
-    assert nodes[f"XPS_{series}"] == ("ps", "bank", f"ps_{series - 1}", "vdd")
+    sizes = tomllib.loads(committed_text())["or_branch"]
+    # the OR-sum reference and both bias copies are quarter chains from vdd
+    series = sizes["references"]["series"]
+    for chain, drain in (("PS", "ps"), ("BN", "nb"), ("BC", "vcas")):
+        assert nodes[f"X{chain}_1"] == (f"{drain}_1", "bank", "vdd", "vdd")
+        for k in range(2, series):
+            assert nodes[f"X{chain}_{k}"] == (f"{drain}_{k}", "bank", f"{drain}_{k - 1}", "vdd")
+        assert nodes[f"X{chain}_{series}"] == (drain, "bank", f"{drain}_{series - 1}", "vdd")
+    # the comparator's reference is unit fingers side by side, as a bank reference is
+    fingers = sizes["comparator_reference"]["fingers"]
+    assert [nodes[f"XPC_{k}"] for k in range(1, fingers + 1)] == [("pc", "bank", "vdd", "vdd")] * fingers
 
 
 def test_matched_fingers_are_stacks_of_segments(tmp_path, capsys):
-    sizes = tmp_path / "sizes.toml"
-    text = edited(edited(committed_text(), "or_branch.mirror", "series", "2"), "or_branch.copies", "series", "2")
-    sizes.write_text(text)
     out = tmp_path / "netlist"
-    assert run_netlist(sizes, out, capsys) == (0, "")
+    assert run_netlist(SIZES, out, capsys)[0] == 0
     instances = read_instances((out / "or_branch.spice").read_text())
     nodes = {instance.name: instance.nodes for instance in instances}
-    # the first finger of the input device: from vss through its inner node to md
-    assert nodes["XM_1"] == ("md_1_1", "fast", "vss", "vss")
-    assert nodes["XM_2"] == ("md", "fast", "md_1_1", "vss")
-    fingers = tomllib.loads(text)["or_branch"]["mirror"]["fingers"]
-    assert len([instance for instance in instances if prefix(instance.name) == "M"]) == 2 * fingers
+    sizes = tomllib.loads(committed_text())["or_branch"]
+    # each finger of the input device runs from vss through its inner nodes to md
+    fingers, series = sizes["mirror"]["fingers"], sizes["mirror"]["series"]
+    for finger in range(1, fingers + 1):
+        chain = ["vss", *(f"md_{finger}_{k}" for k in range(1, series)), "md"]
+        for k in range(1, series + 1):
+            assert nodes[f"XM_{(finger - 1) * series + k}"] == (chain[k], "line", chain[k - 1], "vss")
+    assert len([instance for instance in instances if prefix(instance.name) == "M"]) == fingers * series
+    # the OR-sum copy is one finger of its own segments
+    segments = sizes["or_sum_copy"]["series"]
+    chain = ["vss", *(f"sd_1_{k}" for k in range(1, segments)), "sd"]
+    assert [nodes[f"XS_{k}"] for k in range(1, segments + 1)] == [
+        (chain[k], "line", chain[k - 1], "vss") for k in range(1, segments + 1)]
 
 
-def test_copies_stacked_unlike_the_mirror_are_refused(tmp_path, capsys):
+def test_a_part_copy_restacked_to_another_share_is_refused(tmp_path, capsys):
+    # two of the input device's segments where the OR-sum copy had twice as many doubles its share,
+    # and its cascode no longer matches
     sizes = tmp_path / "sizes.toml"
-    sizes.write_text(edited(committed_text(), "or_branch.copies", "series", "2"))
+    mirror_series = tomllib.loads(committed_text())["or_branch"]["mirror"]["series"]
+    sizes.write_text(edited(committed_text(), "or_branch.or_sum_copy", "series", str(mirror_series)))
     code, error = run_netlist(sizes, tmp_path / "netlist", capsys)
-    assert code == 2 and "or_branch.copies.series" in error
+    assert code == 2 and "or_branch.or_sum_cascode is" in error
+
+
+def test_damping_resistor_is_one_kit_resistor(tmp_path, capsys):
+    out = tmp_path / "netlist"
+    assert run_netlist(SIZES, out, capsys)[0] == 0
+    lines = [line for line in (out / "or_branch.spice").read_text().splitlines() if "res_xhigh_po_0p35" in line]
+    length = tomllib.loads(committed_text())["or_branch"]["damping_resistor"]["l"]
+    assert lines == [f"XRD sum damp vss sky130_fd_pr__res_xhigh_po_0p35 L={length} mult=1"]
 
 
 def test_steering_pairs_are_driven_make_before_break(tmp_path, capsys):

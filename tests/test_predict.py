@@ -6,14 +6,25 @@ from pathlib import Path
 import pytest
 
 from decks import library, run
-from swathsizer import timing
-from swathsizer.loop import bank_loop, branch_loop
+from swathsizer import sizing, timing
+from swathsizer.loop import bank_loop
 
 REPO = Path(__file__).resolve().parents[1]
-SIZES = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
+COMMITTED = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
 NETLISTS = REPO / "build/netlist"
 CORNERS = {"tt_27": ("tt", 27), "ss_m40": ("ss", -40)}
-STEPS = {"7_to_9": (0.875, 1.125), "9_to_7": (1.125, 0.875), "15_to_16": (1.875, 2.0)}
+
+
+def searched():
+    """The regulated search's sizes under the committed bank. The tool predicts the bank on them, with the
+    regulated branch's references and bias copies on its line, and these follow from the bank unit alone,
+    so any input device and loop parts serve."""
+    requirements = sizing.read_requirements(REPO / "requirements/or_neuron.toml")
+    unit = COMMITTED["or_refbank"]["unit"]
+    return sizing.design(requirements, (2.5, 20.0), (unit["w"], unit["l"] * unit["series"]), 8, 22)
+
+
+SIZES = searched()
 
 
 def review(deck, process, temperature):
@@ -37,15 +48,11 @@ def within(predicted, simulated, fraction):
     return abs(predicted / simulated - 1) <= fraction
 
 
-# PHASE MARGIN AGAINST THE AC RUNS OF THE BROKEN LOOPS
+def test_the_predicted_bank_is_the_drawn_one():
+    assert SIZES["or_refbank"] == COMMITTED["or_refbank"]
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_branch_margin_against_the_broken_loop(corner):
-    figures = review("benches/review/branch_loop.sp", *CORNERS[corner])
-    for name, inputs in (("low", 0.125), ("mid", 1.125), ("high", 2.0)):
-        predicted = branch_loop(SIZES, corner, inputs * 1e-6).margin_deg()
-        assert abs(predicted - figures[f"margin_{name}_deg"]) <= 10, (name, predicted, figures[f"margin_{name}_deg"])
 
+# PHASE MARGIN AGAINST THE AC RUN OF THE BROKEN LOOP
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bank_margin_against_the_broken_loop(corner):
@@ -54,13 +61,7 @@ def test_bank_margin_against_the_broken_loop(corner):
     assert abs(predicted - figures["margin_deg"]) <= 10, (predicted, figures["margin_deg"])
 
 
-# SETTLING AND WAKE AGAINST THE CELLS' BENCHES
-
-@pytest.fixture(scope="module")
-def steps(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("step")
-    return {corner: bench(folder, "or_branch/step.sp", corner) for corner in CORNERS}
-
+# WAKE AGAINST THE BANK'S BENCH
 
 @pytest.fixture(scope="module")
 def wakes(tmp_path_factory):
@@ -68,24 +69,11 @@ def wakes(tmp_path_factory):
     return {corner: bench(folder, "or_refbank/wake.sp", corner) for corner in CORNERS}
 
 
-# Listed misses: the tool reads the rising step at tt_27 25 % slow (3311 against 2657 ns), and the
-# schematic bank does not settle within the wake bench's 40 us at either corner, where the tool
-# predicts about 10 us and the extracted cell takes 12.4 to 13.4 us.
-SETTLING = [
-    pytest.param(corner, step, marks=pytest.mark.xfail(strict=True, reason="listed miss, 25 % slow at tt_27"))
-    if (corner, step) == ("tt_27", "7_to_9") else (corner, step)
-    for step in STEPS for corner in CORNERS
-]
-WAKE = [pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason="listed miss, the schematic bank does not settle"))
+# Listed miss: the schematic bank does not settle within the wake bench's 40 us at either corner,
+# where the tool predicts about 10 us and the extracted cell takes 12.4 to 13.4 us.
+WAKE = [pytest.param(corner, marks=pytest.mark.xfail(
+    strict=True, raises=AssertionError, reason="listed miss, the schematic bank does not settle"))
         for corner in CORNERS]
-
-
-@pytest.mark.parametrize("corner, step", SETTLING)
-def test_branch_settling_against_the_step_bench(steps, corner, step):
-    before, after = STEPS[step]
-    predicted = 1e9 * timing.branch_step(SIZES, corner, before, after).total
-    simulated = steps[corner][f"settle_{step}_ns"]
-    assert within(predicted, simulated, 0.2), f"predicted {predicted:.0f} ns, the step bench {simulated:.0f} ns"
 
 
 @pytest.mark.parametrize("corner", WAKE)

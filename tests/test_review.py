@@ -2,12 +2,11 @@ import cmath
 import math
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from decks import library, run
+from decks import library
 
 REPO = Path(__file__).resolve().parents[1]
 RUN = REPO / "benches/review/run"
@@ -79,21 +78,6 @@ def test_bank_ratio_against_source_currents(tmp_path):
     assert abs(reported["same_structure_copy_error_pct"]) < 0.1
 
 
-def test_input_pin_against_its_two_gate_voltages(tmp_path):
-    code, output = review(REPO / "benches/review/input_pin_buffered.sp", "tt", "27")
-    assert code == 0
-    reported = figures(output)
-    # the mirror at 2 uA alone, then the follower as a diode at 4 uA with its source at the mirror's gate
-    mirror = operating_point(tmp_path, "IIN 0 g 2u\nXM g g 0 0 sky130_fd_pr__nfet_01v8 W=6 L=20", {"gate": "v(g)"})
-    follower = operating_point(
-        tmp_path,
-        f"VS s 0 {mirror['gate']}\nIIN 0 g 4u\nXF g g s 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
-        {"gate": "v(g)"},
-    )
-    assert reported["gate_v"] == pytest.approx(mirror["gate"], rel=0.01)
-    assert reported["pin_v"] == pytest.approx(follower["gate"], rel=0.01)
-
-
 def test_low_y_tail_against_a_hand_calculation(tmp_path):
     # With 10 pF on the node, C dV/dt = -I and dI = g_m dV give t = C / (g_m/I_D) (1/I1 - 1/I0)
     # while g_m/I_D stays near its value at the end, 10 nA, where the tail spends most of its time.
@@ -118,10 +102,7 @@ def test_low_y_tail_against_a_hand_calculation(tmp_path):
     assert figures(output)["tail_ns"] == pytest.approx(hand, rel=0.2)
 
 
-# REGULATED BRANCH DECKS AGAINST HAND CALCULATIONS
-
-PORTS = "sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss"
-
+# REGULATED BANK DECKS AGAINST HAND CALCULATIONS
 
 def with_cell(tmp_path, deck_name, name, ports, body):
     """A copy of a review deck that includes a behavioural cell in place of the built netlist."""
@@ -133,10 +114,6 @@ def with_cell(tmp_path, deck_name, name, ports, body):
     deck = tmp_path / deck_name
     deck.write_text(text.replace(built, str(cell)))
     return deck
-
-
-def with_branch(tmp_path, deck_name, branch):
-    return with_cell(tmp_path, deck_name, "or_branch", PORTS, branch)
 
 
 def two_pole_loop(g1, r1, c1, g2, rs, cs):
@@ -153,89 +130,6 @@ def two_pole_loop(g1, r1, c1, g2, rs, cs):
     crossing = math.sqrt(low * high)
     return crossing, 180 + math.degrees(cmath.phase(loop(crossing)))
 
-
-def test_loop_margin_against_a_hand_calculation(tmp_path):
-    # sense drives a one-pole transconductor into a, and a drives a sink on sum, whose own pole is
-    # R_S against C_S plus the deck's 50 fF, so the loop gain is two real poles with a DC gain of 100
-    g1, r1, c1, g2, rs, cs = 1e-4, 1e5, 1e-9, 1e-5, 1e6, 0.95e-12
-    # the loop is referred to a node of its own, since vrn comes from the bank and is not ideal
-    branch = (
-        f"VLOCAL local 0 0.9\nGONE 0 a sense local {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
-        f"GTWO sum 0 a 0 {g2}\nRS sum local {rs}\nCS sum local {cs}\nVPASS ref y 0\n"
-    )
-    code, output = review(with_branch(tmp_path, "branch_loop.sp", branch), "tt", "27")
-    assert code == 0, output
-    reported = figures(output)
-
-    crossing, margin = two_pole_loop(g1, r1, c1, g2, rs, cs)
-    assert 20 < margin < 70
-    for name in ("low", "mid", "high"):
-        assert reported[f"margin_{name}_deg"] == pytest.approx(margin, abs=0.5)
-        assert reported[f"crossing_{name}_mhz"] == pytest.approx(crossing / (2 * math.pi) / 1e6, rel=0.01)
-
-
-def test_ten_nanoamp_step_against_a_hand_calculation(tmp_path):
-    # the copy follows x + w through a 20 us lag with a 2 pA sine on top, so it settles within 0.1 nA
-    # of 15 nA after tau ln(10 nA / 0.1 nA) and swings 4 pA at the end; x + w flows into a node of the
-    # stand-in's own and not into the bank's vrn
-    tau, sine = 20e-6, 2e-12
-    branch = (
-        "VLOCAL local 0 0.9\nVREAD sum local 0\nBTARGET target 0 V = i(VREAD) * 1e9\nRLAG target lag 1k\n"
-        f"CLAG lag 0 {tau / 1e3}\nBCOPY y 0 I = v(lag) * 1e-9\nISINE y 0 SIN(0 {sine} 100k)\nVPASS ref y 0\n"
-    )
-    code, output = review(with_branch(tmp_path, "branch_step_10n.sp", branch), "tt", "27")
-    assert code == 0, output
-    reported = figures(output)
-    assert reported["settle_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.03)
-    assert reported["ripple_pa"] == pytest.approx(2 * sine * 1e12, rel=0.03)
-
-
-def test_review_deck_without_a_built_branch_fails(tmp_path):
-    text = (REPO / "benches/review/branch_loop.sp").read_text()
-    deck = tmp_path / "branch_loop.sp"
-    deck.write_text(text.replace("REPO/build/netlist/or_branch.spice", str(tmp_path / "absent.spice")))
-    code, output = review(deck, "tt", "27")
-    assert code != 0 and "printed no figure" in output
-
-
-def test_branch_poles_against_second_simulations(tmp_path):
-    code, output = review(REPO / "benches/review/branch_poles.sp", "tt", "27")
-    assert code == 0, output
-    reported = figures(output)
-    sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())["or_branch"]
-    mirror, zero = sizes["mirror"], sizes["zero"]
-    fast, drain, rz_gate = reported["fast_v"], reported["input_drain_v"], reported["rz_gate_v"]
-
-    # R_z: its fingers alone at the same bias, one millivolt either side of the source
-    fingers = "\n".join(
-        f"XZ{k} d vz s 0 sky130_fd_pr__nfet_01v8 W={zero['w']} L={zero['l']}" for k in range(zero["fingers"])
-    )
-    body = f"VS s 0 {fast}\nVZ vz 0 {fast + rz_gate}\nVD d 0 {fast}\n{fingers}"
-    second = run(tmp_path / "resistor", (
-        f"* R_z alone\n{LIBRARY}{body}\n.control\ndc VD {fast - 1e-3} {fast + 1e-3} 1e-3\n"
-        'let r = 2e-3 / (i(vd)[0] - i(vd)[2])\necho "r = $&r"\n.endc\n.end\n'
-    ), ["r"])
-    assert reported["rz_kohm"] == pytest.approx(second["r"] / 1e3, rel=0.02)
-
-    # input device: transconductance from a gate sweep and gate capacitance from an AC run
-    fingers = "\n".join(
-        f"XM{k} d g 0 0 sky130_fd_pr__nfet_01v8 W={mirror['w']} L={mirror['l']}" for k in range(mirror["fingers"])
-    )
-    output = run(tmp_path / "device", (
-        f"* input device alone\n{LIBRARY}VG g 0 dc {fast} ac 1\nVD d 0 {drain}\n{fingers}\n.control\n"
-        f"dc VG {fast - 1e-3} {fast + 1e-3} 1e-3\nlet gm = (i(vd)[0] - i(vd)[2]) / 2e-3\n"
-        'echo "gm = $&gm"\nac lin 1 1k 1k\nlet c = imag(-i(vg)) / (2 * pi * 1e3)\necho "c = $&c"\n.endc\n.end\n'
-    ), ["gm", "c"])
-    assert reported["gm_us"] == pytest.approx(output["gm"] * 1e6, rel=0.02)
-    assert reported["input_gate_pf"] == pytest.approx(output["c"] * 1e12, rel=0.02)
-
-    # the derived frequencies by hand from the reported figures
-    assert reported["transit_mhz"] == pytest.approx(reported["gm_us"] / reported["input_gate_pf"] / (2 * math.pi), rel=1e-3)
-    assert reported["zero_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["gate_line_pf"]), rel=1e-3)
-    assert reported["pole_mhz"] == pytest.approx(1e3 / (2 * math.pi * reported["rz_kohm"] * reported["input_gate_pf"]), rel=1e-3)
-
-
-# REGULATED BANK DECKS AGAINST HAND CALCULATIONS
 
 BANK_PORTS = "iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
 # the start-up's nodes, so that the decks' guesses land

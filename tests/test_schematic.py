@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -108,7 +109,9 @@ def netgen(first, second, cell, folder):
         return "mismatch", text
     if "Property errors were found." in final or "with property errors" in text:
         return "property errors", text
-    assert "Netlists match uniquely." in text, f"netgen's report has no cell summary: {text[-2000:]}"
+    # Stacked fingers in parallel are alike and netgen resolves them by their properties.
+    summary = re.search(r"Netlists match (uniquely|with \d+ symmetr(y|ies))\.", text)
+    assert summary, f"netgen's report has no cell summary: {text[-2000:]}"
     return "match", text
 
 
@@ -129,14 +132,15 @@ def test_one_changed_finger_fails_the_comparison(netlists, views, tmp_path):
     changed = tmp_path / "changed"
     write_views(texts, changed)
     schematic = changed / "or_branch.sch"
-    # one finger of the output copy, 2.5 um wide in the template
-    text, count = re.subn(r"(\{name=O_2 W=)2\.5 ", r"\g<1>3.0 ", schematic.read_text())
-    assert count == 1, "or_branch.sch has no finger O_2 of W=2.5"
+    # one segment of the output copy's first finger, 0.5 um wider than the template's
+    width = tomllib.loads(SIZES.read_text())["or_branch"]["output_copy"]["w"]
+    text, count = re.subn(rf"(\{{name=O_2 W=){re.escape(str(width))} ", rf"\g<1>{width + 0.5} ", schematic.read_text())
+    assert count == 1, f"or_branch.sch has no segment O_2 of W={width}"
     schematic.write_text(text)
     netlist = xschem_netlist(schematic, changed, tmp_path / "xschem")
     verdict, report = netgen(netlist, templates(netlists, tmp_path), "or_branch", tmp_path / "netgen")
     assert verdict == "property errors", report[-3000:]
-    assert re.search(r"W circuit1: 10\.5 +circuit2: 10\b", report), report[-3000:]
+    assert re.search(rf"W circuit1: {width + 0.5:g} +circuit2: {width:g}\b", report), report[-3000:]
 
 
 # A BENCH DECK
@@ -179,6 +183,10 @@ REFUSALS = {
     "behavioural E": (bench(["EX a 0 value={v(b)}"]), "behavioural E source"),
     "B without V or I": (bench(["BX a 0 v(b)"]), "V=expression or I=expression"),
     "no value": (bench(["VX a"]), "needs 2 nodes and a value"),
+    "resistor mult": (cell(["XRD a b vss sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=2"]), "has mult=2"),
+    "resistor without L": (cell(["XRD a b vss sky130_fd_pr__res_xhigh_po_0p35 mult=1"]), "XRD has no L"),
+    "resistor on two nodes": (cell(["XRD a b sky130_fd_pr__res_xhigh_po_0p35 L=10 mult=1"]), "takes 3 nodes"),
+    "resistor width": (cell(["XRD a b vss sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=10 mult=1"]), "has parameter w"),
     "bus net": (cell(["XM_1 a[0] b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1"]), "characters that xschem reads"),
     "element outside": ("* bad\nXM_1 a b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.subckt bad a\n.ends\n", "outside any .subckt"),
     "open subcircuit": ("* bad\n.subckt bad a b vss\nXM_1 a b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n", "has no .ends"),
@@ -197,6 +205,15 @@ def test_unreadable_netlists_write_nothing(tmp_path, capsys, text, words):
     assert error.startswith("swathsizer: ") and error.count("\n") == 1
     assert words in error
     assert not out.exists() or not any(out.iterdir())
+
+
+def test_poly_resistor_is_the_kit_symbol_with_its_length(tmp_path):
+    netlist = tmp_path / "damped.spice"
+    netlist.write_text(cell(["XRD a b vss sky130_fd_pr__res_xhigh_po_0p35 L=19.02 mult=1"]).replace("bad", "damped"))
+    placed = [line for line in build_views([netlist])["damped.sch"].splitlines() if "res_xhigh_po_0p35" in line]
+    assert len(placed) == 1
+    assert placed[0].startswith("C {sky130_fd_pr/res_xhigh_po_0p35.sym} ")
+    assert "{name=RD L=19.02 mult=1 model=res_xhigh_po_0p35 " in placed[0]
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -1,10 +1,8 @@
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from decks import library, run
-from swathsizer import timing
 from swathsizer.command import main
 
 REPO = Path(__file__).resolve().parents[1]
@@ -31,7 +29,7 @@ VR4 r4 rest 0
 VRT t rest 0
 VREST rest 0 0.9
 IX vdd sum 1u
-XBRANCH sum sum y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp vrn vcasp en en_b vdd vss or_branch
 IREFPIN vdd ref 1u
 VY y 0 0.9
 VYD y_dump 0 0.9
@@ -62,13 +60,13 @@ def netlists(tmp_path_factory):
 
 # ff_85 is where the clamp that the neuron first tied to vcasn held ca above the inverter's trip
 @pytest.mark.parametrize("corner, temp", [("tt", 27), ("ff", 85), ("ss", -40)])
-def test_branch_threshold_is_the_predicted_one_with_its_hysteresis(tmp_path, netlists, corner, temp):
+def test_branch_threshold_is_i_ref_with_its_hysteresis(tmp_path, netlists, corner, temp):
     deck = DECK.format(library=library(corner, temp), netlists=netlists)
     figures = run(tmp_path / "threshold", deck, ["rising_pct", "falling_pct", "low_v"])
-    sizes = tomllib.loads(SIZES.read_text())
-    centre = timing.comparator_threshold(sizes, f"{corner}_{'m40' if temp < 0 else temp}")[0]
-    # the sink acts while s_a is high, so the rising edge is the centre and the falling one lies below
-    assert figures["rising_pct"] == pytest.approx(100 * centre, abs=1.0)
+    # The comparator's reference is its copy's share of a bank reference, two unit fingers to I_ref, so
+    # the centre is I_ref. The sink acts while s_a is high, so the rising edge is the centre and the
+    # falling one lies below.
+    assert figures["rising_pct"] == pytest.approx(100, abs=1.0)
     assert 0.3 <= figures["rising_pct"] - figures["falling_pct"] <= 1.5
     # ca falls well under the inverter's trip
     assert figures["low_v"] < 0.5

@@ -29,7 +29,7 @@ CFILTER filtered 0 20p
 
 * BRANCH
 IIN bench sum PWL(0 0 2u 0 2.01u {1.125*iref} 8u {1.125*iref} 8.01u 0)
-XBRANCH sum sum y y_dump co co_dump r1 g s_a s_ab bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH sum y y_dump co co_dump r1 g s_a s_ab bank vcas vcasp vrn vcasp en en_b vdd vss or_branch
 VY y 0 0.8
 VYD y_dump 0 0.8
 VCO co 0 0.9

@@ -1,110 +1,68 @@
 * or_branch, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
 
-.subckt or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss
+.subckt or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss
 
-* INPUT DEVICE AND OUTPUT COPY
-XM_1 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XM_2 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XM_3 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XM_4 md fast vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XO_1 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XO_2 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XO_3 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XO_4 od gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XKM_1 sum vcasn md vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
-XKO_1 no vcasn od vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+* INPUT DEVICE AND COPIES
+XM_1 md_1_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XM_2 md line md_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XM_3 md_2_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XM_4 md line md_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XO_1 od_1_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XO_2 od line od_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XO_3 od_2_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XO_4 od line od_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XC_1 cd_1_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XC_2 cd line cd_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XC_3 cd_2_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XC_4 cd line cd_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XS_1 sd_1_1 line vss vss sky130_fd_pr__nfet_01v8 W=1.54 L=10.0
+XS_2 sd_1_2 line sd_1_1 vss sky130_fd_pr__nfet_01v8 W=1.54 L=10.0
+XS_3 sd_1_3 line sd_1_2 vss sky130_fd_pr__nfet_01v8 W=1.54 L=10.0
+XS_4 sd line sd_1_3 vss sky130_fd_pr__nfet_01v8 W=1.54 L=10.0
+XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XKM_1 sum vcas md vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XKO_1 no vcas od vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XKC_1 ca vcas cd vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XKS_1 ns vcas sd vss sky130_fd_pr__nfet_01v8 W=1.0 L=1.0
 
-* COMPARATOR AND OR-SUM COPIES
-XC_1 cd gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XS_1 sd gate vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYC_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYC_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XKC_1 ca vcasn cd vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XKS_1 ns vcasn sd vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+* FOLLOWER
+XF_1 vdd sum line line sky130_fd_pr__nfet_01v8 W=40.0 L=0.5
+XF_2 vdd sum line line sky130_fd_pr__nfet_01v8 W=40.0 L=0.5
+XFS_1 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_2 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_3 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_4 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_5 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_6 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_7 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_8 line nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+
+* DAMPING ON THE INPUT NODE
+XRD sum damp vss sky130_fd_pr__res_xhigh_po_0p35 L=19.02 mult=1
+XCD_1 vss damp vss vss sky130_fd_pr__nfet_01v8 W=5.69 L=5.69
 
 * BIAS FROM THE BANK
-XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
-XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XDN_2 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+XBN_1 nb_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XBN_2 nb bank nb_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 
-* OTA, DEGENERATED SO THAT ITS TAIL SETS THE SLEW AND NOT ITS TRANSCONDUCTANCE
-XTA_1 ta nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XTA_2 ta nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XTB_1 tb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XTB_2 tb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XPA_1 load sense ta vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
-XPB_1 fast vrn tb vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
-XRD_1 tb_1 vdd ta vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XRD_2 tb_2 vdd tb_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XRD_3 tb_3 vdd tb_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XRD_4 tb_4 vdd tb_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XRD_5 tb vdd tb_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XLA_1 load load vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-XLB_1 fast load vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
-
-* TRACKING ZERO
-XZN_1 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZN_2 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZP_1 pz pz vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=2.0
-XZC_1 vz pz vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=2.0
-XZR_1 vz vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_1 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_2 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_3 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_4 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_5 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_6 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_7 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZ_8 gate vz fast vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XZS_1 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZS_2 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-
-* GATE-LINE CAPACITANCE
-XCG_1 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_2 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_3 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_4 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_5 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_6 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_7 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_8 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_9 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_10 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_11 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_12 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_13 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_14 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_15 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_16 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_17 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_18 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_19 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_20 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_21 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-XCG_22 vdd gate vdd vdd sky130_fd_pr__pfet_01v8 W=24.0 L=10.0
-
-* FLOOR OF THE OTA OUTPUT, NEAR THE GATE VOLTAGE FOR 1 % OF I_REF
-XBF_1 vfl_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
-XBF_2 vfl bank vfl_1 vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
-XFR_1 vfl vfl fl vss sky130_fd_pr__nfet_01v8 W=1.0 L=2.0
-XFD_1 fl fl vss vss sky130_fd_pr__nfet_01v8 W=10.0 L=4.0
-XFL_1 vdd vfl fast vss sky130_fd_pr__nfet_01v8 W=1.0 L=2.0
-
-* SLEW HELP WHILE SUM IS FAR ABOVE V_R
-XHU_1 vdd sum fast vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
-XHB_1 fast sum gate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+* CASCODE GATE
+XBC_1 vcas_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XBC_2 vcas bank vcas_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XKR_1 vcas vcas cf vss sky130_fd_pr__nfet_01v8 W=1.0 L=1.0
+XMR_1 cf_1_1 cf vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XMR_2 cf cf cf_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XMR_3 cf_2_1 cf vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XMR_4 cf cf cf_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
 
 * REFERENCE COPIES ON THE BANK GATE
-XPC_1 pc_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XPC_2 pc bank pc_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XPC_1 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XPC_2 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
 XPS_1 ps_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
 XPS_2 ps bank ps_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
 XK_1 ca vcasp pc vdd sky130_fd_pr__pfet_01v8 W=1.0 L=1.0
 
 * COMPARATOR CLAMPS
@@ -116,12 +74,7 @@ XHY_1 hy_1 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
 XHY_2 hy_2 nb hy_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
 XHY_3 hy_3 nb hy_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
 XHY_4 hy_4 nb hy_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_5 hy_5 nb hy_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_6 hy_6 nb hy_5 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_7 hy_7 nb hy_6 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_8 hy_8 nb hy_7 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_9 hy_9 nb hy_8 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XHY_10 hy nb hy_9 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XHY_5 hy nb hy_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
 XHYC_1 ca s_a hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
 XHYD_1 vdd s_ab hy vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
 
@@ -175,10 +128,9 @@ XOPD_1 y_dump out_off_p ref vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.6
 
 * POWER-DOWN
 XPDN_1 sum en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDF_1 fast en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDG_1 gate en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDV_1 vfl en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDG_1 line en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XPDB_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDV_1 vcas en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XPDP_1 ca en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
 .ends
 
@@ -306,13 +258,13 @@ XEN_1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XEP_1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
 
 * INPUT BRANCHES
-XBRANCH1 x1 x1 y y_dump co co_dump r1 g1 s_a1 s_ab1 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH1 x1 y y_dump co co_dump r1 g1 s_a1 s_ab1 bank vcas1 vcasp vrn vcasp en en_b vdd vss or_branch
 RJ1 x1 w1 sky130_fd_pr__res_generic_m1 W=1 L=1
-XBRANCH2 x2 x2 y y_dump co co_dump r2 g2 s_a2 s_ab2 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH2 x2 y y_dump co co_dump r2 g2 s_a2 s_ab2 bank vcas2 vcasp vrn vcasp en en_b vdd vss or_branch
 RJ2 x2 w2 sky130_fd_pr__res_generic_m1 W=1 L=1
-XBRANCH3 x3 x3 y y_dump co co_dump r3 g3 s_a3 s_ab3 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH3 x3 y y_dump co co_dump r3 g3 s_a3 s_ab3 bank vcas3 vcasp vrn vcasp en en_b vdd vss or_branch
 RJ3 x3 w3 sky130_fd_pr__res_generic_m1 W=1 L=1
-XBRANCH4 x4 x4 y y_dump co co_dump r4 g4 s_a4 s_ab4 bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH4 x4 y y_dump co co_dump r4 g4 s_a4 s_ab4 bank vcas4 vcasp vrn vcasp en en_b vdd vss or_branch
 RJ4 x4 w4 sky130_fd_pr__res_generic_m1 W=1 L=1
 
 * LOCAL BIAS
@@ -386,18 +338,18 @@ XGI4N_1 g4 g4_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XGI4P_1 g4 g4_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
 
 * SATURATION PATH
-XKD_1 t vcasn sd vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
-XD_1 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XD_2 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XD_3 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XD_4 sd t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XSC_1 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XSC_2 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XSC_3 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XSC_4 sc t vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20.0
-XKSC_1 sat vcasn sc vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+XKD_1 t vcas1 sd vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
+XD_1 sd_1_1 t vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XD_2 sd t sd_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XD_3 sd_2_1 t vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XD_4 sd t sd_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XSC_1 sc_1_1 t vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XSC_2 sc t sc_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XSC_3 sc_2_1 t vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XSC_4 sc t sc_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XDUMMYM_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XDUMMYM_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
+XKSC_1 sat vcas1 sc vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
 
 * SATURATION STEERING
 XSL1N_1 sat_select_b sat_select vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6

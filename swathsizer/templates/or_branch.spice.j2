@@ -17,6 +17,9 @@ X{{ name }}_{{ (f - 1) * series + k }} {{ d if k == series else d ~ "_" ~ f ~ "_
 X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
 {%- endfor %}
 {%- endmacro %}
+{%- macro resistor(name, a, b, body, group) %}
+X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ group.device }} L={{ group.l }} mult=1
+{%- endmacro %}
 {%- macro inverter(name, a, out, n, p) %}
 {{- fet(name ~ "N", 1, out, a, "vss", "vss", n) }}
 {{- fet(name ~ "P", 1, out, a, "vdd", "vdd", p) }}
@@ -42,68 +45,49 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 {{- inverter(name ~ "OFF", off_n, off_p, logic_n, logic_p) }}
 {%- endmacro %}
 
-.subckt or_branch sum sense y y_dump co co_dump ref g s_a s_ab bank vrn vcasn vcasp clamp_low clamp_high en en_b vdd vss
+.subckt or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss
 
-* INPUT DEVICE AND OUTPUT COPY
-{#- The input device's gate is the OTA output; the copies sit on the gate line behind R_z. #}
-{{- stack("M", mirror.fingers, mirror.series, "md", "fast", "vss", "vss", mirror) }}
-{{- stack("O", output_copy.fingers, output_copy.series, "od", "gate", "vss", "vss", output_copy) }}
+* INPUT DEVICE AND COPIES
+{#- The input device and its three copies share the gate line that the follower drives, and each sits
+    under a cascode at its own density on the cascode gate, so that their drains match. #}
+{{- stack("M", mirror.fingers, mirror.series, "md", "line", "vss", "vss", mirror) }}
+{{- stack("O", output_copy.fingers, output_copy.series, "od", "line", "vss", "vss", output_copy) }}
+{{- stack("C", comparator_copy.fingers, comparator_copy.series, "cd", "line", "vss", "vss", comparator_copy) }}
+{{- stack("S", or_sum_copy.fingers, or_sum_copy.series, "sd", "line", "vss", "vss", or_sum_copy) }}
 {{- fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
-{{- fet("KM", 1, "sum", "vcasn", "md", "vss", cascode_n) }}
-{{- fet("KO", 1, "no", "vcasn", "od", "vss", cascode_n) }}
+{{- fet("KM", 1, "sum", "vcas", "md", "vss", cascode_n) }}
+{{- fet("KO", 1, "no", "vcas", "od", "vss", cascode_n) }}
+{{- fet("KC", 1, "ca", "vcas", "cd", "vss", comparator_cascode) }}
+{{- fet("KS", 1, "ns", "vcas", "sd", "vss", or_sum_cascode) }}
 
-* COMPARATOR AND OR-SUM COPIES
-{{- stack("C", copies.fingers, copies.series, "cd", "gate", "vss", "vss", copies) }}
-{{- stack("S", copies.fingers, copies.series, "sd", "gate", "vss", "vss", copies) }}
-{{- fet("DUMMYC", 2, "vss", "vss", "vss", "vss", copies) }}
-{{- fet("KC", 1, "ca", "vcasn", "cd", "vss", copy_cascode) }}
-{{- fet("KS", 1, "ns", "vcasn", "sd", "vss", copy_cascode) }}
+* FOLLOWER
+{#- The follower drives the gate line from the input node. It sits in a p-well of its own inside deep
+    n-well, its body on its source, so that the pin stays a bare V_GS above the line. #}
+{{- fet("F", follower.fingers, "vdd", "sum", "line", "line", follower) }}
+{{- fet("FS", sink.fingers, "line", "nb", "vss", "vss", sink) }}
+
+* DAMPING ON THE INPUT NODE
+{{- resistor("RD", "sum", "damp", "vss", damping_resistor) }}
+{{- fet("CD", 1, "vss", "damp", "vss", "vss", damping_capacitor) }}
 
 * BIAS FROM THE BANK
-{{- chain("BN", bank_copy.series, "nb", "bank", "vdd", "vdd", bank_copy) }}
-{{- fet("DN", 2, "nb", "nb", "vss", "vss", ota_tail) }}
+{#- Each bias copy is a quarter reference, as the OR-sum reference is. #}
+{{- chain("BN", references.series, "nb", "bank", "vdd", "vdd", references) }}
+{{- fet("DN", 1, "nb", "nb", "vss", "vss", sink) }}
 
-* OTA, DEGENERATED SO THAT ITS TAIL SETS THE SLEW AND NOT ITS TRANSCONDUCTANCE
-{{- fet("TA", 2, "ta", "nb", "vss", "vss", ota_tail) }}
-{{- fet("TB", 2, "tb", "nb", "vss", "vss", ota_tail) }}
-{{- fet("PA", 1, "load", "sense", "ta", "vss", ota_pair) }}
-{{- fet("PB", 1, "fast", "vrn", "tb", "vss", ota_pair) }}
-{{- chain("RD", degeneration.series, "tb", "vdd", "ta", "vss", degeneration) }}
-{{- fet("LA", 1, "load", "load", "vdd", "vdd", ota_load) }}
-{{- fet("LB", 1, "fast", "load", "vdd", "vdd", ota_load) }}
-
-* TRACKING ZERO
-{#- R_z is fingers of the replica, whose gate sits one replica V_GS above the OTA output at a quarter
-    of I_ref, so R_z follows I_ref. Two sinks return the replica's current. The replica's gate swings
-    near vdd in a large step and its feed leaves saturation, so the feed is a local PMOS mirror and
-    not a bank copy, whose gate would take the charge. #}
-{{- fet("ZN", 2, "pz", "nb", "vss", "vss", ota_tail) }}
-{{- fet("ZP", 1, "pz", "pz", "vdd", "vdd", zero_mirror) }}
-{{- fet("ZC", 1, "vz", "pz", "vdd", "vdd", zero_mirror) }}
-{{- fet("ZR", 1, "vz", "vz", "fast", "vss", zero) }}
-{{- fet("Z", zero.fingers, "gate", "vz", "fast", "vss", zero) }}
-{{- fet("ZS", 2, "fast", "nb", "vss", "vss", ota_tail) }}
-
-* GATE-LINE CAPACITANCE
-{{- fet("CG", gate_capacitor.fingers, "vdd", "gate", "vdd", "vdd", gate_capacitor) }}
-
-* FLOOR OF THE OTA OUTPUT, NEAR THE GATE VOLTAGE FOR 1 % OF I_REF
-{{- chain("BF", floor_copy.series, "vfl", "bank", "vdd", "vdd", floor_copy) }}
-{{- fet("FR", 1, "vfl", "vfl", "fl", "vss", floor) }}
-{{- fet("FD", 1, "fl", "fl", "vss", "vss", floor_diode) }}
-{{- fet("FL", 1, "vdd", "vfl", "fast", "vss", floor) }}
-
-* SLEW HELP WHILE SUM IS FAR ABOVE V_R
-{#- A follower from sum charges the OTA output and a switch bypasses R_z, both only once sum stands a
-    threshold above the gate line. They act on the OTA output, so their leakage is the OTA's to
-    absorb and never flows in R_z. #}
-{{- fet("HU", 1, "vdd", "sum", "fast", "vss", slew_up) }}
-{{- fet("HB", 1, "fast", "sum", "gate", "vss", bypass) }}
+* CASCODE GATE
+{#- A bank copy into a cascode replica at the input cascode's density at I_ref, over the input device
+    at a quarter of I_ref, puts every matched drain near the line voltage at a quarter of I_ref. #}
+{{- chain("BC", references.series, "vcas", "bank", "vdd", "vdd", references) }}
+{{- fet("KR", 1, "vcas", "vcas", "cf", "vss", cascode_replica) }}
+{{- stack("MR", mirror.fingers, mirror.series, "cf", "cf", "vss", "vss", mirror) }}
 
 * REFERENCE COPIES ON THE BANK GATE
-{{- chain("PC", references.series, "pc", "bank", "vdd", "vdd", references) }}
+{#- The comparator's reference is a bank reference again, two unit fingers, and the OR-sum reference
+    a quarter chain. #}
+{{- stack("PC", comparator_reference.fingers, comparator_reference.series, "pc", "bank", "vdd", "vdd", comparator_reference) }}
 {{- chain("PS", references.series, "ps", "bank", "vdd", "vdd", references) }}
-{{- fet("DUMMYP", 4, "vdd", "vdd", "vdd", "vdd", references) }}
+{{- fet("DUMMYP", 2, "vdd", "vdd", "vdd", "vdd", comparator_reference) }}
 {{- fet("K", 1, "ca", "vcasp", "pc", "vdd", cascode) }}
 
 * COMPARATOR CLAMPS
@@ -111,7 +95,7 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 {{- fet("CLP", 1, "vss", "clamp_high", "ca", "vdd", clamp_p) }}
 
 * COMPARATOR HYSTERESIS
-{#- A long chain on the bias diode sinks about I_ref/800 from ca while s_a is high, 0.5 % of I_ref
+{#- A long chain on the bias diode sinks about I_ref/200 from ca while s_a is high, 0.5 % of I_ref
     at the input, so that an input exactly at the threshold resolves to one state. Otherwise it is
     steered to vdd and never left open. #}
 {{- chain("HY", hysteresis.series, "hy", "nb", "vss", "vss", hysteresis) }}
@@ -141,9 +125,8 @@ X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 
 
 * POWER-DOWN
 {{- fet("PDN", 1, "sum", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDF", 1, "fast", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDG", 1, "gate", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDV", 1, "vfl", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDG", 1, "line", "en_b", "vss", "vss", powerdown_n) }}
 {{- fet("PDB", 1, "nb", "en_b", "vss", "vss", powerdown_n) }}
+{{- fet("PDV", 1, "vcas", "en_b", "vss", "vss", powerdown_n) }}
 {{- fet("PDP", 1, "ca", "en", "vdd", "vdd", powerdown_p) }}
 .ends

@@ -12,11 +12,12 @@ XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
 {{- d.inverter("E", "en", "en_b", logic_n, logic_p) }}
 
 * INPUT BRANCHES
-{#- x_i and w_i join at the branch's held input through a metal link, so that each keeps its pin.
+{#- x_i and w_i join at the branch's input node through a metal link, so that each keeps its pin.
     The comparator clamps sit on V_R,n and the PMOS cascode gate, which puts the low clamp a V_GS
-    below V_R,n and well under every corner's inverter trip. #}
+    below V_R,n and well under every corner's inverter trip. Each branch makes its own cascode gate,
+    and the saturation path takes the first branch's. #}
 {%- for i in range(1, 5) %}
-XBRANCH{{ i }} x{{ i }} x{{ i }} y y_dump co co_dump r{{ i }} g{{ i }} s_a{{ i }} s_ab{{ i }} bank vrn vcasn vcasp vrn vcasp en en_b vdd vss or_branch
+XBRANCH{{ i }} x{{ i }} y y_dump co co_dump r{{ i }} g{{ i }} s_a{{ i }} s_ab{{ i }} bank vcas{{ i }} vcasp vrn vcasp en en_b vdd vss or_branch
 RJ{{ i }} x{{ i }} w{{ i }} sky130_fd_pr__res_generic_m1 W=1 L=1
 {%- endfor %}
 
@@ -55,14 +56,14 @@ RJ{{ i }} x{{ i }} w{{ i }} sky130_fd_pr__res_generic_m1 W=1 L=1
 {%- endfor %}
 
 * SATURATION PATH
-{#- The bank's sixth reference feeds a diode built like the branches' input device under a cascode
+{#- The bank's sixth reference feeds a diode built like the branches' output copy under a cascode
     like theirs, so its copy's drain sits at the same V_DS. The copy sinks I_ref from y while s_OR is
     low and from y_dump otherwise. #}
-{{- d.fet("KD", 1, "t", "vcasn", "sd", "vss", cascode_n) }}
+{{- d.fet("KD", 1, "t", "vcas1", "sd", "vss", cascode_n) }}
 {{- d.stack("D", mirror.fingers, mirror.series, "sd", "t", "vss", "vss", mirror) }}
 {{- d.stack("SC", mirror.fingers, mirror.series, "sc", "t", "vss", "vss", mirror) }}
 {{- d.fet("DUMMYM", 2, "vss", "vss", "vss", "vss", mirror) }}
-{{- d.fet("KSC", 1, "sat", "vcasn", "sc", "vss", cascode_n) }}
+{{- d.fet("KSC", 1, "sat", "vcas1", "sc", "vss", cascode_n) }}
 
 * SATURATION STEERING
 {#- Make-before-break within the pair, from the select and its copy two gates later. #}

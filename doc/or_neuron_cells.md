@@ -4,6 +4,111 @@ These are the first two cells of the 4-input OR neuron of "Łukasiewicz fuzzy lo
 
 ## or_branch
 
+One follower-driven input branch, the form that `swathsizer size` chose on the speed-matching frontier (`doc/sizing.md`). The neuron joins the pins `x<i>` and `w<i>` on `sum`. An nfet_01v8 follower in a p-well of its own inside deep n-well, its body on its source, drives the gate line `line` from `sum`, and a sink of eight 0.5/2 µm fingers on a bias diode pulls about 2 µA through it. The input device, its output copy, the comparator copy and the OR-sum copy sit on `line`, each under a cascode at its own density on `vcas`, so their drains match. A series 140 kΩ xhigh_po resistor and a 0.25 pF nfet gate from `sum` to vss damp the loop. The branch makes its own cascode gate from a quarter bank copy into a cascode replica over a copy of the input device. Two PMOS copies on the bank gate give the comparator reference (two bank unit fingers, a whole reference) and the OR-sum reference (a quarter chain), and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and hysteresis are those of the regulated cell, with the hysteresis chain shortened to five segments for the full comparator copy.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `sum` | current in | x_i + w_i, into the input cascode |
+| `y`, `y_dump` | current in | the output copy's destination and its dump, held at V_Y |
+| `co`, `co_dump` | current in | the OR-sum copy's destination and its dump |
+| `ref` | current out | the branch's output reference from the bank, steered with the copy |
+| `g` | digital in | output select, s_ai and s_OR from the neuron |
+| `s_a`, `s_ab` | digital out | the comparator's decision and its complement |
+| `bank` | analog in | the bank's gate line |
+| `vcas` | analog out | the branch's cascode gate, which the neuron's saturation path also takes |
+| `vcasp`, `clamp_low`, `clamp_high` | analog in | the PMOS cascode gate and the comparator clamps' gates |
+| `en`, `en_b` | digital in | enable and its complement |
+| `vdd`, `vss` | supply | 1.8 V |
+
+| Group | Device | W (µm) | L (µm) | Fingers | Segments |
+|---|---|---|---|---|---|
+| mirror, output_copy, comparator_copy | nfet_01v8 | 1.5 | 10 | 2 | 2 |
+| or_sum_copy | nfet_01v8 | 1.54 | 10 | 1 | 4 |
+| cascode_n, comparator_cascode | nfet_01v8 | 4 | 1 | 1 | 1 |
+| or_sum_cascode, cascode_replica | nfet_01v8 | 1 | 1 | 1 | 1 |
+| follower | nfet_01v8 in deep n-well | 40 | 0.5 | 2 | 1 |
+| sink (and its bias diode, one finger) | nfet_01v8 | 0.5 | 2 | 8 | 1 |
+| damping_resistor | res_xhigh_po_0p35 | 0.35 | 19.02 | 1 | 1 |
+| damping_capacitor | nfet_01v8 gate | 5.69 | 5.69 | 1 | 1 |
+| comparator_reference | pfet_01v8 | 5.5 | 20 | 2 | 1 |
+| references (OR-sum, bias and cascode-gate copies) | pfet_01v8 | 5.7 | 20 | 1 | 2 |
+
+The frontier chose a matched device of 3/10 µm × 2 in one finger, quarter copies by width, 120 kΩ and a follower of one 40/0.5 µm finger. Three things changed on the way to the cell, each from a run on the drawn netlist:
+
+- A quarter copy by width reads low from the kit's width bins, by an amount that moves with the process: 0.75/10 × 2 read 0.214 to 0.272 of 3/10 × 2 over the five processes at −40, 27 and 85 °C (ngspice operating points), and the OR comparator of the neuron then missed eq. (20) by up to 44 % of I_ref near its threshold (static bench at tt_27, 2.90 % mean). The input device is therefore drawn as two fingers of half the width, with the same W/L and gate area, and the OR-sum quarter is one such finger in four segments, widened 2.5 % for what the longer stack loses (0.239 to 0.255 of the input device over the same corners). An OR-sum quarter of eight 3/10 segments held the ratio too but put 4 times the input device's gate area on the line and took 505 to 622 ns on the schematic.
+- One 40/0.5 µm follower finger put `sum` at 1.509 V at 2 I_ref at fs_m40, above the 1.5 V of `input_pin_voltage`. Two fingers give 1.495 V there, and three 1.482 V but 387 ns at fs_85, so the requirement file takes two.
+- With the half-width fingers the frontier's 120 kΩ took 375 ns at fs_85. A sweep of 80 to 200 kΩ and 0.19 to 0.33 pF at four corners put 140 kΩ with 0.25 pF best, which the requirement file's `[drawn]` table gives.
+
+### Results
+
+The `step` bench (`benches/or_branch/step.sp`) holds the branch in power-down with 9 units of I_ref/8 at its pin until 1 µs, then steps x + w through 9, 7, 9, 16, 9, 0 and 9 units in 2 µs segments. It prints the wake from vss gates apart, each step's settling to 1 % of I_ref of its operating point, the step to 0 until `s_a` falls, `settle_ns` as the worst step, the ratio at 1, 8 and 16 units and the pin at 16 units. Figures from `signoff sim signoff/or_neuron.toml step --schematic` and `signoff sim signoff/or_neuron.toml step` (extracted cells) on the sizes of this commit:
+
+| Corner | settle, schematic (ns) | settle, extracted (ns) | slowest extracted step | wake from vss, extracted (ns) | pin at 2 I_ref (V) |
+|---|---|---|---|---|---|
+| tt_m40 | 274 | 880 | 0 to 9 | 1037 | 1.438 |
+| tt_27 | 269 | 789 | 0 to 9 | 993 | 1.374 |
+| tt_85 | 296 | 729 | 0 to 9 | 801 | 1.321 |
+| ss_m40 | 279 | 924 | 0 to 9 | 1073 | 1.479 |
+| ss_27 | 271 | 814 | 0 to 9 | 1003 | 1.416 |
+| ss_85 | 300 | 741 | 0 to 9 | 829 | 1.364 |
+| ff_m40 | 272 | 841 | 0 to 9 | 1004 | 1.397 |
+| ff_27 | 269 | 766 | 0 to 9 | 970 | 1.331 |
+| ff_85 | 297 | 717 | 0 to 9 | 778 | 1.277 |
+| sf_m40 | 276 | 917 | 0 to 9 | 980 | 1.376 |
+| sf_27 | 267 | 827 | 0 to 9 | 915 | 1.311 |
+| sf_85 | 297 | 765 | 0 to 9 | 779 | 1.258 |
+| fs_m40 | 290 | 843 | 0 to 9 | 1087 | 1.500 |
+| fs_27 | 296 | 753 | 9 to 7 | 1064 | 1.436 |
+| fs_85 | 315 | 690 | 0 to 9 | 825 | 1.383 |
+
+The pin column is the extracted run's. The ratio row (at most 0.1 %) is met at every corner, worst 0.014 % on the schematic and 0.015 % extracted, both at fs_m40. The settling row (at most 350 ns) is met on the schematic, worst 315 ns at fs_85, and missed on the extracted cell at every corner, 690 to 924 ns. The steps that do not cross I_ref (9 to 16 and 16 to 9) take 204 to 385 ns extracted, and the step to 0 reaches the comparator's fall in 158 to 183 ns. The steps across I_ref and from 0, which flip the comparator, take 515 to 924 ns. The kick row `decision_settling_bank_kick` reads 0.116 % at tt_27 on the schematic (signoff sim of the kick bench) against its 0.25 %.
+
+The tool's model of the drawn branch (the frontier's follower model with the drawn devices, `tests/test_drawn_predict.py`) holds the wake within 7 % at ss_m40 and ff_85 and the steps to and from 2 I_ref within 9 % at ss_m40. It reads the small steps 3.6 and 4.9 times fast, the step from 0 2.3 and 2.5 times fast, and the steps to and from 2 I_ref at ff_85 1.6 times fast. These are listed misses of that test.
+
+### Comparator switching band
+
+`benches/review/comparator_band.sp` sweeps x + w up from 0.95 I_ref and back down, each sweep continued from its last point, with the branch on the bank and an ideal I_ref, and prints where `s_a` crosses half the supply (`benches/review/run benches/review/comparator_band.sp tt -40 tt 27 ss -40 ff 85`, schematic netlists):
+
+| Corner | rising (% of I_ref) | falling (% of I_ref) | band (% of I_ref) |
+|---|---|---|---|
+| tt_m40 | 99.97 | 99.28 | 0.70 |
+| tt_27 | 99.97 | 99.33 | 0.65 |
+| ss_m40 | 99.88 | 99.28 | 0.60 |
+| ff_85 | 99.92 | 99.33 | 0.60 |
+
+Both thresholds sit within 0.75 % of I_ref below I_ref at these corners without mismatch. No mismatch run of the band was made here.
+
+### Branch settling: recorded attempts
+
+The row `branch_settling` is met on the schematic and missed on the extracted cell, and stays in `signoff/pending` with its best extracted figure, 690 ns at fs_85.
+
+1. The frontier's point as chosen, quarter copies by width: the OR comparator missed eq. (20) by up to 44 % of I_ref on the schematic (above), so the cell was not laid out in that form.
+2. OR-sum quarter of eight 3/10 µm segments: 505 to 622 ns on the schematic at the 15 corners (signoff sim of the step bench).
+3. Two half-width fingers, the OR-sum quarter one finger in four segments, 140 kΩ: 267 to 315 ns on the schematic and 690 to 924 ns extracted. Removing the extracted capacitors of the branch one group at a time in the tt_27 deck (runs made while writing this note, not kept) gave 789 ns with all of them, 593 ns without the 6.4 fF from `ca` to `sum`, 390 ns without every capacitor on `ca` (about 45 fF), and 272 ns without any. The comparator node swings rail to rail at each decision, and its wiring slows that swing and couples it into the input node and the comparator copy on the line.
+4. Probes of the comparator in the same tt_27 deck (not kept): `clamp_low` raised from V_R,n to 1.1, 1.2 and 1.3 V gave 679 and 748 ns and, at 1.3 V, a comparator that no longer flips. With `clamp_low` on `vcas` and the first inverter turned round (0.42/4 µm nfet, 0.42/1 µm pfet) the worst step took 549 ns, and 321 ns once the capacitors from `y`, `no` and `od` to other nets were removed as well. Those are about 1.6 fF from `y` to the OR-sum steering's gate nodes, which put a 0.5 µA spike of a few ns on `y` at each decision. That inverter's trip runs from 0.65 to 0.97 V over the corners (ngspice DC sweeps), too near the raised clamp, so `s_a` resolved slowly at tt_27 and would not flip at the sf corners, and the change was not kept.
+
+Untried: a layout that keeps `y` and the output path away from the steering's gate nodes and keeps `ca` short, a level shift between `ca` and its inverter so that the clamp can stay above the comparator cascode, and the comparator copy off the fast line.
+
+### The neuron with this branch
+
+The neuron's benches on the schematic with this branch and today's bank (`signoff sim signoff/or_neuron.toml static --schematic` and `montecarlo --schematic`):
+
+| Row | Limit | Worst | Where | State |
+|---|---|---|---|---|
+| `static_error` | 1 % of I_ref | 0.579 % | fs_m40 | met |
+| `supply_current` | 40 µA | 41.99 µA | fs_85, 40.45 µA at best (sf_m40) | missed |
+| `mc_error` | 4 % of I_ref | 5.36 % | tt_m40, 3 sigma of 20 samples | missed |
+| `input_pin_voltage` | 1.5 V | 1.4947 V | fs_m40 | met |
+| `static_error_100n` (stretch) | 1 % of I_ref | 0.547 % | ff_85 | met |
+| `static_error_10n` (stretch) | 1 % of I_ref | 2411 % | ff_85, 3.37 % at best (ss_m40) | missed |
+
+The static error is largest at −40 °C (0.46 to 0.58 %) and under 0.25 % elsewhere, since the OR-sum quarter reads up to 2 % high there. The supply is 1.5 to 2 µA over the row at every corner (design review, N25).
+
+### The regulated branch, as measured
+
+The regulated branch left the neuron and CI with this change. Its template, layout and review decks are in the history before it, and its measured figures stay here.
+
+
 One regulated input branch. The neuron joins the pins `x<i>` and `w<i>` on `sum`, and a small OTA holds `sum` at V_R,n by driving the input device's gate. The input device and its 1:1 output copy are four fingers of 2.5/20 µm, and the comparator copy and the OR-sum copy are one finger each, a quarter. All four sit under identical NMOS cascodes on `vcasn`, so every matched drain sits at one voltage whatever the current. The copies' gate line hangs behind R_z with explicit MOS capacitance. Two PMOS copies on the bank gate give the comparator reference and the OR-sum reference, and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and power-down of the first cell stay as they were.
 
 | Pin | Direction | Description |
@@ -48,7 +153,7 @@ The bank gives `bank`, `vrn`, `vcasn` and `vcasp` (see or_refbank), and the `ste
 
 The netlist holds 137 devices with 7217 µm² of gate: 1580 µm² in the matched groups with their dummies, 5280 µm² in the gate-line capacitors and the rest in the OTA and its biases (`build/netlist/or_branch.spice` from the committed sizes). `swathsizer netlist` refuses copies, references or copy cascodes whose fraction differs by more than 0.5 %.
 
-### Loop
+#### Loop
 
 The loop runs from `sum` through the OTA to the input device's gate (`fast`) and back through the input device into `sum`. Both nodes integrate, so the loop needs a zero. R_z runs from `fast` to the gate line, which carries the three copies and 22 MOS capacitors, so the loop sees the zero of R_z with the gate line and the pole of R_z with the input device's gate. R_z is eight fingers of a replica that sits diode-connected one V_GS above `fast`, fed with I_ref/4 from a local PMOS mirror on the OTA's NMOS bias, so its conductance follows I_ref and not x + w. The OTA is an NMOS pair on I_ref/4 per side, degenerated by five triode devices, so that its tail, not its transconductance, sets its slew.
 
@@ -85,15 +190,15 @@ Phase margin and crossing of the broken loop, on the bank and its biases (`bench
 
 At I_ref = 10 nA, on the bank at 10 nA, a step of x + w from 5 to 15 nA no longer settles within 0.1 nA. The copy rings with 193, 125, 231 and 633 pA peak to peak in the last 100 µs at tt_m40, tt_27, ss_m40 and ff_85, and the deck reads 496, 93, 499 and 500 µs (`benches/review/run benches/review/branch_step_10n.sp tt -40 tt 27 ss -40 ff 85`). With the first hand sizes and a one-unit bank diode with 0.8 V stand-in biases it settled in 33 to 41 µs with no ripple. The same deck with a behavioural branch on this bank reads no ripple (`tests/test_review.py`), so the ringing is the branch's own loop on the bank's 10 nA biases. Its broken loop at 10 nA keeps 42 to 45° at 0.125·I_ref but 0.2 to 22° at 2·I_ref (`benches/review/run benches/review/branch_loop_10n.sp tt -40 tt 27 ss -40 ff 85`, design review, N14).
 
-### Floor and slew help
+#### Floor and slew help
 
 A follower holds `fast` no lower than a floor diode's voltage. The diode is 10/4 µm at I_ref/8, the density of the input device at about 1 % of I_ref. With x + w = 0 the output copy carries 4.6 to 7.0 nA in the `step` runs on the extracted cell, 0.5 to 0.7 % of I_ref. While `sum` stands a threshold above the gate line, as it does after a step from 0, a follower from `sum` charges `fast` and a switch shorts R_z. Both act on `fast`, so their leakage never flows in R_z (design review, N7). Nothing speeds the fall to 0: the OTA's 0.25 µA side discharges the whole gate line. A switch onto the floor diode, driven from an inverter on `sum`, was tried and went into a limit cycle after steps of 0.25·I_ref, because `sum` also falls low while the loop recovers.
 
-### Power-down
+#### Power-down
 
 With `en` low, `sum`, `fast`, the gate line, the floor follower's gate and the NMOS bias are pulled to `vss`, and `ca` to `vdd`. The bank gate goes to `vdd` in `or_refbank`, which turns off every bank copy here. The bank also parks `vcasp`, and with it `clamp_high`, at `vdd`, and `vcasn`, with `clamp_low`, at `vss`.
 
-### Results
+#### Results
 
 The `step` bench (`benches/or_branch/step.sp`) drives x + w from bench PMOS units of I_ref/8, steered between `sum` and a dump, and reads the output copy on `y`. The branch takes its gate line and biases from `or_refbank`, and its output reference is an ideal I_ref, so the ratio is the branch's own. It times five steps against operating points at the final inputs, and reads the ratio at 1, 8 and 16 units. Worst figures over the 15 corners:
 
@@ -119,7 +224,7 @@ These are the extracted cells' figures in `signoff run signoff/or_neuron.toml` o
 
 The tool counts 1.94 µA of `vdd` current per branch at x + w = 1.125·I_ref (`branch_supply` in `swathsizer/timing.py`). No run of the branch alone reads it yet.
 
-### Branch settling: three recorded attempts
+#### Branch settling: three recorded attempts
 
 The row `branch_settling` (at most 350 ns) is not met, and stays in `signoff/pending` with its best figure.
 
@@ -236,32 +341,28 @@ The bound is the input device's transit frequency (design review, N9). Its drain
 
 `layout/rows.tcl` draws a cell as a stack of bands. A band is a lower and an upper row of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and an array is a segment whose groups fill both rows of a band, so that its ring encloses the channel. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into its band's channel, where each net has a metal3 track, and a net in several bands joins its tracks with a metal4 spine. Each port is labelled on metal3 in the top cell.
 
-`or_branch` is folded into four bands. The bottom band holds the NMOS array and the four cascodes, the second the PMOS array, the OTA, the zero, the floor and the bank copies, the third the comparator and both steering blocks facing the degeneration chain, and the top band the gate-line capacitors, half in either row. The matched devices are two-dimensional common-centroid arrays, two rows each, with a dummy at both ends of every row. `or_refbank` is folded into four bands. The bottom two hold the bank array and the six cascodes, the third the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches. A matched finger longer than one 20 µm segment would be drawn as its segments side by side on one diffusion; the committed sizes have none.
+`or_branch` is folded into four bands. The bottom band holds the NMOS array of the input device, its three copies and the cascode-gate replica, the second the PMOS array on the bank gate, the third the comparator, both steering blocks, the power-down switches and the follower's sink facing the damping resistor and capacitor, the follower in its deep n-well and the five cascodes, and the top band the hysteresis chain. Each matched device has its segments split between the two rows of its array at mirrored places, with a dummy at both ends of every row. The follower sits in a `line` p-tap ring inside deep n-well, whose n-well ring is tapped to vdd, and is drawn as 16 fingers of 5 µm. `or_refbank` is folded into four bands. The bottom two hold the bank array and the six cascodes, the third the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches. A matched finger longer than one 20 µm segment would be drawn as its segments side by side on one diffusion; the committed sizes have none.
 
 | Array | Lower row | Upper row |
 |---|---|---|
-| NMOS (`mirror`, `copies`) | dummy, M M, C, O O, dummy | dummy, O O, S, M M, dummy |
-| PMOS (`references`) | dummy, PC_1, PS_1, dummy | dummy, PS_2, PC_2, dummy |
 | bank (`unit`), lower band | dummy, I R1, R2, dummy | dummy, R3 R4, T, dummy |
 | bank (`unit`), upper band | dummy, T, R4 R3, dummy | dummy, R2, R1 I, dummy |
 
-M and O share their centroid, the array's centre, and so do the two reference chains. The bank's array is four rows in two bands. Each unit has one finger in a row of the lower band and one in the row of the upper band mirrored about the centre of the four, so all six units have the array's centroid. C and S have one finger each, so they share the middle column, mirrored above and below the channel. Each gate-line capacitor is drawn as two fingers of 12/10 µm.
+The bank's array is four rows in two bands. Each unit has one finger in a row of the lower band and one in the row of the upper band mirrored about the centre of the four, so all six units have the array's centroid.
 
 | Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
 |---|---|---|---|---|
-| or_branch | 230.8 x 121.4 | 28017 | 7350, of which 5280 gate-line capacitors | 2370 |
+| or_branch | 143.4 x 90.1 | 12898 | 1627, of which 242 on the gate line | not run |
 | or_refbank | 196.4 x 110.9 | 21773 | 2369, of which 1760 matched with dummies | 1760 |
 
-Sizes are the GDS bounding boxes, gate areas are the netlists' sums of W·L, and area and wiring are figures of `signoff run signoff/or_neuron.toml` on the sizes committed with this note. Both cells pass drc, lvs and pex there. `or_branch` has an aspect ratio of 1.90 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. About 26 % of `or_branch` and 11 % of `or_refbank` is gate. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+Sizes are the GDS bounding boxes and gate areas the netlists' sums of W·L. The area of `or_branch` is the figure of `signoff run signoff/or_neuron.toml --only drc,lvs` on the sizes committed with this note, where both cells pass drc and lvs, and its wiring was not read here. The `or_refbank` row is that of the regulated bank's earlier whole run, which its unchanged layout keeps. `or_branch` has an aspect ratio of 1.59 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
-- `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and `branch_settling` by ten times (N5). Together they leave the 2 µs wake row and the 500 ns decision row of the neuron far out of reach with devices sized for the plan's mismatch.
-- The comparator's hysteresis, a chain of ten 0.5/20 µm nfets on the bias diode, has its own band, which made `or_branch` 9.7 µm taller (design review, N16 and `doc/or_neuron.md`).
+- `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and the extracted branch misses `branch_settling` by two to 2.6 times through its comparator node (N24).
+- The comparator's hysteresis, a chain of five 0.5/20 µm nfets on the bias diode, has its own band (design review, N16 and `doc/or_neuron.md`).
+- The neuron with the follower-driven branch misses `supply_current` by 1.5 to 2 µA on the schematic (N25), and the frontier prices quarter copies by width, which the cell cannot draw (N23).
 - The bank at 10 nA and 100 nA has operating points only. Its loop margin and wake were run at 1 µA alone.
 - The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The sizes now state V_Y = 0.9 V and a range of 0.8 to 1.0 V, which the neuron's static bench holds at both ends.
-- Nothing speeds the fall of x + w to 0, which leaves the gate line to the OTA's 0.25 µA side.
-- The gate-line capacitors sit near threshold at the cold corners and give 3.5 pF at ss_m40 against 6.2 pF at ff_85.
-- The tool counts 23.4 µA of supply for the neuron at the worst grid point, the bank's 11 µA included, against the 40 µA row (`doc/sizing.md`).
-- The tool's sizes miss the mismatch row: it predicts a 3 sigma of 6.2 % at tt_m40 against the 4 % row, since every loop must keep 45° of margin (design review, N13).
-- At I_ref = 10 nA neither loop is damped: the bank's broken loop keeps −2.0 to 0.5° and the branch's 0.2 to 45° over the inputs and corners, and the branch rings (design review, N14).
+- The sizes miss the mismatch row: the frontier predicts a 3 sigma of 6.54 % at tt_m40 and the schematic's 20 samples give 5.36 % against the 4 % row (design review, N13 and N22).
+- At I_ref = 10 nA the bank's broken loop keeps −2.0 to 0.5° (design review, N14). The follower-driven branch has no loop margin figure at 10 nA, and its review decks at the stretch point left with the regulated branch.
