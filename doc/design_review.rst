@@ -362,7 +362,7 @@ The regulated branch left the neuron and CI when the follower-driven branch was 
      - None yet. A compact comparator, a comparator copy kept saturated through the swing, or the comparator copy off the fast line are the next attempts (``doc/or_neuron_cells.md``). ``branch_settling`` stays in ``signoff/pending`` with 690 ns at fs_85.
      - The step bench on the extracted cell in ``signoff run``; ``tests/test_drawn_predict.py`` lists the model's misses on these edges.
    * - N25
-     - The neuron with the drawn branch and today's bank draws 41.3 to 42.0 µA at its worst static point (static bench on the schematic at tt_27, ss_m40 and fs_85) against the 40 µA row, where the frontier predicted 38.3 µA. The frontier counts the branches' bias once for all four, not the cascode-gate copy of each branch, and the full comparator reference costs 4 × 0.75 µA.
+     - The neuron with the drawn branch and today's bank draws 40.45 to 41.99 µA at its worst static point over the 15 corners (signoff sim of the static bench on the schematic) against the 40 µA row, where the frontier predicted 38.3 µA. The frontier counts the branches' bias once for all four, not the cascode-gate copy of each branch, and the full comparator reference costs 4 × 0.75 µA.
      - serious
      - None yet. A comparator copy of half the input device, one of its two fingers against one bank unit finger, saves 2 µA at the same line capacitance; the follower bank of the next issue and a cascode gate shared by the four branches save about 1.2 µA more. The frontier's supply count must take them before it chooses again.
      - The static bench in ``signoff run``; ``supply_current`` stays in ``signoff/pending``.
