@@ -366,3 +366,8 @@ The regulated branch left the neuron and CI when the follower-driven branch was 
      - serious
      - None yet. A comparator copy of half the input device, one of its two fingers against one bank unit finger, saves 2 µA at the same line capacitance; the follower bank of the next issue and a cascode gate shared by the four branches save about 1.2 µA more. The frontier's supply count must take them before it chooses again.
      - The static bench in ``signoff run``; ``supply_current`` stays in ``signoff/pending``.
+   * - N26
+     - On the extracted cells a decision from or to x + w = 0 moves another bank reference by 0.27 to 0.48 % of I_ref over the 15 corners, worst at fs_m40, against the 0.25 % of ``decision_settling_bank_kick`` (signoff sim of the kick bench). The regulated branch's quarter reference kept it at 0.15 to 0.17 %. The comparator's reference is now a whole bank reference, and its PMOS cascode, with its gate near vss, leaves saturation once ``ca`` passes about 0.6 V, so the reference's drain follows ``ca`` to about 1.3 V and couples into the bank gate. Widening the cascode to 4 and 8 µm in the fs_m40 deck made it 0.59 and 0.69 %.
+     - serious
+     - None yet. A PMOS cascode gate that keeps the cascode saturated over the comparator's swing, or the half-share comparator of N25, are the next attempts. The row stays in ``signoff/pending``.
+     - The kick bench on the extracted cells in ``signoff run``.

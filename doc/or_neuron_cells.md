@@ -61,7 +61,7 @@ The `step` bench (`benches/or_branch/step.sp`) holds the branch in power-down wi
 | fs_27 | 296 | 753 | 9 to 7 | 1064 | 1.436 |
 | fs_85 | 315 | 690 | 0 to 9 | 825 | 1.383 |
 
-The pin column is the extracted run's. The ratio row (at most 0.1 %) is met at every corner, worst 0.014 % on the schematic and 0.015 % extracted, both at fs_m40. The settling row (at most 350 ns) is met on the schematic, worst 315 ns at fs_85, and missed on the extracted cell at every corner, 690 to 924 ns. The steps that do not cross I_ref (9 to 16 and 16 to 9) take 204 to 385 ns extracted, and the step to 0 reaches the comparator's fall in 158 to 183 ns. The steps across I_ref and from 0, which flip the comparator, take 515 to 924 ns. The kick row `decision_settling_bank_kick` reads 0.116 % at tt_27 on the schematic (signoff sim of the kick bench) against its 0.25 %.
+The pin column is the extracted run's. The ratio row (at most 0.1 %) is met at every corner, worst 0.014 % on the schematic and 0.015 % extracted, both at fs_m40. The settling row (at most 350 ns) is met on the schematic, worst 315 ns at fs_85, and missed on the extracted cell at every corner, 690 to 924 ns. The steps that do not cross I_ref (9 to 16 and 16 to 9) take 204 to 385 ns extracted, and the step to 0 reaches the comparator's fall in 158 to 183 ns. The steps across I_ref and from 0, which flip the comparator, take 515 to 924 ns. The kick row `decision_settling_bank_kick` reads 0.116 % at tt_27 on the schematic and 0.27 to 0.48 % on the extracted cells, worst at fs_m40, against its 0.25 % (signoff sim of the kick bench, design review, N26).
 
 The tool's model of the drawn branch (the frontier's follower model with the drawn devices, `tests/test_drawn_predict.py`) holds the wake within 7 % at ss_m40 and ff_85 and the steps to and from 2 I_ref within 9 % at ss_m40. It reads the small steps 3.6 and 4.9 times fast, the step from 0 2.3 and 2.5 times fast, and the steps to and from 2 I_ref at ff_85 1.6 times fast. These are listed misses of that test.
 
