@@ -367,7 +367,7 @@ The regulated branch left the neuron and CI when the follower-driven branch was 
      - None yet. A comparator copy of half the input device, one of its two fingers against one bank unit finger, saves 2 µA at the same line capacitance; the follower bank of the next issue and a cascode gate shared by the four branches save about 1.2 µA more. The frontier's supply count must take them before it chooses again.
      - The static bench in ``signoff run``; ``supply_current`` stays in ``signoff/pending``.
    * - N26
-     - On the extracted cells a decision from or to x + w = 0 moves another bank reference by 0.27 to 0.48 % of I_ref over the 15 corners, worst at fs_m40, against the 0.25 % of ``decision_settling_bank_kick`` (signoff sim of the kick bench). The regulated branch's quarter reference kept it at 0.15 to 0.17 %. The comparator's reference is now a whole bank reference, and its PMOS cascode, with its gate near vss, leaves saturation once ``ca`` passes about 0.6 V, so the reference's drain follows ``ca`` to about 1.3 V and couples into the bank gate. Widening the cascode to 4 and 8 µm in the fs_m40 deck made it 0.59 and 0.69 %.
+     - On the extracted cells a decision from or to x + w = 0 moves another bank reference by 0.27 to 0.48 % of I_ref over the 15 corners, worst at fs_m40, against the 0.25 % of ``decision_settling_bank_kick`` (signoff sim of the kick bench). The schematic reads 0.41 % at fs_m40 and 0.12 % at tt_27. The regulated branch kept it at 0.15 to 0.17 % extracted.
      - serious
-     - None yet. A PMOS cascode gate that keeps the cascode saturated over the comparator's swing, or the half-share comparator of N25, are the next attempts. The row stays in ``signoff/pending``.
+     - None yet. Widening the comparator reference's PMOS cascode to 4 and 8 µm made it worse (0.59 and 0.69 % in the fs_m40 deck of the extracted cells), and a comparator reference of one unit finger instead of two hardly changed it on the schematic (0.39 against 0.41 % at fs_m40), so the reference's own drain is not the main path. In the schematic's fs_m40 deck (runs made while writing this note, not kept), 10 pF on ``vcasp`` or on the branch's bias node left it at 0.41 %, 10 pF on the bank gate gave 0.21 %, and 10 pF on the branch's cascode gate ``vcas`` gave 0.097 %. That node is the drain of a bias copy on the bank gate and the gate of the comparator's cascode, whose source and drain swing with ``ca``. A PMOS cascode on that bias copy gave 0.34 %. A capacitor on ``vcas`` alone would slow the branch's wake, since one quarter of I_ref charges it, so the fix wants a stiffer cascode gate or a comparator cascode on a gate of its own. The row stays in ``signoff/pending``.
      - The kick bench on the extracted cells in ``signoff run``.
