@@ -190,9 +190,11 @@ def run_frontier(arguments):
 
 
 def run_size(arguments):
+    # the drawn values are read first, so that a garbled table stops the run before the search
+    raw = read_toml(arguments.requirements, "requirement file", sizing.SizingError)
+    drawn_values = sizing.read_drawn(raw)
     sizes, candidate, predictions, rows, wall = sizing.size(arguments.requirements)
     requirements = sizing.read_requirements(arguments.requirements)
-    raw = read_toml(arguments.requirements, "requirement file", sizing.SizingError)
     if arguments.frontier:
         record = fronts.read_results(arguments.frontier)
     else:
@@ -203,7 +205,7 @@ def run_size(arguments):
     branch = decision["chosen"]["branch"]["candidate"]
     drawn, searched = candidate, sizes
     if branch["form"] != "regulated":
-        drawn, sizes = branch["form"], sizing.follower_branch(sizes, branch, requirements["iref"], sizing.read_drawn(raw))
+        drawn, sizes = branch["form"], sizing.follower_branch(sizes, branch, requirements["iref"], drawn_values)
     plot = Path(arguments.report).with_name(Path(arguments.report).stem + "_frontier.svg")
     text = sizing.sizes_text(sizes, drawn, predictions, rows, arguments.requirements) + "\n" + fronts.sizes_tables(decision)
     report_text = (sizing.report_text(searched, candidate, predictions, rows, arguments.requirements, wall, requirements, drawn)

@@ -266,11 +266,8 @@ NMOS_STACK_WIDENING = 1.025
 DRAWN_FINGERS = 2
 
 
-def scaled(group, share, fingers=None):
-    table = dict(group, w=round(group["w"] * share, 4))
-    if fingers is not None:
-        table["fingers"] = fingers
-    return table
+def scaled(group, share):
+    return dict(group, w=round(group["w"] * share, 4))
 
 
 def drawn_mirror(mirror):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from swathsizer import frontier
+from swathsizer import frontier, sizing
 
 REPO = Path(__file__).resolve().parents[1]
 SIZES = REPO / "designs/or_neuron/sizes.toml"
@@ -23,7 +23,7 @@ def drawn_candidate(sizes):
     so its gate area, which is all that the model takes of a copy, is the input device's again."""
     branch, choice = sizes["or_branch"], sizes["frontier_branch"]
     sink = branch["sink"]
-    ohms = branch["damping_resistor"]["l"] * 7.36e3
+    ohms = branch["damping_resistor"]["l"] * sizing.OHM_PER_UM
     return {
         "form": "follower", "mirror": branch["mirror"], "cascode": branch["cascode_n"],
         "cascode_gate": choice["cascode_gate"], "follower": branch["follower"],
