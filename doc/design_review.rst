@@ -371,3 +371,38 @@ The regulated branch left the neuron and CI when the follower-driven branch was 
      - serious
      - None yet. Widening the comparator reference's PMOS cascode to 4 and 8 µm made it worse (0.59 and 0.69 % in the fs_m40 deck of the extracted cells), and a comparator reference of one unit finger instead of two hardly changed it on the schematic (0.39 against 0.41 % at fs_m40), so the reference's own drain is not the main path. In the schematic's fs_m40 deck (runs made while writing this note, not kept), 10 pF on ``vcasp`` or on the branch's bias node left it at 0.41 %, 10 pF on the bank gate gave 0.21 %, and 10 pF on the branch's cascode gate ``vcas`` gave 0.097 %. That node is the drain of a bias copy on the bank gate and the gate of the comparator's cascode, whose source and drain swing with ``ca``. A PMOS cascode on that bias copy gave 0.34 %. A capacitor on ``vcas`` alone would slow the branch's wake, since one quarter of I_ref charges it, so the fix wants a stiffer cascode gate or a comparator cascode on a gate of its own. The row stays in ``signoff/pending``.
      - The kick bench on the extracted cells in ``signoff run``.
+
+Findings of the drawn follower bank
+-----------------------------------
+
+The regulated bank left the neuron and CI when the follower bank was drawn. Its review decks (``bank_loop.sp``, ``bank_loop_10n.sp`` and ``bank_low_current.sp``) and ``tests/test_predict.py``, which held the tool's loop and wake predictions for it to them and to the wake bench, left with it. The findings above that cite them keep the figures those runs gave, and the decks are in the history. The probe runs named below were made while designing the cell, on a hand-drawn copy of it with four branches on its lines, and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - N27
+     - The frontier priced the bank with six units on its line and a plain capacitor on the input node. The drawn neuron puts 27 units of gate area there, since every quarter chain has a unit's area (the comparator and OR-sum references and two bias copies in each branch, three devices in the neuron and two bias copies in the bank). With the frontier's 0.23 pF the probe woke in 2.3 to 2.8 µs at tt_27, ss_m40, ff_85 and fs_85 and rang.
+     - serious
+     - The bias copies, which need not match, are single narrow units (pfet 0.6/20), which brings the line to 16.5 units. A series R-C on the input node replaces the capacitor. The tool's model of the bank as drawn takes the R-C with the gate capacitor's charge from the tables, the sink fed from a bias copy on the line, the I_ref source leaving saturation near vss, 130 fF on the input node and the drawn line (``sizing.drawn_bank_model``).
+     - ``tests/test_drawn_predict.py`` holds the model's wake to the extracted ``bank_wake`` bench within 20 % at ss_m40 (1070 against 1236 ns) and ff_85 (1030 against 1077 ns), and shows that the model without its damping misses. The bench spreads from 861 to 1321 ns over the 15 corners where the model reads 1.03 to 1.07 µs at the sizing corners, since the model has no branch whose comparator kicks the line during the wake.
+   * - N28
+     - With the comparators' cascodes and high clamps on the units' cascode gate, near the line's 0.3 V, a comparator node at its high clamp pulled its reference's drain into triode. Each decision then moved a bank reference by 0.59 to 1.09 % of I_ref on the schematic (``signoff sim`` of the kick bench at the 15 corners).
+     - serious
+     - Two cascode gates. The units' gate ``vcasr`` is one more follower finger at the follower's density, so every unit's drain sits a cascode's V_SG above the line, and the input cascode stays saturated under the input node. The comparators' gate ``vcasp`` is a diode at many times a unit's density (0.08 to 0.13 V), as the regulated bank made it, so a comparator reference keeps its drain below its cascode's source. The kick row then reads 0.17 to 0.76 % on the schematic and 0.14 to 0.37 % on the extracted cells, worst at fs_m40, against 0.27 to 0.48 % with the regulated bank. In the probe's fs_m40 deck 3.5 pF more on the line gave 0.29 % but woke in 1417 ns at ss_85 on the schematic, and 1 pF on the branch's ``vcas`` gave 0.17 %, but that node charges from a quarter of I_ref at wake. The row stays unmet (N26).
+     - The kick bench on the extracted cells in ``signoff run``.
+   * - N29
+     - The damping R-C sets both the small-signal response and the wake, in opposite directions. On the probe's grid at tt_27 and ff_85 (steps) and ss_85 and tt_m40 (wake, schematic), 300 kΩ with 0.2 pF woke in 783 to 970 ns but a 10 % step of I_ref overshot by 36 to 37 %. 0.5 pF left no overshoot but woke in 1294 to 1355 ns, and 150 kΩ with 0.8 pF in 1373 to 1464 ns.
+     - moderate
+     - 300 kΩ with 0.4 pF: one overshoot of about 7 % and a wake within 1018 ns there. With the bias copies at a quarter of I_ref the review decks read one overshoot of 7.9 to 9.1 % (``doc/or_neuron_cells.md``), and the extracted bank wakes in 861 to 1321 ns, worst at ss_85.
+     - ``benches/review/bank_step.sp`` and ``bank_step_10n.sp`` at tt_m40, tt_27, ss_m40 and ff_85 (``doc/or_neuron_cells.md``). The ``bank_wake`` bench at 15 corners.
+   * - N30
+     - The kick lets go once. If the line then overshoots far enough to turn the bias copies off, the follower's sink stops and the line can stay high in a second zero state, with the kick latched off. The tool's model fell into it at ss_m40 and tt_m40 with only the bench's 50 fF on the input node.
+     - moderate
+     - None yet. The extracted bank at the 15 corners stands within 0.03 % of I_ref at 1.5 µs, so it did not happen there. A kick that arms again while the line stands high, or a sink bias that does not come from the line, would remove the state.
+     - The ``bank_wake`` bench prints ``early_pct`` and fails a bank below a tenth of I_ref at 1.5 µs.

@@ -16,6 +16,17 @@ proc or_branch::single {type w l source gate drain} {
     return [rows::group $type $w $l [list $source $drain] [list $gate]]
 }
 
+# A wide device of total width w drawn as an even count of fingers of at most widest, with outer on
+# both ends of the diffusion and inner between.
+proc or_branch::folded {type w l outer gate inner {widest 5.0}} {
+    set count [expr {2 * int(ceil($w / (2.0 * $widest)))}]
+    set strips [list $outer]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend strips [expr {$k % 2 ? $inner : $outer}]
+    }
+    return [rows::group $type [rows::snap [expr {$w / $count}]] $l $strips [lrepeat $count $gate]]
+}
+
 # The upper row of a common-centroid array: the lower row turned end for end.
 proc or_branch::turned {groups {map {}}} {
     return [lmap group [lreverse $groups] {rows::reversed $group $map}]
@@ -127,7 +138,7 @@ proc or_branch::centroid {type rail devices dummy} {
 proc or_branch::draw {sizes} {
     set groups {mirror output_copy comparator_copy or_sum_copy cascode_n comparator_cascode or_sum_cascode
                 cascode_replica follower sink damping_resistor damping_capacitor comparator_reference references
-                hysteresis cascode inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
+                hysteresis cascode bias_copy inverter_n inverter_p switch_n switch_p logic_n logic_p clamp_n clamp_p
                 powerdown_n powerdown_p}
     foreach group $groups {
         set $group [list [dict get $sizes or_branch.$group.w] [dict get $sizes or_branch.$group.l]]
@@ -158,28 +169,24 @@ proc or_branch::draw {sizes} {
         [single nfet ${cascode_replica.w} ${cascode_replica.l} cf vcas vcas]]]
 
     # MATCHED PMOS ARRAY
-    # The comparator and OR-sum references and the two bias copies on the bank gate
+    # The comparator and OR-sum references on the bank gate
     set devices [list \
         [list pc bank ${comparator_reference.w} ${comparator_reference.l} ${comparator_reference.fingers} \
-            ${comparator_reference.series} 1]]
-    foreach drain {ps nb vcas} {
-        lappend devices [list $drain bank ${references.w} ${references.l} 1 ${references.series} 0]
-    }
+            ${comparator_reference.series} 1] \
+        [list ps bank ${references.w} ${references.l} 1 ${references.series} 0]]
     lassign [centroid pfet vdd $devices \
         [single pfet ${comparator_reference.w} ${comparator_reference.l} vdd vdd vdd]] lower upper
     set matched_p [rows::matched ntap vdd $lower $upper]
 
+    # BIAS COPIES
+    # They need not match, so they sit beside the array, one in each row.
+    set bias_copy_n [rows::segment ntap vdd [list [single pfet ${bias_copy.w} ${bias_copy.l} vdd bank nb]]]
+    set bias_copy_c [rows::segment ntap vdd [list [single pfet ${bias_copy.w} ${bias_copy.l} vdd bank vcas]]]
+
     # FOLLOWER
-    # Its parallel fingers are drawn as an even count of fingers of at most 5 um, with the line on
-    # both ends of the diffusion.
-    set total [expr {${follower.w} * ${follower.fingers}}]
-    set count [expr {2 * int(ceil($total / 10.0))}]
-    set strips [list line]
-    for {set k 1} {$k <= $count} {incr k} {
-        lappend strips [expr {$k % 2 ? "vdd" : "line"}]
-    }
+    # Its parallel fingers are drawn with the line on both ends of the diffusion.
     set follower [rows::isolated line vdd [list \
-        [rows::group nfet [rows::snap [expr {$total / $count}]] ${follower.l} $strips [lrepeat $count sum]]]]
+        [folded nfet [expr {${follower.w} * ${follower.fingers}}] ${follower.l} line sum vdd]]]
 
     # SINK, BIAS DIODE AND DAMPING
     # The bias diode shares its source with the line's sink fingers.
@@ -203,10 +210,11 @@ proc or_branch::draw {sizes} {
         [chain nfet ${hysteresis.w} ${hysteresis.l} vss nb hy ${hysteresis.series}]]]]
 
     # COMPARATOR AND CLAMPS
-    # The hysteresis switches share their strip on hy.
+    # The hysteresis switches share their strip on hy. The cascode's fingers keep the comparator node
+    # off the ends of their diffusion, which holds its capacitance low.
     set n_list [list [single nfet ${clamp_n.w} ${clamp_n.l} ca clamp_low vdd] \
         [rows::group nfet ${switch_n.w} ${switch_n.l} {ca hy vdd} {s_a s_ab}]]
-    set p_list [list [single pfet ${cascode.w} ${cascode.l} pc vcasp ca] \
+    set p_list [list [folded pfet ${cascode.w} ${cascode.l} pc vcasp ca] \
         [single pfet ${clamp_p.w} ${clamp_p.l} ca clamp_high vss] \
         [single pfet ${powerdown_p.w} ${powerdown_p.l} vdd en ca]]
     inverter n_list p_list ca s_a $inverter_n $inverter_p
@@ -236,7 +244,7 @@ proc or_branch::draw {sizes} {
     set ports {sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss}
     set bands [list \
         [rows::band [list $matched_n] {} {}] \
-        [rows::band [list $matched_p] {} {}] \
+        [rows::band [list $matched_p] [list $bias_copy_n] [list $bias_copy_c]] \
         [rows::band {} [concat $comparator $sum_steering [list $powerdown $sink]] \
             [concat $out_steering [list $damping $follower $cascodes]]] \
         [rows::band {} [list $hysteresis_chain] {}]]

@@ -201,15 +201,20 @@ def run_size(arguments):
         record = fronts.normalised(evaluate_frontier(arguments.requirements, arguments.jobs))
     project = fronts.project_rows(raw)
     decision = fronts.decide(record, raw, requirements, rows, project)
-    # the branch is drawn in the form that the frontier chose, on the regulated search's bank
+    # the branch is drawn in the form that the frontier chose
     branch = decision["chosen"]["branch"]["candidate"]
     drawn, searched = candidate, sizes
     if branch["form"] != "regulated":
         drawn, sizes = branch["form"], sizing.follower_branch(sizes, branch, requirements["iref"], drawn_values)
+        # and the bank in the follower form that the frontier chose, with the drawn bank's values
+        sizes = sizing.follower_bank(sizes, decision["chosen"]["bank"]["bank"], requirements["iref"], drawn_values,
+                                     requirements["corners"])
     plot = Path(arguments.report).with_name(Path(arguments.report).stem + "_frontier.svg")
     text = sizing.sizes_text(sizes, drawn, predictions, rows, arguments.requirements) + "\n" + fronts.sizes_tables(decision)
     report_text = (sizing.report_text(searched, candidate, predictions, rows, arguments.requirements, wall, requirements, drawn)
                    + "\n" + fronts.report_section(record, decision, plot.name))
+    if branch["form"] != "regulated":
+        report_text += "\n" + sizing.drawn_bank_section(sizes, decision, requirements["corners"], requirements["iref"])
     print(sizing.write_sizes(text, arguments.out))
     print(sizing.write_sizes(report_text, arguments.report))
     print(sizing.write_sizes(fronts.plot_svg(record, decision["chosen"]["branch"]), plot))

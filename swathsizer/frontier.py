@@ -27,6 +27,10 @@ GATE_STEP = 0.004
 GATE_LOW = -0.4
 # Width of the kick inverter's transfer around its trip, in V
 TRIP_WIDTH = 0.02
+# the drain voltage below which the source of I_ref under the drawn bank leaves saturation
+SINK_COMPLIANCE = 0.15
+# the drain voltage at which a gate capacitor, source and drain on vss, is read from the tables
+DAMPING_DRAIN = 0.05
 # The models end at this segment length
 SEGMENT_LIMIT = 20.0
 # Stacks of 20 um segments that the tables hold
@@ -515,10 +519,15 @@ class Stack:
 
 class FollowerBank:
     """The PMOS input device takes I_ref at node a, whose capacitor is the dominant pole, and an NMOS
-    follower from a drives the gate line of it and its references. States: a, the line, and the highest
-    a since en rose. Power-down holds the line at vdd and a at vss. After en rises, I_ref and the sink's
-    bias ramp up, and the kick (two NMOS in series, one gated by en and one by a latch) pulls the line
-    down until a first passes the trip of an inverter on a; the latch then holds it off."""
+    follower from a drives the gate line of it and its references. States: a, the line, the highest a
+    since en rose, and the damping node. Power-down holds the line at vdd and a at vss. After en rises,
+    I_ref and the sink's bias ramp up, and the kick (two NMOS in series, one gated by en and one by a
+    latch) pulls the line down until a first passes the trip of an inverter on a; the latch then holds it
+    off.
+
+    The drawn bank adds a series R-C from a to vss for damping, and feeds its sink from a bias copy on the
+    line into a diode finger of the sink, so the sink grows as the line falls instead of with I_ref. Its
+    units sit under cascodes at copy_drain, and references counts every gate on the line in units."""
     name = "follower bank"
 
     def __init__(self, bank, corner, iref=IREF):
@@ -534,7 +543,16 @@ class FollowerBank:
         self.kick = device(dict(bank["kick"], series=2 * bank["kick"].get("series", 1)), corner)
         self.capacitance = bank["input_capacitance"]
         self.copy_drain = bank.get("copy_drain", 0.9)
+        self.input_drain = bank.get("input_drain")
         self.follower_current = bank["follower_current"]
+        self.resistance = bank.get("damping_resistance")
+        self.damping = bank.get("damping_capacitance", 0.0)
+        # a gate capacitor's charge follows its gate voltage, so it is read from the tables where given
+        self.damping_gate = device(bank["damping_capacitor"], corner) if "damping_capacitor" in bank else None
+        self.bias_copy = device(bank["bias_copy"], corner, iref / 4) if "bias_copy" in bank else None
+        if self.bias_copy is not None:
+            self.finger = device(bank["sink_finger"], corner, iref / 4)
+            self.fingers = bank["sink_fingers"]
         bias = 0.6
         for _ in range(30):
             bias = self.sink.gate_voltage(self.follower_current, bias)
@@ -545,11 +563,31 @@ class FollowerBank:
         self.gate_source = -figures.cgs_per_um2 * area
         self.gate_drain = max(-figures.cgd_per_um2, 0.0) * area
 
+    def input_source_drain(self, node):
+        """The input device's V_SD: from node a, or at the cascodes' drain voltage where it has one."""
+        return VDD - (node if self.input_drain is None else self.input_drain)
+
+    def compliance(self, node):
+        """The share of I_ref that the source below node a can still sink, which falls to 0 as a falls to vss
+        in the drawn bank, where a damping capacitor lets a swing below it. The frontier's banks take all of it."""
+        if not self.resistance:
+            return 1.0
+        return min(1.0, max(node, 0.0) / SINK_COMPLIANCE)
+
+    def sink_current(self, line, ramp):
+        if self.bias_copy is None:
+            return ramp * self.sink.current(self.bias, line)
+        feed = self.bias_copy.current(VDD - line, VDD - 0.7)
+        if feed <= 1e-15:
+            return 0.0
+        gate = self.finger.gate_voltage(feed, 0.7)
+        return self.fingers * self.finger.current(gate, line)
+
     def dc(self):
         node = 0.9
         for _ in range(40):
-            line = VDD - self.input.gate_voltage(self.iref, VDD - node)
-            node = line + self.follower.gate_voltage(self.sink.current(self.bias, line), VDD - line)
+            line = VDD - self.input.gate_voltage(self.iref, self.input_source_drain(node))
+            node = line + self.follower.gate_voltage(self.sink_current(line, 1.0), VDD - line)
         return np.array([node, line])
 
     def reference_dc(self):
@@ -565,29 +603,33 @@ class FollowerBank:
         return self.dc()[1]
 
     def derivatives(self, time, state, wave):
-        node, line, highest = state
+        node, line, highest, damp = state
         ramp = wave(time)
         source_gate = VDD - line
-        cgg, cdg = self.input.charges(source_gate, VDD - node)
+        cgg, cdg = self.input.charges(source_gate, self.input_source_drain(node))
         reference_cgg, reference_cdg = self.unit.charges(source_gate, VDD - self.copy_drain)
         follower = self.follower.current(node - line, VDD - line)
-        sink = ramp * self.sink.current(self.bias, line)
+        sink = self.sink_current(line, ramp)
         kick_gate = VDD / (1 + math.exp(min((max(node, highest) - self.trip) / TRIP_WIDTH, 50.0)))
         kick = self.kick.current(kick_gate, line)
+        damping = (node - damp) / self.resistance if self.resistance else 0.0
         # The input device's drain charge falls as its gate falls (C_dg < 0, as for an NMOS), so a falling
         # line pulls node a down with it.
         matrix = np.array([[self.capacitance + self.gate_drain + self.gate_source, cdg - self.gate_source],
                            [-self.gate_source, cgg + self.references * reference_cgg + self.gate_source]])
-        right = [self.input.current(source_gate, VDD - node) - ramp * self.iref, follower - sink - kick]
+        right = [self.input.current(source_gate, self.input_source_drain(node)) - ramp * self.iref * self.compliance(node) - damping,
+                 follower - sink - kick]
         slope_node, slope_line = np.linalg.solve(matrix, right)
         output = self.unit.current(source_gate, VDD - self.copy_drain) - reference_cdg * slope_line
         # the highest a follows a rising a within a nanosecond and holds
         slope_highest = max(node - highest, 0.0) / 1e-9
-        return np.array([slope_node, slope_line, slope_highest]), output
+        capacitance = self.damping if self.damping_gate is None else self.damping_gate.charges(damp, DAMPING_DRAIN)[0]
+        slope_damp = damping / capacitance if self.resistance else 0.0
+        return np.array([slope_node, slope_line, slope_highest, slope_damp]), output
 
     def wake(self, window=20e-6):
         wave = Wave([(0, 0.0), (ENABLE, 0.0), (ENABLE + RAMP, 1.0)])
-        state = np.array([0.0, VDD, 0.0])
+        state = np.array([0.0, VDD, 0.0, 0.0])
         return run_until_settled(self, state, wave, ENABLE, ENABLE, self.reference_dc(), BANK_BAND * self.iref, window)
 
 

@@ -22,8 +22,6 @@ RATIO_TOLERANCE = 0.005
 # A chain of series references loses 3 to 4 % to the sources of its upper segments, which sit below
 # vdd, and the sizing tool widens it by what the tables give.
 STACK_WIDENING = 0.06
-# One bank unit in or_refbank is two fingers of unit.w.
-FINGERS_PER_UNIT = 2
 
 TEMPLATE_SUFFIX = ".spice.j2"
 CANDIDATES = ("plain", "regulated", "follower")
@@ -162,7 +160,7 @@ def check_or_branch(branch, refbank):
                 f"{100 * RATIO_TOLERANCE:g} % is allowed")
     unit = refbank["unit"]
     reference = branch["comparator_reference"]
-    fingers = FINGERS_PER_UNIT * nominal_share(branch["comparator_copy"], mirror)
+    fingers = unit["fingers"] * nominal_share(branch["comparator_copy"], mirror)
     if (reference["w"], reference["l"], reference["series"], reference["fingers"]) != (
             unit["w"], unit["l"], unit["series"], fingers):
         raise NetlistError(f"or_branch.comparator_reference must be {fingers:g} fingers of or_refbank.unit, the "
@@ -172,7 +170,7 @@ def check_or_branch(branch, refbank):
     if not math.isclose(references["l"], unit["l"], rel_tol=1e-9):
         raise NetlistError(f"or_branch.references.l is {references['l']} um but must equal or_refbank.unit.l, {unit['l']} um")
     copy_ratio = nominal_share(branch["or_sum_copy"], mirror)
-    reference_ratio = references["w"] * unit["series"] / (references["series"] * FINGERS_PER_UNIT * unit["w"])
+    reference_ratio = references["w"] * unit["series"] / (references["series"] * unit["fingers"] * unit["w"])
     widening = STACK_WIDENING if references["series"] > unit["series"] else 0.0
     excess = reference_ratio / copy_ratio - 1
     if not -RATIO_TOLERANCE <= excess <= RATIO_TOLERANCE + widening:

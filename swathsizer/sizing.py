@@ -151,14 +151,15 @@ def parse_requirements(raw):
 
 
 def read_drawn(raw):
-    """Values that the drawn follower branch takes in place of the frontier's choice, from [drawn]."""
+    """Values that the drawn follower branch takes in place of the frontier's choice, from [drawn], and
+    the drawn follower bank's damping and fixed groups, from [drawn.bank]."""
     table = raw.get("drawn", {})
     if not isinstance(table, dict):
         raise SizingError("drawn must be a table")
-    unknown = sorted(set(table) - {"damping_resistance", "comparator_share"})
+    unknown = sorted(set(table) - {"damping_resistance", "comparator_share", "bank"})
     if unknown:
         raise SizingError(f"drawn.{unknown[0]} is not a value the drawn branch takes (it takes damping_resistance "
-                          "and comparator_share)")
+                          "and comparator_share, and the bank's in drawn.bank)")
     drawn = {}
     if "damping_resistance" in table:
         drawn["damping_resistance"] = positive(quantity(table["damping_resistance"], "ohm", "drawn.damping_resistance"),
@@ -168,7 +169,30 @@ def read_drawn(raw):
         if share not in (0.5, 1.0, 1):
             raise SizingError(f"drawn.comparator_share is {share!r} but must be 0.5 or 1, a finger or both of the input device")
         drawn["comparator_share"] = float(share)
+    if "bank" in table:
+        drawn["bank"] = read_drawn_bank(table["bank"])
     return drawn
+
+
+def read_drawn_bank(table):
+    if not isinstance(table, dict):
+        raise SizingError("drawn.bank must be a table")
+    missing = [key for key in (*BANK_VALUES, *BANK_GROUPS) if key not in table]
+    if missing:
+        raise SizingError(f"drawn.bank has no {missing[0]}")
+    unknown = sorted(set(table) - set(BANK_VALUES) - set(BANK_GROUPS))
+    if unknown:
+        raise SizingError(f"drawn.bank.{unknown[0]} is not a value or group of the drawn bank")
+    bank = {key: positive(quantity(table[key], unit, f"drawn.bank.{key}"), f"drawn.bank.{key}")
+            for key, unit in BANK_VALUES.items()}
+    for key in BANK_GROUPS:
+        group = table[key]
+        if not isinstance(group, dict) or group.get("device") not in DEVICES:
+            raise SizingError(f"drawn.bank.{key} must be a group with a device of {', '.join(DEVICES)}")
+        if not all(isinstance(group.get(name), (int, float)) and group[name] > 0 for name in ("w", "l")):
+            raise SizingError(f"drawn.bank.{key} needs a positive w and l in um")
+        bank[key] = dict(group)
+    return bank
 
 
 def read_specification(path):
@@ -333,6 +357,142 @@ def follower_branch(sizes, candidate, iref, drawn=None):
     followed["or_neuron"]["mirror"] = copy.deepcopy(mirror)
     followed["or_neuron"]["cascode_n"] = copy.deepcopy(cascode)
     return followed
+
+
+# THE FOLLOWER-DRIVEN BANK
+
+# Values and fixed groups of the drawn bank, from [drawn.bank]
+BANK_VALUES = {"damping_resistance": "ohm", "damping_capacitance": "F"}
+BANK_GROUPS = ("cascode", "casp_diode", "bias_copy", "casn_replica", "vrn_low", "powerdown_n", "powerdown_p")
+# The frontier's follower is drawn as fingers, so that the cascode gate's follower is one of them
+FOLLOWER_FINGERS = 4
+
+
+def resistor_chain(resistance):
+    """A resistance as the fewest equal xhigh_po segments of at most 20 um."""
+    length = resistance / OHM_PER_UM
+    series = math.ceil(length / SEGMENT - 1e-9)
+    return {"device": RESISTOR, "w": RESISTOR_WIDTH, "l": round(length / series, 2), "series": series}
+
+
+def gate_capacitor(capacitance):
+    side = round(math.sqrt(capacitance / GATE_FARAD_PER_UM2), 2)
+    return {"device": "nfet_01v8", "w": side, "l": side}
+
+
+def follower_bank(sizes, bank, iref, drawn, corners):
+    """The or_refbank groups of the frontier's follower bank, with the drawn bank's damping and fixed groups,
+    and the branch and neuron groups that sit on its gate line or its cascode gate."""
+    if drawn is None or "bank" not in drawn:
+        raise SizingError("the follower bank is drawn with the values of [drawn.bank], and the requirement file has none")
+    values = drawn["bank"]
+    unit = bank["unit"]
+    if bank.get("input", unit) != unit:
+        raise SizingError("the frontier's bank has an input device of several units, and the template draws one unit")
+    drawn_unit = {"device": unit["device"], "w": round(unit["w"] / UNIT_FINGERS, 4), "l": unit["l"],
+                  "series": unit.get("series", 1), "fingers": UNIT_FINGERS}
+    follower = bank["follower"]
+    branch_sink = sizes["or_branch"]["sink"]
+    fingers = max(FOLLOWER_FINGERS, FOLLOWER_FINGERS * round(bank["follower_current"] / (FOLLOWER_FINGERS * BIAS_SHARE * iref)))
+    refbank = {
+        "unit": drawn_unit,
+        "follower": {"device": follower["device"], "w": round(follower["w"] / FOLLOWER_FINGERS, 4), "l": follower["l"],
+                     "fingers": FOLLOWER_FINGERS},
+        # fingers of the branch's sink, each at a quarter of I_ref, so the bias diode is one of them
+        "sink": {"device": branch_sink["device"], "w": branch_sink["w"], "l": branch_sink["l"], "fingers": fingers},
+        "damping_resistor": resistor_chain(values["damping_resistance"]),
+        "damping_capacitor": gate_capacitor(values["damping_capacitance"]),
+        **{name: dict(values[name]) for name in BANK_GROUPS},
+        **{name: dict(bank[name]) for name in ("kick", "kick_inverter_n", "kick_inverter_p", "logic_n", "logic_p")},
+    }
+    banked = copy.deepcopy(sizes)
+    banked["or_refbank"] = refbank
+    branch, neuron = banked["or_branch"], banked["or_neuron"]
+    branch["comparator_reference"] = dict(drawn_unit, fingers=branch["comparator_reference"]["fingers"])
+    # the OR-sum reference is a quarter of a unit: one unit finger in twice the segments, widened by
+    # what the stack loses
+    widening = reference_widening((drawn_unit["w"], unit["l"] * drawn_unit["series"]), corners, iref)
+    quarter = stacked(unit["device"], round(drawn_unit["w"] * widening, 2), unit["l"], 2 * drawn_unit["series"])
+    branch["references"] = quarter
+    neuron["references"] = copy.deepcopy(quarter)
+    branch["bias_copy"] = dict(values["bias_copy"])
+    neuron["bias_copy"] = dict(values["bias_copy"])
+    return banked
+
+
+VDD_DRAWN = 1.8
+# The drawn bank's model: its units' drains sit a cascode's V_SG above the line, about 0.45 V below vdd
+# over the corners (ngspice operating points of the bank_wake bench on the schematic). Its input node
+# carries the bank_wake bench's 50 fF of pin and about 80 fF of the cell's own, 59 fF of it wiring in the
+# extracted cell and the rest the input cascode's drain and the trip inverter's gates.
+DRAWN_UNIT_SOURCE_DRAIN = 0.45
+DRAWN_PIN_CAPACITANCE = 130e-15
+
+
+def line_units(sizes):
+    """The gates on the bank's line besides its input device, in units of the input device's gate area:
+    the bank's references and bias copies, each branch's comparator and OR-sum references and two bias
+    copies, and the neuron's OR comparator reference and two bias copies."""
+    def area(group):
+        return group.get("fingers", 1) * group["w"] * group["l"] * group.get("series", 1)
+    bank, branch, neuron = sizes["or_refbank"], sizes["or_branch"], sizes["or_neuron"]
+    total = 5 * area(bank["unit"]) + 2 * area(bank["bias_copy"])
+    total += 4 * (area(branch["comparator_reference"]) + area(branch["references"]) + 2 * area(branch["bias_copy"]))
+    total += area(neuron["references"]) + 2 * area(neuron["bias_copy"])
+    return total / area(bank["unit"])
+
+
+def drawn_bank_model(sizes, follower_current=None):
+    """The frontier's follower bank model of the bank as the sizes draw it, at the frontier's follower current,
+    which the committed sizes carry in [frontier_bank]."""
+    bank = sizes["or_refbank"]
+    if follower_current is None:
+        follower_current = sizes["frontier_bank"]["follower_current"]
+    sink = bank["sink"]
+    finger = {"device": sink["device"], "w": sink["w"], "l": sink["l"]}
+    ohms = bank["damping_resistor"]["l"] * bank["damping_resistor"]["series"] * OHM_PER_UM
+    farads = bank["damping_capacitor"]["w"] * bank["damping_capacitor"]["l"] * GATE_FARAD_PER_UM2
+    return {"form": "follower_bank", "unit": bank["unit"], "input": bank["unit"], "references": line_units(sizes),
+            "input_capacitance": DRAWN_PIN_CAPACITANCE, "follower": bank["follower"], "sink": sink,
+            "sink_finger": finger, "sink_fingers": sink["fingers"], "bias_copy": bank["bias_copy"],
+            "follower_current": follower_current, "kick": bank["kick"],
+            "kick_inverter_n": bank["kick_inverter_n"], "kick_inverter_p": bank["kick_inverter_p"],
+            "damping_resistance": ohms, "damping_capacitance": farads, "damping_capacitor": bank["damping_capacitor"],
+            "copy_drain": VDD_DRAWN - DRAWN_UNIT_SOURCE_DRAIN, "input_drain": VDD_DRAWN - DRAWN_UNIT_SOURCE_DRAIN}
+
+
+def drawn_bank_loops(sizes, follower, iref):
+    """vdd current of the drawn bank's loops in A: the follower's fingers and the cascode gate's, and the
+    three bias copies, each near a quarter of I_ref (the sinks' diode, V_R,n and the comparators'
+    cascode gate)."""
+    return follower * (1 + 1 / sizes["or_refbank"]["follower"]["fingers"]) + 3 * BIAS_SHARE * iref
+
+
+def drawn_bank_section(sizes, decision, corners, iref):
+    """Report lines of the bank as drawn: the model's wake and line at the sizing corners, and the supply
+    row with the drawn bank's loops in place of the frontier's."""
+    from swathsizer import frontier
+    chosen = decision["chosen"]
+    follower = chosen["bank"]["bank"]["follower_current"]
+    model = drawn_bank_model(sizes, follower)
+    loops = drawn_bank_loops(sizes, follower, iref)
+    supply = chosen["rows"]["supply_current"] - 1e6 * (follower + frontier.BIAS_SHARE * follower) + 1e6 * loops
+    lines = ["## Drawn bank", "",
+             "The bank is drawn in the follower form that the frontier chose, with the damping and fixed groups of the "
+             "requirement file's `[drawn.bank]` table. The tool predicts it with the frontier's follower bank model, "
+             f"given the series R-C on the input node with the gate capacitor's charge from the tables, the sink fed from a bias "
+             f"copy on the line, {1e15 * model['input_capacitance']:.0f} fF on the input node and {model['references']:.1f} "
+             "units of gate on the line, the neuron's as drawn. The wake is timed as the `bank_wake` bench times it.", "",
+             "| Corner | predicted wake (ns) | line at I_ref (V) |", "|---|---|---|"]
+    for corner in corners:
+        bank = frontier.FollowerBank(model, corner, iref)
+        wake = bank.wake()
+        shown = "not settled" if not math.isfinite(wake) else f"{1e9 * wake:.0f}"
+        lines.append(f"| {corner} | {shown} | {bank.gate_headroom():.3f} |")
+    lines += ["", f"With the drawn bank's loops ({1e6 * loops:.2f} uA: the follower and the cascode "
+              f"gate's follower finger, and three bias copies) in place of the frontier's bank follower and its bias, the "
+              f"supply row reads {supply:.2f} uA against {chosen['rows']['supply_current']:.2f} uA at the frontier's choice.", ""]
+    return "\n".join(lines)
 
 
 # FIGURES OF ONE DESIGN POINT
@@ -653,9 +813,9 @@ def report_text(sizes, candidate, predictions, rows, source, wall, requirements,
         "",
     ]
     if drawn and drawn != candidate:
-        lines += [f"The cells take the **{drawn}** branch that the frontier chose (the last section), with the drawn "
-                  "values of the requirement file's `[drawn]` table, on the bank of this search. The tables below are the "
-                  f"{candidate} search's.", ""]
+        lines += [f"The cells take the **{drawn}** branch and the follower bank that the frontier chose (the last two "
+                  "sections), with the drawn values of the requirement file's `[drawn]` and `[drawn.bank]` tables. The "
+                  f"tables below are the {candidate} search's.", ""]
     lines += [
         "## Matched devices",
         "",

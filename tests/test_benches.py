@@ -213,13 +213,16 @@ def test_powerdown_below_limit_with_en_low(powerdown):
 
 def test_powerdown_sense_with_en_high(powerdown):
     # The en low deck already reads about 1000 nA through I_ref, so the floor is the idle bias by hand,
-    # in I_ref, less 5 %. The bank's 6 units, 5/4 of bias copies, 2 of OTA tails and 1 of zero feed,
-    # and per branch with no input 1/4 for the bias diode, 1/4 for the cascode gate, 1/4 per finger of
-    # the follower's sink, 1/4 of OR-sum reference and the comparator's reference, two unit fingers to
-    # I_ref. The ceiling is the 40 uA supply row.
-    branch = tomllib.loads(SIZES.read_text())["or_branch"]
-    per_branch = (3 + branch["sink"]["fingers"]) / 4 + branch["comparator_reference"]["fingers"] / 2
-    floor = (6 + 5 / 4 + 2 + 1) + 4 * per_branch
+    # in I_ref, less 5 %: the bank's 6 units, 2/4 of bias copies, and 1/4 per finger of the sinks of its
+    # follower, of its cascode gate's follower and of its PMOS cascode diode, and per branch 1/4 for the
+    # bias diode, 1/4 for the cascode gate, 1/4 of OR-sum reference and the comparator's reference, two
+    # unit fingers to I_ref. A branch with no input lets its line fall near vss, where the follower's
+    # sink leaves saturation, so the floor leaves that sink out. The ceiling is the 40 uA supply row.
+    sizes = tomllib.loads(SIZES.read_text())
+    bank, branch = sizes["or_refbank"], sizes["or_branch"]
+    sinks = bank["sink"]["fingers"] + bank["sink"]["fingers"] // bank["follower"]["fingers"] + 1
+    per_branch = 3 / 4 + branch["comparator_reference"]["fingers"] / 2
+    floor = (6 + 2 / 4 + sinks / 4) + 4 * per_branch
     assert 0.95e9 * floor * IREF <= powerdown["high"] <= 40e3
 
 

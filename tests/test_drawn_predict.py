@@ -45,8 +45,8 @@ def within(prediction, measurement):
 
 # Listed misses: a comparator decision swings ca rail to rail, and the extracted cell's 45 fF of wiring on
 # ca (6.4 fF of it to sum) holds the line away for 500 to 700 ns, which the model does not hold (design
-# review, N24). The small steps therefore read 3.6 and 4.9 times the prediction, the steps from 0 2.3 and
-# 2.5 times, and the worse step to or from 2 I_ref at ff_85 1.6 times.
+# review, N24). The small steps therefore read 5.2 and 3.7 times the prediction at ss_m40 and ff_85, the steps
+# from 0 2.6 and 2.4 times, and the worse step to or from 2 I_ref at ff_85 1.4 times.
 MISSES = {("small", "ss_m40"), ("small", "ff_85"), ("from_zero", "ss_m40"), ("from_zero", "ff_85"), ("top", "ff_85")}
 CASES = [pytest.param(figure, corner, marks=pytest.mark.xfail(strict=True, reason="listed miss")) if (figure, corner) in MISSES
          else (figure, corner) for figure in FIGURES for corner in ("ss_m40", "ff_85")]
@@ -77,3 +77,29 @@ def test_a_doubled_wake_fails():
     sizes = tomllib.loads(SIZES.read_text())
     measured = tomllib.loads(MEASURED.read_text())["ss_m40"]["wake_ns"]
     assert not within(2 * predicted(sizes, "ss_m40", ("wake",)), measured)
+
+
+# THE DRAWN BANK AGAINST ITS EXTRACTED WAKE BENCH
+
+BANK_MEASURED = REPO / "tests/cases/bank_wake_extracted.toml"
+
+
+def bank_predicted(sizes, corner):
+    return 1e9 * frontier.FollowerBank(sizing.drawn_bank_model(sizes), corner).wake()
+
+
+@pytest.mark.parametrize("corner", ("ss_m40", "ff_85"))
+def test_drawn_bank_wake_against_the_extracted_bench(corner):
+    sizes = tomllib.loads(SIZES.read_text())
+    measurement = tomllib.loads(BANK_MEASURED.read_text())[corner]["wake_ns"]
+    prediction = bank_predicted(sizes, corner)
+    assert within(prediction, measurement), f"predicted {prediction:.0f} ns, the extracted bench {measurement:.0f} ns"
+
+
+def test_a_bank_model_without_its_damping_fails():
+    sizes = tomllib.loads(SIZES.read_text())
+    model = sizing.drawn_bank_model(sizes)
+    model.pop("damping_resistance")
+    measurement = tomllib.loads(BANK_MEASURED.read_text())["ss_m40"]["wake_ns"]
+    assert not within(1e9 * frontier.FollowerBank(model, "ss_m40").wake(), measurement)
+

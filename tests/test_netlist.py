@@ -19,7 +19,7 @@ BRANCH_GROUPS = {
     "M": "mirror", "O": "output_copy", "C": "comparator_copy", "S": "or_sum_copy", "DUMMYM": "mirror",
     "KM": "cascode_n", "KO": "cascode_n", "KC": "comparator_cascode", "KS": "or_sum_cascode",
     "F": "follower", "FS": "sink", "RD": "damping_resistor", "CD": "damping_capacitor",
-    "BN": "references", "DN": "sink", "BC": "references", "KR": "cascode_replica", "MR": "mirror",
+    "BN": "bias_copy", "DN": "sink", "BC": "bias_copy", "KR": "cascode_replica", "MR": "mirror",
     "PC": "comparator_reference", "PS": "references", "DUMMYP": "comparator_reference",
     "K": "cascode",
     "CLN": "clamp_n", "CLP": "clamp_p", "HY": "hysteresis", "HYC": "switch_n", "HYD": "switch_n",
@@ -44,23 +44,21 @@ for pair in ("SUM", "OUT"):
 REFBANK_GROUPS = {
     "I": "unit", "R1": "unit", "R2": "unit", "R3": "unit", "R4": "unit", "T": "unit", "DUMMY": "unit",
     "KI": "cascode", "K1": "cascode", "K2": "cascode", "K3": "cascode", "K4": "cascode", "KT": "cascode",
-    "TA": "ota_tail", "TB": "ota_tail", "PA": "ota_pair", "PB": "ota_pair", "RD": "degeneration",
-    "LA": "ota_load", "LB": "ota_load", "CI": "input_capacitor",
-    "BN": "bias_copy", "BC": "bias_copy", "BR": "bias_copy", "DN": "bias_sink", "PS": "bias_sink", "RS": "bias_sink",
-    "CU": "casn_replica", "VA": "casn_replica", "CL": "casn_low", "VB": "vrn_low", "PC": "casp_diode",
-    "PR": "vrp_diode", "ZN": "zero_feed", "ZS": "zero_feed", "ZP": "zero_mirror", "ZC": "zero_mirror",
-    "ZR": "zero", "Z": "zero", "SB": "startup_pull", "SC": "startup_pull", "SD": "detector", "SW": "powerdown_n",
-    "SU": "threshold", "EN": "logic_n", "EP": "logic_p",
-    "PDB": "powerdown_p", "PDF": "powerdown_p", "PDI": "powerdown_p", "PDC": "powerdown_p", "PDP": "powerdown_p",
-    "PDN": "powerdown_n", "PDV": "powerdown_n", "PDR": "powerdown_n", "PDZ": "powerdown_n", "PDS": "powerdown_n",
+    "F": "follower", "FS": "sink", "G": "follower", "GS": "sink", "PC": "casp_diode", "PS": "sink",
+    "RD": "damping_resistor", "CD": "damping_capacitor",
+    "BN": "bias_copy", "DN": "sink", "BR": "bias_copy", "VA": "casn_replica", "VB": "vrn_low",
+    "EN": "logic_n", "EP": "logic_p", "KE": "kick", "KK": "kick", "KCE": "kick", "KCK": "kick",
+    "TRIPN": "kick_inverter_n", "TRIPP": "kick_inverter_p", "BUFFERN": "kick_inverter_n", "BUFFERP": "kick_inverter_p",
+    "PDB": "powerdown_p", "PDC": "powerdown_p", "PDR": "powerdown_p",
+    "PDI": "powerdown_n", "PDN": "powerdown_n", "PDV": "powerdown_n",
 }
-for gate in ("L1", "L2", "A1"):
+for gate in ("L1", "L2"):
     for device in ("N1", "N2"):
         REFBANK_GROUPS[gate + device] = "logic_n"
     for device in ("P1", "P2"):
         REFBANK_GROUPS[gate + device] = "logic_p"
 # Instances of one group whose count is not its fingers or series
-REFBANK_COUNTS = {"DUMMY": 4, "SC": 1, "ZR": 1}
+REFBANK_COUNTS = {"DUMMY": 4, "G": 1, "PS": 1, "DN": 1}
 
 
 @pytest.fixture(autouse=True)
@@ -121,9 +119,8 @@ def test_committed_sizes_write_every_netlist(tmp_path, capsys):
     fingers = {group: table.get("fingers", 1) * table.get("series", 1) for group, table in sizes["or_refbank"].items()}
     expected = {name: fingers[group] for name, group in REFBANK_GROUPS.items()}
     expected.update(REFBANK_COUNTS)
-    # every unit is two fingers of its stack
-    for name in ("I", "R1", "R2", "R3", "R4", "T"):
-        expected[name] = 2 * sizes["or_refbank"]["unit"]["series"]
+    # the cascode gate's sink is the follower's sink over its fingers
+    expected["GS"] = sizes["or_refbank"]["sink"]["fingers"] // sizes["or_refbank"]["follower"]["fingers"]
     assert Counter(prefix(instance.name) for instance in refbank) == expected
 
     for cell, instances, groups in (("or_branch", branch, BRANCH_GROUPS), ("or_refbank", refbank, REFBANK_GROUPS)):
@@ -154,7 +151,7 @@ def test_port_lists(tmp_path, capsys):
     assert " ".join(["or_branch", *ports["or_branch"]]) == (
         "or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss"
     )
-    assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
+    assert " ".join(["or_refbank", *ports["or_refbank"]]) == "or_refbank iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss"
 
 
 def test_one_cell_only(tmp_path, capsys):
@@ -325,13 +322,15 @@ def test_reference_copies_are_series_chains(tmp_path, capsys):
     assert run_netlist(SIZES, out, capsys)[0] == 0
     nodes = {instance.name: instance.nodes for instance in read_instances((out / "or_branch.spice").read_text())}
     sizes = tomllib.loads(committed_text())["or_branch"]
-    # the OR-sum reference and both bias copies are quarter chains from vdd
+    # the OR-sum reference is a quarter chain from vdd
     series = sizes["references"]["series"]
-    for chain, drain in (("PS", "ps"), ("BN", "nb"), ("BC", "vcas")):
-        assert nodes[f"X{chain}_1"] == (f"{drain}_1", "bank", "vdd", "vdd")
-        for k in range(2, series):
-            assert nodes[f"X{chain}_{k}"] == (f"{drain}_{k}", "bank", f"{drain}_{k - 1}", "vdd")
-        assert nodes[f"X{chain}_{series}"] == (drain, "bank", f"{drain}_{series - 1}", "vdd")
+    assert nodes["XPS_1"] == ("ps_1", "bank", "vdd", "vdd")
+    for k in range(2, series):
+        assert nodes[f"XPS_{k}"] == (f"ps_{k}", "bank", f"ps_{k - 1}", "vdd")
+    assert nodes[f"XPS_{series}"] == ("ps", "bank", f"ps_{series - 1}", "vdd")
+    # the bias copies are single devices
+    assert nodes["XBN_1"] == ("nb", "bank", "vdd", "vdd") and nodes["XBC_1"] == ("vcas", "bank", "vdd", "vdd")
+    assert "XBN_2" not in nodes and "XBC_2" not in nodes
     # the comparator's reference is unit fingers side by side, as a bank reference is
     fingers = sizes["comparator_reference"]["fingers"]
     assert [nodes[f"XPC_{k}"] for k in range(1, fingers + 1)] == [("pc", "bank", "vdd", "vdd")] * fingers

@@ -1,4 +1,3 @@
-import cmath
 import math
 import re
 import subprocess
@@ -102,108 +101,129 @@ def test_low_y_tail_against_a_hand_calculation(tmp_path):
     assert figures(output)["tail_ns"] == pytest.approx(hand, rel=0.2)
 
 
-# REGULATED BANK DECKS AGAINST HAND CALCULATIONS
+# BANK DECKS AGAINST HAND CALCULATIONS
 
-def with_cell(tmp_path, deck_name, name, ports, body):
-    """A copy of a review deck that includes a behavioural cell in place of the built netlist."""
-    cell = tmp_path / f"{name}.spice"
-    cell.write_text(f".subckt {name} {ports}\n{body}.ends\n")
-    built = f"REPO/build/netlist/{name}.spice"
+def with_cells(tmp_path, deck_name, cells):
+    """A copy of a review deck that includes behavioural cells in place of the netlists it includes,
+    each cell keyed by the path the deck names."""
     text = (REPO / "benches/review" / deck_name).read_text()
-    assert built in text
+    for built, (name, ports, body) in cells.items():
+        cell = tmp_path / f"{name}.spice"
+        cell.write_text(f".subckt {name} {ports}\n{body}.ends\n")
+        assert built in text
+        text = text.replace(built, str(cell))
     deck = tmp_path / deck_name
-    deck.write_text(text.replace(built, str(cell)))
+    deck.write_text(text)
     return deck
 
 
-def two_pole_loop(g1, r1, c1, g2, rs, cs):
-    """Unity crossing in rad/s and margin in degrees of two transconductors, each into its own pole,
-    the second with the decks' 50 fF beside C_S."""
-    def loop(omega):
-        return g1 * r1 / (1 + 1j * omega * r1 * c1) * g2 * rs / (1 + 1j * omega * rs * (cs + 50e-15))
-
-    # the unity crossing by bisection on the log axis
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    crossing = math.sqrt(low * high)
-    return crossing, 180 + math.degrees(cmath.phase(loop(crossing)))
-
-
-BANK_PORTS = "iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss"
-# the start-up's nodes, so that the decks' guesses land
-BANK_NODES = "".join(f"R{node.upper()} {node} vss 1meg\n" for node in ("released", "held", "arm", "flag", "fast"))
-# bias lines at unequal voltages, so that a figure read from the wrong line shows
-BIASES = {"bank": 0.55, "vrn": 0.9, "vcasn": 1.15, "vcasp": 0.1, "vrp": 0.4}
-BIAS_SOURCES = "".join(f"VBIAS{node.upper()} {node} vss {level}\n" for node, level in BIASES.items())
-
-
-def with_bank(tmp_path, deck_name, bank):
-    return with_cell(tmp_path, deck_name, "or_refbank", BANK_PORTS, bank + BANK_NODES)
-
-
-def test_bank_loop_margin_against_a_hand_calculation(tmp_path):
-    # sense drives a one-pole transconductor into a, and a sources into iref, whose own pole is R_S
-    # against C_S plus the deck's 50 fF
-    g1, r1, c1, g2, rs, cs = 1e-4, 1e5, 1e-9, 1e-5, 1e6, 0.95e-12
-    bank = (
-        f"GONE a 0 sense vss {g1}\nRONE a 0 {r1}\nCONE a 0 {c1}\n"
-        f"GTWO 0 iref a 0 {g2}\nRS iref vdd {rs}\nCS iref vdd {cs}\nIR1 vdd r1 1u\n{BIAS_SOURCES}"
-    )
-    code, output = review(with_bank(tmp_path, "bank_loop.sp", bank), "tt", "27")
-    assert code == 0, output
-    reported = figures(output)
-
-    crossing, margin = two_pole_loop(g1, r1, c1, g2, rs, cs)
-    assert 20 < margin < 70
-    assert reported["margin_deg"] == pytest.approx(margin, abs=0.5)
-    assert reported["crossing_mhz"] == pytest.approx(crossing / (2 * math.pi) / 1e6, rel=0.01)
-    assert reported["reference_ua"] == pytest.approx(1, rel=1e-3)
-    for node in ("vrn", "vcasn", "vcasp", "vrp"):
-        assert reported[f"{node}_v"] == pytest.approx(BIASES[node], abs=1e-6), node
-    # iref settles where R_S from vdd, the 1 uA sink and the loop's DC gain of 100 balance, and vdd
-    # feeds R_S and the 1 uA of r1
-    iref = (1.8 / rs - 1e-6) / (1 / rs + g1 * r1 * g2)
-    assert reported["supply_ua"] == pytest.approx(((1.8 - iref) / rs + 1e-6) * 1e6, rel=1e-3)
+BUILT_BANK = "REPO/build/netlist/or_refbank.spice"
+BUILT_BRANCH = "REPO/build/netlist/or_branch.spice"
+# the run script's copy of the built bank without its kick
+NO_KICK = "FOLDER/or_refbank_without_kick.spice"
+OUTPUTS = ("r1", "r2", "r3", "r4", "t")
+BANK_PORTS = "iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss"
+# iref held and read, bias lines at unequal voltages, and the kick's latch and the cascode gate, so
+# that the decks' guesses land
+BANK = (
+    "VHOLD hold vss 0.9\nVREAD hold iref 0\nBTARGET target 0 V = i(VREAD) * 1e6\n"
+    "VBANK bank vss 0.35\nVVRN vrn vss 0.6\nVVCASP vcasp vss 1.15\n"
+    "RRELEASED released vss 1meg\nRKICK kick vss 1meg\nRVCASR vcasr vss 1meg\n"
+)
+# A first-order lag of I_ref with time constant tau, or a second-order one at omega with damping zeta
+LAG = """\
+BSTATE_{name} 0 state_{name} I = (v(target) - v(state_{name})) / {tau} * 1e-12
+CSTATE_{name} state_{name} 0 1e-12
+BOUT_{name} vdd {name} I = v(state_{name}) * 1e-6
+"""
+RINGING = """\
+BSTATE_{name} 0 state_{name} I = {omega} * v(speed_{name}) * 1e-12
+CSTATE_{name} state_{name} 0 1e-12
+BSPEED_{name} 0 speed_{name} I = {omega} * (v(target) - v(state_{name}) - 2 * {zeta} * v(speed_{name})) * 1e-12
+CSPEED_{name} speed_{name} 0 1e-12
+BOUT_{name} vdd {name} I = v(state_{name}) * 1e-6
+"""
+# A stub of the branch that loads none of the bank's lines
+BRANCH = (
+    "or_branch", "sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss",
+    "RSUM sum vss 1k\nRVCAS vcas vss 1meg\nRSA s_a vss 1meg\nRSAB s_ab vss 1meg\n",
+)
+TAU = 200e-9
+OMEGA = 1e7
 
 
-def low_current(tmp_path, name, gains, offset=0.0):
-    # each reference is I_ref read at iref times 1 + its gain error, with offset added to r3
-    bank = "VHOLD hold vss 0.5\nVREAD hold iref 0\n" + "".join(
-        f"BOUT{output} vdd {output} I = i(VREAD) * (1 + {gains.get(output, 0.0)})\n" for output in ("r1", "r2", "r3", "r4", "t")
-    ) + f"IOFFSET vdd r3 {offset}\n{BIAS_SOURCES}"
+def bank_step(tmp_path, name, taus=None, zetas=None):
+    """bank_step.sp's figures on references that lag I_ref, each with its own tau, or ringing with its zeta."""
+    taus = {output: TAU for output in OUTPUTS} | (taus or {})
+    outputs = "".join(RINGING.format(name=output, omega=OMEGA, zeta=zetas[output]) if output in (zetas or {})
+                      else LAG.format(name=output, tau=taus[output]) for output in OUTPUTS)
     folder = tmp_path / name
     folder.mkdir()
-    code, output = review(with_bank(folder, "bank_low_current.sp", bank), "tt", "27")
+    cells = {BUILT_BANK: ("or_refbank", BANK_PORTS, BANK + outputs), BUILT_BRANCH: BRANCH}
+    deck = with_cells(folder, "bank_step.sp", cells)
+    code, output = review(deck, "tt", "27")
     assert code == 0, output
     return figures(output)
 
 
-def test_bank_low_current_ratio_is_the_worst_reference_first(tmp_path):
-    reported = low_current(tmp_path, "first", {"r2": 0.005, "t": -0.003})
-    assert reported["ratio_hundred_pct"] == pytest.approx(0.5, rel=0.01)
-    assert reported["ratio_ten_pct"] == pytest.approx(0.5, rel=0.01)
+def settle_ns(tau):
+    """Hand settling of a first-order lag into 0.25 % of its final value after the worst 10 % step, from
+    I_ref down to 0.9 I_ref. The deck's 10 ns ramp adds about 5 ns."""
+    return tau * math.log(0.1 / (0.0025 * 0.9)) * 1e9
 
 
-def test_bank_low_current_ratio_is_the_worst_reference_last(tmp_path):
-    reported = low_current(tmp_path, "last", {"r2": 0.003, "t": -0.005})
-    assert reported["ratio_hundred_pct"] == pytest.approx(0.5, rel=0.01)
-    assert reported["ratio_ten_pct"] == pytest.approx(0.5, rel=0.01)
+def test_bank_step_of_a_first_order_lag(tmp_path):
+    reported = bank_step(tmp_path, "lag")
+    assert reported["settle_ns"] == pytest.approx(settle_ns(TAU), rel=0.05)
+    assert reported["overshoot_pct"] == pytest.approx(0, abs=0.5)
 
 
-def test_bank_low_current_figures_read_their_own_current(tmp_path):
-    # 0.1 nA is 0.1 % of 100 nA and 1 % of 10 nA
-    reported = low_current(tmp_path, "offset", {}, offset=0.1e-9)
-    assert reported["ratio_hundred_pct"] == pytest.approx(0.1, rel=0.01)
-    assert reported["ratio_ten_pct"] == pytest.approx(1.0, rel=0.01)
-    assert reported["reference_hundred_na"] == pytest.approx(100, rel=1e-3)
-    assert reported["reference_ten_na"] == pytest.approx(10, rel=1e-3)
+@pytest.mark.parametrize("slow", ["r1", "t"])
+def test_bank_step_settles_with_the_slowest_reference(tmp_path, slow):
+    reported = bank_step(tmp_path, slow, taus={slow: 2 * TAU})
+    assert reported["settle_ns"] == pytest.approx(settle_ns(2 * TAU), rel=0.05)
 
 
-def test_bank_review_deck_without_a_built_bank_fails(tmp_path):
-    text = (REPO / "benches/review/bank_loop.sp").read_text()
-    deck = tmp_path / "bank_loop.sp"
-    deck.write_text(text.replace("REPO/build/netlist/or_refbank.spice", str(tmp_path / "absent.spice")))
+@pytest.mark.parametrize("ringing, damped", [("r1", "t"), ("t", "r1")])
+def test_bank_step_overshoot_is_the_most_ringing_reference(tmp_path, ringing, damped):
+    # zeta of 0.3 overshoots by 37 %, and 0.6 by 9.5 %
+    reported = bank_step(tmp_path, ringing, zetas={ringing: 0.3, damped: 0.6})
+    assert reported["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.3 ** 2)), abs=2)
+
+
+def test_bank_no_kick_of_a_bank_that_stays_at_zero(tmp_path):
+    cells = {NO_KICK: ("or_refbank_without_kick", BANK_PORTS, BANK), BUILT_BRANCH: BRANCH}
+    code, output = review(with_cells(tmp_path, "bank_no_kick.sp", cells), "tt", "27")
+    assert code == 0, output
+    reported = figures(output)
+    assert reported["reference_pct"] == pytest.approx(0, abs=0.01)
+    assert reported["line_v"] == pytest.approx(0.35, abs=1e-6)
+    # the whole 10 us window
+    assert reported["wake_ns"] > 9990
+
+
+def test_bank_no_kick_without_a_built_bank_fails(tmp_path):
+    text = (REPO / "benches/review/bank_no_kick.sp").read_text()
+    assert NO_KICK in text
+    deck = tmp_path / "bank_no_kick.sp"
+    deck.write_text(text.replace(NO_KICK, str(tmp_path / "absent.spice")))
     code, output = review(deck, "tt", "27")
     assert code != 0 and "printed no figure" in output
+
+
+def test_run_copies_the_built_bank_without_its_kick(tmp_path):
+    built = (REPO / "build/netlist/or_refbank.spice").read_text()
+    pulls = len(re.findall(r"^X(KK|KCK)_", built, re.M))
+    assert pulls > 0
+    # ngspice reads $( as a variable of its own, so a script does the counting
+    script = tmp_path / "count.sh"
+    script.write_text(
+        'echo "pulls = $(grep -cE \'^X(KK|KCK)_\' "$1")"\n'
+        'echo "removed = $(( $(wc -l < "$2") - $(wc -l < "$1") ))"\n'
+        'echo "renamed = $(grep -c \'^[.]subckt or_refbank_without_kick \' "$1")"\n'
+    )
+    deck = tmp_path / "count.sp"
+    deck.write_text(f"* count\nV1 a 0 1\nR1 a 0 1\n.control\nshell sh {script} {NO_KICK} {BUILT_BANK}\n.endc\n.end\n")
+    code, output = review(deck)
+    assert code == 0, output
+    assert figures(output) == {"pulls": 0, "removed": pulls, "renamed": 1}

@@ -10,8 +10,9 @@ from swathsizer.command import main
 from swathsizer.loop import Loop
 from swathsizer.operating import stack_share
 from swathsizer.netlist import check_sizes
-from swathsizer.sizing import (SizingError, choose, design, drawn_mirror, follower_branch, part_copy, quantity,
-                               read_drawn, read_requirements)
+from swathsizer.sizing import (OHM_PER_UM, SizingError, choose, design, drawn_bank_model, drawn_mirror, follower_bank,
+                               follower_branch, line_units, part_copy, quantity, read_drawn, read_drawn_bank,
+                               read_requirements, resistor_chain)
 
 REPO = Path(__file__).resolve().parents[1]
 REQUIREMENTS = REPO / "requirements/or_neuron.toml"
@@ -29,7 +30,8 @@ def in_repo(monkeypatch):
     ("0.5 um", "m", 0.5), ("40 um", "m", 40.0), ("3.2 %", "%", 0.032), ("45 deg", "deg", 45.0), ("2e-6 A", "A", 2e-6),
 ])
 def test_quantities_read_with_their_unit(text, unit, value):
-    assert quantity(text, unit, "key") == pytest.approx(value, rel=1e-12)
+    # no absolute tolerance, whose default of 1e-12 would pass any value in farads
+    assert quantity(text, unit, "key") == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, unit, words", [
@@ -246,11 +248,6 @@ def test_follower_branch_by_hand(regulated):
     assert "copies" in regulated["or_branch"]
 
 
-def test_follower_branch_netlists(regulated):
-    checked = check_sizes(dict(followed(regulated), candidate="follower"))
-    assert list(checked) == ["or_branch", "or_neuron", "or_refbank"]
-
-
 def test_follower_branch_half_comparator(regulated):
     branch = followed(regulated, copy_shares=(1.0, 0.5, 0.25))["or_branch"]
     assert branch["comparator_copy"] == dict(DRAWN_MIRROR, fingers=1)
@@ -295,3 +292,117 @@ def test_drawn_table_reads_its_values():
 def test_a_garbled_drawn_table_fails(table, words):
     with pytest.raises(SizingError, match=words):
         read_drawn({"drawn": table})
+
+
+# THE FOLLOWER-DRIVEN BANK
+
+# The frontier's bank as fronts hands it over, with round numbers
+BANK_UNIT = {"device": "pfet_01v8", "w": 3.0, "l": 20.0, "series": 1}
+BANK_CHOICE = {
+    "form": "follower_bank", "unit": BANK_UNIT, "input": dict(BANK_UNIT),
+    "follower": {"device": "nfet_01v8", "w": 10.0, "l": 0.5}, "sink": {"device": "nfet_01v8", "w": 4.0, "l": 2.0},
+    "follower_current": 3e-6, "kick": {"device": "nfet_01v8", "w": 1.0, "l": 0.5},
+    "kick_inverter_n": {"device": "nfet_01v8", "w": 0.42, "l": 1.0},
+    "kick_inverter_p": {"device": "pfet_01v8", "w": 0.42, "l": 1.0},
+    "logic_n": {"device": "nfet_01v8", "w": 0.42, "l": 0.6}, "logic_p": {"device": "pfet_01v8", "w": 0.84, "l": 0.6},
+}
+# The requirement file's fixed groups, with round damping values for the hand calculations
+DRAWN_BANK = dict(tomllib.loads(REQUIREMENTS.read_text())["drawn"]["bank"], damping_resistance="300 kohm",
+                  damping_capacitance="0.2 pF")
+
+
+def banked(regulated, drawn=None, **changes):
+    requirements = read_requirements(REQUIREMENTS)
+    drawn = read_drawn({"drawn": {"bank": DRAWN_BANK}}) if drawn is None else drawn
+    return follower_bank(followed(regulated), dict(BANK_CHOICE, **changes), 1e-6, drawn, requirements["corners"])
+
+
+def test_resistor_chain_of_three_hundred_kilohms():
+    assert resistor_chain(300e3) == {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 13.59, "series": 3}
+
+
+@pytest.mark.parametrize("length, series", [(19.99, 1), (20.0, 1), (20.01, 2)])
+def test_resistor_chain_segments_are_at_most_twenty_microns(length, series):
+    chain = resistor_chain(length * OHM_PER_UM)
+    assert chain["series"] == series
+    assert chain["l"] == pytest.approx(length / series, abs=0.005)
+
+
+def test_drawn_bank_table_reads_its_values():
+    bank = read_drawn_bank(DRAWN_BANK)
+    assert bank["damping_resistance"] == pytest.approx(300e3, abs=0)
+    assert bank["damping_capacitance"] == pytest.approx(0.2e-12, abs=0)
+    assert bank["bias_copy"] == {"device": "pfet_01v8", "w": 0.6, "l": 20.0}
+    assert set(read_drawn(tomllib.loads(REQUIREMENTS.read_text()))["bank"]) == set(DRAWN_BANK)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"damping_capacitance": None}, "drawn.bank has no damping_capacitance"),
+    ({"bias_copy": None}, "drawn.bank has no bias_copy"),
+    ({"extra": "1 pF"}, "drawn.bank.extra is not a value or group of the drawn bank"),
+    ({"damping_resistance": "three hundred kohm"}, "not a number with a unit"),
+    ({"damping_capacitance": "0.2 pV"}, "must be in F"),
+    ({"cascode": {"device": "pfet_03v3", "w": 20.0, "l": 0.5}}, "drawn.bank.cascode must be a group with a device"),
+    ({"cascode": {"device": "pfet_01v8", "w": 20.0}}, "drawn.bank.cascode needs a positive w and l"),
+])
+def test_a_garbled_drawn_bank_table_fails(change, words):
+    table = {key: value for key, value in (DRAWN_BANK | change).items() if value is not None}
+    with pytest.raises(SizingError, match=words):
+        read_drawn_bank(table)
+
+
+def test_follower_bank_needs_the_drawn_bank(regulated):
+    with pytest.raises(SizingError, match="the requirement file has none"):
+        banked(regulated, drawn={"damping_resistance": 140e3})
+
+
+def test_follower_bank_refuses_an_input_of_several_units(regulated):
+    with pytest.raises(SizingError, match="input device of several units"):
+        banked(regulated, input=dict(BANK_UNIT, w=6.0, series=2))
+
+
+def test_follower_bank_by_hand(regulated):
+    sizes = banked(regulated)
+    bank, branch, neuron = sizes["or_refbank"], sizes["or_branch"], sizes["or_neuron"]
+    # the unit as two fingers of half its width, the follower as four fingers
+    unit = {"device": "pfet_01v8", "w": 1.5, "l": 20.0, "series": 1, "fingers": 2}
+    assert bank["unit"] == unit
+    assert bank["follower"] == {"device": "nfet_01v8", "w": 2.5, "l": 0.5, "fingers": 4}
+    # 3 uA through the follower is twelve fingers of the branch's sink at a quarter of I_ref each
+    assert bank["sink"] == dict(branch["sink"], fingers=12)
+    # 300 kohm at 7.36 kohm per um, and 0.2 pF at 7.73 fF/um^2
+    assert bank["damping_resistor"] == {"device": "res_xhigh_po_0p35", "w": 0.35, "l": 13.59, "series": 3}
+    assert bank["damping_capacitor"] == {"device": "nfet_01v8", "w": 5.09, "l": 5.09}
+    assert bank["kick"] == BANK_CHOICE["kick"] and bank["cascode"] == DRAWN_BANK["cascode"]
+    # the branch's comparator reference is unit fingers, and the OR-sum references a widened quarter
+    assert branch["comparator_reference"] == dict(unit, fingers=2)
+    for references in (branch["references"], neuron["references"]):
+        assert (references["l"], references["series"]) == (20.0, 2)
+        assert 1.5 < references["w"] <= 1.5 * 1.06
+    assert branch["bias_copy"] == neuron["bias_copy"] == DRAWN_BANK["bias_copy"]
+
+
+def test_follower_bank_netlists(regulated):
+    checked = check_sizes(dict(banked(regulated), candidate="follower"))
+    assert list(checked) == ["or_branch", "or_neuron", "or_refbank"]
+
+
+def test_line_units_of_the_committed_sizes_by_hand():
+    sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
+    # in um^2, a unit is two 1.5/20 fingers, a bias copy 0.6/20 and a quarter reference two 1.54/20
+    # segments: the bank's five references and two bias copies, each branch's comparator reference,
+    # OR-sum reference and two bias copies, and the neuron's OR comparator reference, a quarter, and
+    # its two bias copies
+    unit, copy, quarter = 60.0, 12.0, 61.6
+    hand = (5 * unit + 2 * copy + 4 * (unit + quarter + 2 * copy) + quarter + 2 * copy) / unit
+    assert line_units(sizes) == pytest.approx(hand, rel=1e-9)
+
+
+def test_drawn_bank_model_reads_the_drawn_damping():
+    sizes = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())
+    drawn = read_drawn(tomllib.loads(REQUIREMENTS.read_text()))["bank"]
+    model = drawn_bank_model(sizes)
+    # the drawn values again, within the rounding of the segments and of the gate's side to 0.01 um
+    assert model["damping_resistance"] == pytest.approx(drawn["damping_resistance"], rel=0.001, abs=0)
+    assert model["damping_capacitance"] == pytest.approx(drawn["damping_capacitance"], rel=0.005, abs=0)
+    assert model["references"] == line_units(sizes)

@@ -42,20 +42,17 @@ RVCAS vcas vss 1meg
 .ends
 """
 
-# A stand-in for the bank: fixed biases, and iref held. The start-up's nodes exist so that the
-# bench's guesses land.
+# A stand-in for the bank: fixed biases, and iref held. The kick's latch and the cascode gate exist
+# so that the bench's guesses land.
 BANK = """\
-.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+.subckt or_refbank iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss
 VHOLD iref vss 0.5
 VBANK bank vss 0.5
 VVRN vrn vss 0.9
-VVCASN vcasn vss 1.15
 VVCASP vcasp vss 0.4
 RRELEASED released 0 1meg
-RHELD held 0 1meg
-RARM arm 0 1meg
-RFLAG flag 0 1meg
-RFAST fast 0 1meg
+RKICK kick 0 1meg
+RVCASR vcasr 0 1meg
 .ends
 """
 

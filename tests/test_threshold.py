@@ -21,7 +21,7 @@ VEN en 0 1.8
 VENB en_b 0 0
 VG g 0 1.8
 IBANK iref 0 1u
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 VR1 r1 rest 0
 VR2 r2 rest 0
 VR3 r3 rest 0
@@ -35,7 +35,7 @@ VY y 0 0.9
 VYD y_dump 0 0.9
 VCO co 0 0.9
 VCOD co_dump 0 0.9
-.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=0 v(bank)=0.5
+.nodeset v(xbank.released)=1.8 v(xbank.kick)=0 v(bank)=0.35 v(xbank.vcasr)=0.35 v(iref)=0.9
 .control
 dc IX 0.95u 1.05u 0.0005u
 meas dc rising when v(s_a)=0.9 rise=1

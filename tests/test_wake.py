@@ -12,7 +12,7 @@ OUTPUTS = ("r1", "r2", "r3", "r4", "t")
 IREF = 1e-6
 RAMP = 100e-9
 BAND = 0.0025 * IREF
-WINDOW_NS = 40000
+WINDOW_NS = 10000
 # long beside the delay of the bench's I_ref sink as it leaves zero current
 TAU = 400e-9
 # settled long before 1.5 us
@@ -21,10 +21,11 @@ FAST = {output: 50e-9 for output in OUTPUTS}
 # A behavioural stand-in for the bank. It holds iref at 0.5 V, reads I_ref there, and sources each
 # reference from vdd as a first-order lag of I_ref with its own time constant and gain error, all
 # gated by a factor that can hold the references back until 1.6 us. An extra current appears on r4 at
-# late, and leak flows from vdd to vss while en is low. The start-up's arm node rises after en and
-# falls at release, and its other nodes exist so that the bench's guesses land.
+# late, and leak flows from vdd to vss while en is low. The kick rises after en and falls at release,
+# and stands at held_kick in an operating point. The latch's other node and the cascode gate exist so
+# that the bench's guesses land.
 BANK = """\
-.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+.subckt or_refbank iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss
 VHOLD hold vss 0.5
 VREAD hold iref 0
 BTARGET target 0 V = i(VREAD) * 1e6 * (v(en) > 0.9 ? 1 : 0)
@@ -34,33 +35,39 @@ ILATE vdd r4 PWL(0 0 {late} 0 {edge} {extra})
 BLEAK vdd vss I = v(en) > 0.9 ? 0 : {leak}
 RBANK bank vss 1meg
 RVRN vrn vss 1meg
-RVCASN vcasn vss 1meg
 RVCASP vcasp vss 1meg
 RRELEASED released 0 1meg
-RHELD held 0 1meg
-VARM arm 0 PWL(0 0 10n 1.8 {release} 1.8 {fall} 0)
-RFLAG flag 0 1meg
-RFAST fast 0 1meg
+VKICK kick 0 dc {held_kick} PWL(0 0 10n 1.8 {release} 1.8 {fall} 0)
+RVCASR vcasr 0 1meg
 .ends
 """
 OUTPUT = """\
 BCHARGE_{name} 0 state_{name} I = (v(target) - v(state_{name})) / {tau} * 1e-12
 CSTATE_{name} state_{name} 0 1e-12
 BOUT_{name} vdd {name} I = v(state_{name}) * v(gate) * 1e-6 * (1 + {gain})"""
+# A stub of the branch that loads none of the bank's lines, and takes its input current into a resistor
+BRANCH = """\
+.subckt or_branch sum y y_dump co co_dump ref g s_a s_ab bank vcas vcasp clamp_low clamp_high en en_b vdd vss
+RSUM sum vss 1k
+RVCAS vcas vss 1meg
+RSA s_a vss 1meg
+RSAB s_ab vss 1meg
+.ends
+"""
 
 
 def wake(
     tmp_path, name, taus=None, gains=None, held=1.0, early=1.0, late=1.0, extra=0.0, leak=0.0, release=300e-9,
-    bench=WAKE, figures=FIGURES,
+    held_kick=0.0, bench=WAKE, figures=FIGURES,
 ):
     taus = {output: TAU for output in OUTPUTS} | (taus or {})
     gains = {output: 0.0 for output in OUTPUTS} | (gains or {})
     outputs = "\n".join(OUTPUT.format(name=output, tau=taus[output], gain=gains[output]) for output in OUTPUTS)
     bank = BANK.format(
         outputs=outputs, held=held, early=early, late=late, edge=late + 1e-9, extra=extra, leak=leak,
-        release=release, fall=release + 1e-9,
+        release=release, fall=release + 1e-9, held_kick=held_kick,
     )
-    deck = f"* wake, {name}\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{bank}" + bench.split("\n", 1)[1]
+    deck = f"* wake, {name}\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{bank}{BRANCH}" + bench.split("\n", 1)[1]
     return run(tmp_path / name, deck, figures)
 
 
@@ -149,11 +156,10 @@ def test_powerdown_reads_the_supply_with_en_low(tmp_path):
 
 
 def test_powerdown_with_en_high_reads_the_working_supply(tmp_path):
-    on = WAKE.replace("alter ven dc = 0\nalter iramp dc = 0\n", "")
+    on = WAKE.replace("alter ven dc = 0\nalter venb dc = 1.8\nalter iramp dc = 0\n", "")
     assert on != WAKE
     # five references of 1 uA from vdd
     assert wake(tmp_path, "on", leak=15e-9, bench=on)["powerdown_na"] == pytest.approx(5000, rel=0.01)
-
 
 
 def test_supply_reads_the_references_with_en_high(tmp_path):
@@ -164,7 +170,7 @@ def test_supply_reads_the_references_with_en_high(tmp_path):
 
 # START-UP
 
-def test_startup_is_the_fall_of_arm(tmp_path):
+def test_startup_is_the_fall_of_the_kick(tmp_path):
     assert wake(tmp_path, "release", release=700e-9)["startup_ns"] == pytest.approx(700.5, abs=2)
 
 
@@ -176,9 +182,20 @@ def test_a_startup_that_never_lets_go_prints_no_figure_but_keeps_the_others(tmp_
         wake(tmp_path, "held_on_again", release=50e-6)
 
 
+def test_a_kick_just_below_its_trip_in_the_operating_point_is_released(tmp_path):
+    assert wake(tmp_path, "released", held_kick=0.89)["wake_ns"] == pytest.approx(lag_ns(TAU), rel=0.05)
+
+
+def test_a_kick_just_above_its_trip_in_the_operating_point_takes_the_window(tmp_path):
+    # the references stand at I_ref, but an operating point with the kick on is not the working one
+    figures = wake(tmp_path, "kicking", held_kick=0.91)
+    assert figures["ratio_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["wake_ns"] == WINDOW_NS
+
+
 # FAILURES
 
 def test_a_deck_without_a_bank_fails(tmp_path):
-    deck = f"* no bank\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n" + WAKE.split("\n", 1)[1]
+    deck = f"* no bank\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{BRANCH}" + WAKE.split("\n", 1)[1]
     with pytest.raises(RuntimeError):
         run(tmp_path / "none", deck, FIGURES)

@@ -16,7 +16,7 @@ VIREF iref_value 0 {iref}
 
 * BANK
 IREF iref 0 {iref}
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 VR2 r2 rest 0
 VREST rest 0 0.5
 VR3 r3 rest 0
@@ -35,9 +35,9 @@ VYD y_dump 0 0.8
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 
-* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* The latch of the bank's kick holds either state with en high, and so does a bank with no
 * current. These guesses steer the operating point to the released, working state.
-.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=1.8 v(bank)=0.5 v(xbank.fast)=0.5 v(iref)=0.4
+.nodeset v(xbank.released)=1.8 v(xbank.kick)=0 v(bank)=0.35 v(xbank.vcasr)=0.35 v(iref)=0.9
 
 .control
 set noaskquit

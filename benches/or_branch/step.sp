@@ -27,7 +27,7 @@ VIREF iref_value 0 {iref}
 
 * BANK, ITS REFERENCES INTO A HELD NODE
 IBANK iref 0 {iref}
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 VR1 r1 rest 0
 VR2 r2 rest 0
 VR3 r3 rest 0
@@ -90,9 +90,13 @@ VD4 d4 0 dc 0 PWL(0 0 {4u} 0 {4u+edge} {vb} {6u} {vb} {6u+edge} 0 {8u} 0 {8u+edg
 VC8 c8 0 dc 0 PWL(0 0 {4u} 0 {4u+edge} {vb} {6u} {vb} {6u+edge} 0 {12u} 0 {12u+edge} {vb} {14u} {vb} {14u+edge} 0)
 VD8 d8 0 dc {vb} PWL(0 {vb} {4u} {vb} {4u+edge} 0 {6u} 0 {6u+edge} {vb} {12u} {vb} {12u+edge} 0 {14u} 0 {14u+edge} {vb})
 
-* The latch of the bank's start-up holds either state with en high, and so does a bank with no
+* The latch of the bank's kick holds either state with en high, and so does a bank with no
 * current. These guesses steer the operating point to the released, working state.
-.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=1.8 v(bank)=0.5 v(xbank.fast)=0.5 v(iref)=0.4
+.nodeset v(xbank.released)=1.8 v(xbank.kick)=0 v(bank)=0.35 v(xbank.vcasr)=0.35 v(iref)=0.9
+* On the extracted cells at fs_m40 the operating point at 7 units otherwise lands on a false solution
+* with the branch's damping node at -8e14 V, a node that only the resistor and a gate reach. A shunt of
+* 1 Tohm from every node to ground moves no current by more than 2 pA.
+.option rshunt=1e12
 
 .control
 set noaskquit

@@ -14,7 +14,7 @@ VG g 0 1.8
 
 * BANK
 IBANK iref 0 1u
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 VR1 r1 rest 0
 VR2 r2 rest 0
 VR3 r3 rest 0
@@ -31,7 +31,7 @@ VYD y_dump 0 0.9
 VCO co 0 0.9
 VCOD co_dump 0 0.9
 
-.nodeset v(xbank.released)=1.8 v(xbank.held)=0 v(xbank.arm)=0 v(xbank.flag)=1.8 v(bank)=0.5 v(xbank.fast)=0.5 v(iref)=0.4
+.nodeset v(xbank.released)=1.8 v(xbank.kick)=0 v(bank)=0.35 v(xbank.vcasr)=0.35 v(iref)=0.9
 
 .control
 dc IIN 0.95u 1.05u 0.5n

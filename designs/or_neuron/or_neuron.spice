@@ -43,13 +43,11 @@ XRD sum damp vss sky130_fd_pr__res_xhigh_po_0p35 L=19.02 mult=1
 XCD_1 vss damp vss vss sky130_fd_pr__nfet_01v8 W=5.69 L=5.69
 
 * BIAS FROM THE BANK
-XBN_1 nb_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XBN_2 nb bank nb_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
 XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 
 * CASCODE GATE
-XBC_1 vcas_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XBC_2 vcas bank vcas_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XBC_1 vcas bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
 XKR_1 vcas vcas cf vss sky130_fd_pr__nfet_01v8 W=1.0 L=1.0
 XMR_1 cf_1_1 cf vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
 XMR_2 cf cf cf_1_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
@@ -57,12 +55,12 @@ XMR_3 cf_2_1 cf vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
 XMR_4 cf cf cf_2_1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=10.0
 
 * REFERENCE COPIES ON THE BANK GATE
-XPC_1 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XPC_2 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XPS_1 ps_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XPS_2 ps bank ps_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
+XPC_1 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XPC_2 pc bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XPS_1 ps_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
+XPS_2 ps bank ps_1 vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
+XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
 XK_1 ca vcasp pc vdd sky130_fd_pr__pfet_01v8 W=1.0 L=1.0
 
 * COMPARATOR CLAMPS
@@ -136,116 +134,101 @@ XPDP_1 ca en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
 
 * or_refbank, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
 
-.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+.subckt or_refbank iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss
 
-* INPUT DEVICE AND REFERENCES, ONE UNIT EACH UNDER ONE CASCODE EACH
-XI_1 di fast vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XI_2 di fast vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR1_1 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR1_2 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR2_1 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR2_2 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR3_1 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR3_2 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR4_1 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XR4_2 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XT_1 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XT_2 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XDUMMY_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XDUMMY_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XDUMMY_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XDUMMY_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=20.0
-XKI_1 iref vcasp di vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
-XK1_1 r1 vcasp d1 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
-XK2_1 r2 vcasp d2 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
-XK3_1 r3 vcasp d3 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
-XK4_1 r4 vcasp d4 vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
-XKT_1 t vcasp dt vdd sky130_fd_pr__pfet_01v8 W=16.0 L=1.0
+* INPUT DEVICE AND REFERENCES
+XI_1 di bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XI_2 di bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR1_1 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR1_2 d1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR2_1 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR2_2 d2 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR3_1 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR3_2 d3 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR4_1 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XR4_2 d4 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XT_1 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XT_2 dt bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XDUMMY_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XDUMMY_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XDUMMY_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XDUMMY_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=20.0
+XKI_1 iref vcasr di vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
+XK1_1 r1 vcasr d1 vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
+XK2_1 r2 vcasr d2 vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
+XK3_1 r3 vcasr d3 vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
+XK4_1 r4 vcasr d4 vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
+XKT_1 t vcasr dt vdd sky130_fd_pr__pfet_01v8 W=20.0 L=0.5
 
-* OTA, DEGENERATED SO THAT ITS TAILS SET THE SLEW AND NOT ITS TRANSCONDUCTANCE
-XTA_1 ta bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=4.0
-XTB_1 tb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.2 L=4.0
-XPA_1 load sense ta vdd sky130_fd_pr__pfet_01v8 W=8.0 L=1.0
-XPB_1 fast vrp tb vdd sky130_fd_pr__pfet_01v8 W=8.0 L=1.0
-XRD_1 tb vss ta vdd sky130_fd_pr__pfet_01v8 W=1.0 L=10.0
-XLA_1 load load vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
-XLB_1 fast load vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=2.0
+* FOLLOWER
+XF_1 vdd iref bank bank sky130_fd_pr__nfet_01v8 W=2.5 L=0.5
+XF_2 vdd iref bank bank sky130_fd_pr__nfet_01v8 W=2.5 L=0.5
+XF_3 vdd iref bank bank sky130_fd_pr__nfet_01v8 W=2.5 L=0.5
+XF_4 vdd iref bank bank sky130_fd_pr__nfet_01v8 W=2.5 L=0.5
+XFS_1 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_2 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_3 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_4 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_5 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_6 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_7 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_8 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_9 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_10 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_11 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XFS_12 bank nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 
-* INPUT NODE CAPACITANCE
-XCI_1 vdd iref vdd vdd sky130_fd_pr__pfet_01v8 W=8.0 L=10.0
+* CASCODE GATES
+XG_1 vdd iref vcasr vcasr sky130_fd_pr__nfet_01v8 W=2.5 L=0.5
+XGS_1 vcasr nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XGS_2 vcasr nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XGS_3 vcasr nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
+XPC_1 vcasp_1 vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
+XPC_2 vcasp vcasp vcasp_1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
+XPS_1 vcasp nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 
-* NMOS BIAS
-XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
-XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
+* DAMPING ON THE INPUT NODE
+XRD_1 iref damp_1 vss sky130_fd_pr__res_xhigh_po_0p35 L=13.59 mult=1
+XRD_2 damp_1 damp_2 vss sky130_fd_pr__res_xhigh_po_0p35 L=13.59 mult=1
+XRD_3 damp_2 damp vss sky130_fd_pr__res_xhigh_po_0p35 L=13.59 mult=1
+XCD_1 vss damp vss vss sky130_fd_pr__nfet_01v8 W=7.19 L=7.19
 
-* NMOS CASCODE GATE
-XBC_1 vcasn bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
-XCU_1 vcasn vcasn casn_mid vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
-XCL_1 casn_mid_1 vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XCL_2 casn_mid_2 vcasn casn_mid_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XCL_3 casn_mid vcasn casn_mid_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+* BIAS
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
+XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 
-* V_R,N, A STACK LIKE THE CASCODE GATE'S WITH ONE LOWER DEVICE
-XBR_1 vrn bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+* V_R,N
+XBR_1 vrn bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
 XVA_1 vrn vrn vrn_mid vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 XVB_1 vrn_mid vrn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
 
-* PMOS CASCODE GATE
-XPC_1 vcasp_1 vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
-XPC_2 vcasp vcasp vcasp_1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20.0
-XPS_1 vcasp nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-
-* V_R,P
-XPR_1 vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=20.0
-XRS_1 vrp nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-
-* TRACKING ZERO
-XZN_1 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZN_2 pz nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZP_1 pz pz vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=1.0
-XZC_1 vz pz vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=1.0
-XZR_1 vz vz fast vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
-XZ_1 bank vz fast vss sky130_fd_pr__nfet_01v8 W=4.0 L=1.0
-XZS_1 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-XZS_2 fast nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
-
-* START-UP
+* START-UP KICK
 XEN_1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XEP_1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XSB_1 bank arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
-XSB_2 bank arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
-XSC_1 vcasp arm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.0
-XSD_1 flag bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=4.0
-XSD_2 flag bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.5 L=4.0
-XSW_1 flag arm sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XSU_1 sink_1 vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XSU_2 sink_2 vdd sink_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XSU_3 sink_3 vdd sink_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
-XSU_4 sink vdd sink_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0
+XKE_1 bank en kick_mid vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.5
+XKK_1 kick_mid kick vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.5
+XKCE_1 vcasr en cascode_kick vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.5
+XKCK_1 cascode_kick kick vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.5
+XTRIPN_1 low iref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XTRIPP_1 low iref vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+XBUFFERN_1 high low vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
+XBUFFERP_1 high low vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
 XL1N1_1 released en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XL1N2_1 released held vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL1N2_1 released kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XL1P1_1 released_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XL1P2_1 released held released_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XL2N1_1 held flag vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XL2N2_1 held released vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XL2P1_1 held_stack flag vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XL2P2_1 held released held_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XA1N1_1 arm en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XA1N2_1 arm released vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XA1P1_1 arm_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
-XA1P2_1 arm released arm_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL1P2_1 released kick released_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL2N1_1 kick high vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL2N2_1 kick released vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XL2P1_1 kick_stack high vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
+XL2P2_1 kick released kick_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
 
 * POWER-DOWN
 XPDB_1 bank en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
-XPDF_1 fast en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
-XPDI_1 iref en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDI_1 iref en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XPDC_1 vcasp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
-XPDP_1 vrp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
+XPDR_1 vcasr en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6
 XPDN_1 nb en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDV_1 vcasn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDR_1 vrn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDZ_1 vz en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
-XPDS_1 flag en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
+XPDV_1 vrn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 .ends
 
 * or_neuron, written by swathsizer netlist from build/sizing/sizes.toml; do not edit
@@ -253,7 +236,7 @@ XPDS_1 flag en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 .subckt or_neuron x1 x2 x3 x4 w1 w2 w3 w4 iref y en vdd vss
 
 * REFERENCE BANK
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 XEN_1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.6
 XEP_1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.6
 
@@ -268,15 +251,15 @@ XBRANCH4 x4 y y_dump co co_dump r4 g4 s_a4 s_ab4 bank vcas4 vcasp vrn vcasp en e
 RJ4 x4 w4 sky130_fd_pr__res_generic_m1 W=1 L=1
 
 * LOCAL BIAS
-XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XBN_1 nb bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
 XDN_1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
 XDN_2 nb nb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=4.0
 
 * OR COMPARATOR
-XCR_1 pcr_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XCR_2 pcr bank pcr_1 vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
-XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=5.7 L=20.0
+XCR_1 pcr_1 bank vdd vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
+XCR_2 pcr bank pcr_1 vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
+XDUMMYP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
+XDUMMYP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1.54 L=20.0
 XKCR_1 co vcasp pcr vdd sky130_fd_pr__pfet_01v8 W=1.0 L=1.0
 XCLN_1 vdd vrn co vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.6
 XCLP_1 vss vcasp co vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.6
@@ -370,7 +353,7 @@ XSAY_1 y sat_on sat vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
 XSAD_1 y_dump sat_off sat vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.6
 
 * DUMP HOLDERS
-XHB_1 hold bank vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=20.0
+XHB_1 hold bank vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=20.0
 XHN_1 hold hold hold_x vss sky130_fd_pr__nfet_01v8 W=2.0 L=1.0
 XHU_1 hold_x hold_x hold_m vss sky130_fd_pr__nfet_01v8 W=0.5 L=2.0
 XHL_1 hold_m hold_x vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20.0

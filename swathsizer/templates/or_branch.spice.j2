@@ -71,14 +71,15 @@ X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ group.device }} L={{ gro
 {{- fet("CD", 1, "vss", "damp", "vss", "vss", damping_capacitor) }}
 
 * BIAS FROM THE BANK
-{#- Each bias copy is a quarter reference, as the OR-sum reference is. #}
-{{- chain("BN", references.series, "nb", "bank", "vdd", "vdd", references) }}
+{#- The bias copies are single narrow units near a quarter of I_ref. They need not match, and they
+    load the bank's gate line little. #}
+{{- fet("BN", 1, "nb", "bank", "vdd", "vdd", bias_copy) }}
 {{- fet("DN", 1, "nb", "nb", "vss", "vss", sink) }}
 
 * CASCODE GATE
 {#- A bank copy into a cascode replica at the input cascode's density at I_ref, over the input device
     at a quarter of I_ref, puts every matched drain near the line voltage at a quarter of I_ref. #}
-{{- chain("BC", references.series, "vcas", "bank", "vdd", "vdd", references) }}
+{{- fet("BC", 1, "vcas", "bank", "vdd", "vdd", bias_copy) }}
 {{- fet("KR", 1, "vcas", "vcas", "cf", "vss", cascode_replica) }}
 {{- stack("MR", mirror.fingers, mirror.series, "cf", "cf", "vss", "vss", mirror) }}
 

@@ -8,7 +8,7 @@
 .subckt or_neuron x1 x2 x3 x4 w1 w2 w3 w4 iref y en vdd vss
 
 * REFERENCE BANK
-XBANK iref iref bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss or_refbank
+XBANK iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss or_refbank
 {{- d.inverter("E", "en", "en_b", logic_n, logic_p) }}
 
 * INPUT BRANCHES
@@ -22,7 +22,7 @@ RJ{{ i }} x{{ i }} w{{ i }} sky130_fd_pr__res_generic_m1 W=1 L=1
 {%- endfor %}
 
 * LOCAL BIAS
-{{- d.chain("BN", bias_copy.series, "nb", "bank", "vdd", "vdd", bias_copy) }}
+{{- d.fet("BN", 1, "nb", "bank", "vdd", "vdd", bias_copy) }}
 {{- d.fet("DN", 2, "nb", "nb", "vss", "vss", bias_diode) }}
 
 * OR COMPARATOR
@@ -80,7 +80,7 @@ RJ{{ i }} x{{ i }} w{{ i }} sky130_fd_pr__res_generic_m1 W=1 L=1
     V_GS above a replica of the bank's V_R,n stack. A constant sink of more than the largest current a
     dump node can receive keeps the follower conducting, so the node is held whichever way the dumped
     currents add. The followers and the sinks are fingers at one current each, a quarter of I_ref. #}
-{{- d.chain("HB", bias_copy.series, "hold", "bank", "vdd", "vdd", bias_copy) }}
+{{- d.fet("HB", 1, "hold", "bank", "vdd", "vdd", bias_copy) }}
 {{- d.fet("HN", 1, "hold", "hold", "hold_x", "vss", holder_n) }}
 {{- d.fet("HU", 1, "hold_x", "hold_x", "hold_m", "vss", replica_upper) }}
 {{- d.fet("HL", 1, "hold_m", "hold_x", "vss", "vss", replica_lower) }}

@@ -1,126 +1,84 @@
 * or_refbank, written by swathsizer netlist from {{ source }}; do not edit
-{%- macro fet(name, count, d, g, s, b, group) %}
-{%- for k in range(1, count + 1) %}
-X{{ name }}_{{ k }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
+{%- import "devices.j2" as d %}
+
+.subckt or_refbank iref bank r1 r2 r3 r4 t vrn vcasp en vdd vss
+
+* INPUT DEVICE AND REFERENCES
+{#- The input device is a reference again, and each sits under a cascode on one cascode gate, so that
+    every unit's drain is at one voltage. #}
+{{- d.stack("I", unit.fingers, unit.series, "di", "bank", "vdd", "vdd", unit) }}
+{{- d.stack("R1", unit.fingers, unit.series, "d1", "bank", "vdd", "vdd", unit) }}
+{{- d.stack("R2", unit.fingers, unit.series, "d2", "bank", "vdd", "vdd", unit) }}
+{{- d.stack("R3", unit.fingers, unit.series, "d3", "bank", "vdd", "vdd", unit) }}
+{{- d.stack("R4", unit.fingers, unit.series, "d4", "bank", "vdd", "vdd", unit) }}
+{{- d.stack("T", unit.fingers, unit.series, "dt", "bank", "vdd", "vdd", unit) }}
+{{- d.fet("DUMMY", 4, "vdd", "vdd", "vdd", "vdd", unit) }}
+{{- d.fet("KI", 1, "iref", "vcasr", "di", "vdd", cascode) }}
+{{- d.fet("K1", 1, "r1", "vcasr", "d1", "vdd", cascode) }}
+{{- d.fet("K2", 1, "r2", "vcasr", "d2", "vdd", cascode) }}
+{{- d.fet("K3", 1, "r3", "vcasr", "d3", "vdd", cascode) }}
+{{- d.fet("K4", 1, "r4", "vcasr", "d4", "vdd", cascode) }}
+{{- d.fet("KT", 1, "t", "vcasr", "dt", "vdd", cascode) }}
+
+* FOLLOWER
+{#- The follower drives the gate line from the input node. Its fingers sit in a p-well of their own
+    inside deep n-well, the body on the source, as in the branch. #}
+{{- d.fet("F", follower.fingers, "vdd", "iref", "bank", "bank", follower) }}
+{{- d.fet("FS", sink.fingers, "bank", "nb", "vss", "vss", sink) }}
+
+* CASCODE GATES
+{#- One more follower finger at the follower's density puts the units' cascode gate at the line's
+    voltage, low enough that the input cascode stays saturated below the input node and high enough
+    that every unit keeps its drain a few tenths of a volt from vdd. The branches' comparator
+    cascodes and high clamps take a gate of their own, a diode well below it, so that the comparators'
+    swing reaches neither the units' cascodes nor the input node, and each comparator reference keeps
+    its drain below its cascode's source. #}
+{{- d.fet("G", 1, "vdd", "iref", "vcasr", "vcasr", follower) }}
+{{- d.fet("GS", sink.fingers // follower.fingers, "vcasr", "nb", "vss", "vss", sink) }}
+{{- d.chain("PC", casp_diode.series, "vcasp", "vcasp", "vdd", "vdd", casp_diode) }}
+{{- d.fet("PS", 1, "vcasp", "nb", "vss", "vss", sink) }}
+
+* DAMPING ON THE INPUT NODE
+{#- The input node has no capacitor of its own. A series R-C puts a zero below the line's pole, so
+    the loop settles without ringing. #}
+{%- for k in range(1, damping_resistor.series + 1) %}
+XRD_{{ k }} {{ "iref" if k == 1 else "damp_" ~ (k - 1) }} {{ "damp" if k == damping_resistor.series else "damp_" ~ k }} vss sky130_fd_pr__{{ damping_resistor.device }} L={{ damping_resistor.l }} mult=1
 {%- endfor %}
-{%- endmacro %}
-{%- macro stack(name, count, series, d, g, s, b, group) %}
-{#- count parallel fingers, each a chain of series segments with inner nodes named after the drain #}
-{%- for f in range(1, count + 1) %}
-{%- for k in range(1, series + 1) %}
-X{{ name }}_{{ (f - 1) * series + k }} {{ d if k == series else d ~ "_" ~ f ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ f ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
-{%- endfor %}
-{%- endfor %}
-{%- endmacro %}
-{%- macro chain(name, count, d, g, s, b, group) %}
-{%- for k in range(1, count + 1) %}
-X{{ name }}_{{ k }} {{ d if k == count else d ~ "_" ~ k }} {{ g }} {{ s if k == 1 else d ~ "_" ~ (k - 1) }} {{ b }} sky130_fd_pr__{{ group.device }} W={{ group.w }} L={{ group.l }}
-{%- endfor %}
-{%- endmacro %}
-{%- macro inverter(name, a, out) %}
-{{- fet(name ~ "N", 1, out, a, "vss", "vss", logic_n) }}
-{{- fet(name ~ "P", 1, out, a, "vdd", "vdd", logic_p) }}
-{%- endmacro %}
-{%- macro nor(name, a, b, out) %}
-{{- fet(name ~ "N1", 1, out, a, "vss", "vss", logic_n) }}
-{{- fet(name ~ "N2", 1, out, b, "vss", "vss", logic_n) }}
-{{- fet(name ~ "P1", 1, out ~ "_stack", a, "vdd", "vdd", logic_p) }}
-{{- fet(name ~ "P2", 1, out, b, out ~ "_stack", "vdd", logic_p) }}
-{%- endmacro %}
+{{- d.fet("CD", 1, "vss", "damp", "vss", "vss", damping_capacitor) }}
 
-.subckt or_refbank iref sense bank r1 r2 r3 r4 t vrn vcasn vcasp en vdd vss
+* BIAS
+{#- The follower's sinks are fingers of the bias diode at a quarter of I_ref each. The bias copies
+    are single narrow units, which need not match, so that they load the line little. #}
+{{- d.fet("BN", 1, "nb", "bank", "vdd", "vdd", bias_copy) }}
+{{- d.fet("DN", 1, "nb", "nb", "vss", "vss", sink) }}
 
-* INPUT DEVICE AND REFERENCES, ONE UNIT EACH UNDER ONE CASCODE EACH
-{#- The input device's gate is the OTA output; the references sit on the gate line behind R_z. #}
-{{- stack("I", 2, unit.series, "di", "fast", "vdd", "vdd", unit) }}
-{{- stack("R1", 2, unit.series, "d1", "bank", "vdd", "vdd", unit) }}
-{{- stack("R2", 2, unit.series, "d2", "bank", "vdd", "vdd", unit) }}
-{{- stack("R3", 2, unit.series, "d3", "bank", "vdd", "vdd", unit) }}
-{{- stack("R4", 2, unit.series, "d4", "bank", "vdd", "vdd", unit) }}
-{{- stack("T", 2, unit.series, "dt", "bank", "vdd", "vdd", unit) }}
-{{- fet("DUMMY", 4, "vdd", "vdd", "vdd", "vdd", unit) }}
-{{- fet("KI", 1, "iref", "vcasp", "di", "vdd", cascode) }}
-{{- fet("K1", 1, "r1", "vcasp", "d1", "vdd", cascode) }}
-{{- fet("K2", 1, "r2", "vcasp", "d2", "vdd", cascode) }}
-{{- fet("K3", 1, "r3", "vcasp", "d3", "vdd", cascode) }}
-{{- fet("K4", 1, "r4", "vcasp", "d4", "vdd", cascode) }}
-{{- fet("KT", 1, "t", "vcasp", "dt", "vdd", cascode) }}
+* V_R,N
+{{- d.fet("BR", 1, "vrn", "bank", "vdd", "vdd", bias_copy) }}
+{{- d.fet("VA", 1, "vrn", "vrn", "vrn_mid", "vss", casn_replica) }}
+{{- d.fet("VB", 1, "vrn_mid", "vrn", "vss", "vss", vrn_low) }}
 
-* OTA, DEGENERATED SO THAT ITS TAILS SET THE SLEW AND NOT ITS TRANSCONDUCTANCE
-{{- fet("TA", 1, "ta", "bank", "vdd", "vdd", ota_tail) }}
-{{- fet("TB", 1, "tb", "bank", "vdd", "vdd", ota_tail) }}
-{{- fet("PA", 1, "load", "sense", "ta", "vdd", ota_pair) }}
-{{- fet("PB", 1, "fast", "vrp", "tb", "vdd", ota_pair) }}
-{{- chain("RD", degeneration.series, "tb", "vss", "ta", "vdd", degeneration) }}
-{{- fet("LA", 1, "load", "load", "vss", "vss", ota_load) }}
-{{- fet("LB", 1, "fast", "load", "vss", "vss", ota_load) }}
-
-* INPUT NODE CAPACITANCE
-{#- With the transcapacitance of the input device it sets how far above the device's transit
-    frequency the loop gain stays. #}
-{{- fet("CI", 1, "vdd", "iref", "vdd", "vdd", input_capacitor) }}
-
-* NMOS BIAS
-{{- chain("BN", bias_copy.series, "nb", "bank", "vdd", "vdd", bias_copy) }}
-{{- fet("DN", 1, "nb", "nb", "vss", "vss", bias_sink) }}
-
-* NMOS CASCODE GATE
-{#- The upper device is a quarter of the branch's input cascode at its density. The lower one is long
-    and in triode with its gate on vcasn, so the node between them, and with it every matched drain
-    of the branches, sits a few tenths of a volt above vss. #}
-{{- chain("BC", bias_copy.series, "vcasn", "bank", "vdd", "vdd", bias_copy) }}
-{{- fet("CU", 1, "vcasn", "vcasn", "casn_mid", "vss", casn_replica) }}
-{{- chain("CL", casn_low.series, "casn_mid", "vcasn", "vss", "vss", casn_low) }}
-
-* V_R,N, A STACK LIKE THE CASCODE GATE'S WITH ONE LOWER DEVICE
-{{- chain("BR", bias_copy.series, "vrn", "bank", "vdd", "vdd", bias_copy) }}
-{{- fet("VA", 1, "vrn", "vrn", "vrn_mid", "vss", casn_replica) }}
-{{- fet("VB", 1, "vrn_mid", "vrn", "vss", "vss", vrn_low) }}
-
-* PMOS CASCODE GATE
-{#- A diode at eight times the density of a bank unit, so every matched PMOS drain sits well below
-    the unit's saturation voltage from vdd. #}
-{{- chain("PC", casp_diode.series, "vcasp", "vcasp", "vdd", "vdd", casp_diode) }}
-{{- fet("PS", 1, "vcasp", "nb", "vss", "vss", bias_sink) }}
-
-* V_R,P
-{{- fet("PR", 1, "vrp", "vrp", "vdd", "vdd", vrp_diode) }}
-{{- fet("RS", 1, "vrp", "nb", "vss", "vss", bias_sink) }}
-
-* TRACKING ZERO
-{#- R_z is fingers of the replica, whose gate sits one replica V_GS above the OTA output, so R_z
-    follows I_ref. The replica's feed is a local PMOS mirror and not a bank copy, so that its
-    swing in a large step does not land on the gate line. #}
-{{- fet("ZN", zero_feed.fingers, "pz", "nb", "vss", "vss", zero_feed) }}
-{{- fet("ZP", 1, "pz", "pz", "vdd", "vdd", zero_mirror) }}
-{{- fet("ZC", 1, "vz", "pz", "vdd", "vdd", zero_mirror) }}
-{{- fet("ZR", 1, "vz", "vz", "fast", "vss", zero) }}
-{{- fet("Z", zero.fingers, "bank", "vz", "fast", "vss", zero) }}
-{{- fet("ZS", zero_feed.fingers, "fast", "nb", "vss", "vss", zero_feed) }}
-
-* START-UP
-{#- Armed by en, the start-up pulls the gate line and the PMOS cascode gate down until
-    a bank copy sources more than a weak sink takes, about I_ref/4 at tt. A latch then holds it
-    released with the sink switched off, so it draws nothing until en falls. #}
-{{- inverter("E", "en", "en_b") }}
-{{- fet("SB", startup_pull.fingers, "bank", "arm", "vss", "vss", startup_pull) }}
-{{- fet("SC", 1, "vcasp", "arm", "vss", "vss", startup_pull) }}
-{{- fet("SD", detector.fingers, "flag", "bank", "vdd", "vdd", detector) }}
-{{- fet("SW", 1, "flag", "arm", "sink", "vss", powerdown_n) }}
-{{- chain("SU", threshold.series, "sink", "vdd", "vss", "vss", threshold) }}
-{{- nor("L1", "en_b", "held", "released") }}
-{{- nor("L2", "flag", "released", "held") }}
-{{- nor("A1", "en_b", "released", "arm") }}
+* START-UP KICK
+{#- From the en edge the kick pulls the line down, and holds the cascode gate at vss so that the
+    input node sees the input device at once. Once the input node passes an inverter's trip a latch
+    releases the kick and holds it off until en falls, so that a dip of the input node during the
+    wake does not arm it again. #}
+{{- d.inverter("E", "en", "en_b", logic_n, logic_p) }}
+{{- d.fet("KE", 1, "bank", "en", "kick_mid", "vss", kick) }}
+{{- d.fet("KK", 1, "kick_mid", "kick", "vss", "vss", kick) }}
+{{- d.fet("KCE", 1, "vcasr", "en", "cascode_kick", "vss", kick) }}
+{{- d.fet("KCK", 1, "cascode_kick", "kick", "vss", "vss", kick) }}
+{{- d.inverter("TRIP", "iref", "low", kick_inverter_n, kick_inverter_p) }}
+{{- d.inverter("BUFFER", "low", "high", kick_inverter_n, kick_inverter_p) }}
+{{- d.nor("L1", "en_b", "kick", "released", logic_n, logic_p) }}
+{{- d.nor("L2", "high", "released", "kick", logic_n, logic_p) }}
 
 * POWER-DOWN
-{{- fet("PDB", 1, "bank", "en", "vdd", "vdd", powerdown_p) }}
-{{- fet("PDF", 1, "fast", "en", "vdd", "vdd", powerdown_p) }}
-{{- fet("PDI", 1, "iref", "en", "vdd", "vdd", powerdown_p) }}
-{{- fet("PDC", 1, "vcasp", "en", "vdd", "vdd", powerdown_p) }}
-{{- fet("PDP", 1, "vrp", "en", "vdd", "vdd", powerdown_p) }}
-{{- fet("PDN", 1, "nb", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDV", 1, "vcasn", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDR", 1, "vrn", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDZ", 1, "vz", "en_b", "vss", "vss", powerdown_n) }}
-{{- fet("PDS", 1, "flag", "en_b", "vss", "vss", powerdown_n) }}
+{#- The line and the cascode gates go to vdd, which turns the units, the cascodes and the comparators'
+    high clamps off. #}
+{{- d.fet("PDB", 1, "bank", "en", "vdd", "vdd", powerdown_p) }}
+{{- d.fet("PDI", 1, "iref", "en_b", "vss", "vss", powerdown_n) }}
+{{- d.fet("PDC", 1, "vcasp", "en", "vdd", "vdd", powerdown_p) }}
+{{- d.fet("PDR", 1, "vcasr", "en", "vdd", "vdd", powerdown_p) }}
+{{- d.fet("PDN", 1, "nb", "en_b", "vss", "vss", powerdown_n) }}
+{{- d.fet("PDV", 1, "vrn", "en_b", "vss", "vss", powerdown_n) }}
 .ends

@@ -34,7 +34,7 @@ VP{{ pin | upper }} d{{ pin }} {{ pin }} 0
 {%- endfor %}
 {%- endmacro %}
 {%- macro nodesets(lines) %}
-* The bank's start-up latch starts released, and every node of the neuron and the bench near its
+* The bank's kick latch starts released, and every node of the neuron and the bench near its
 * operating point at mid-scale, tt, -40 C, at the seeded I_ref nearest to the run's, which swathsizer
 * benches takes from runs of the montecarlo deck. ngspice under signoff solves each dc point afresh,
 * and these starting values save most of its gmin steps.
@@ -43,7 +43,7 @@ VP{{ pin | upper }} d{{ pin }} {{ pin }} 0
 {{ line }}
 {%- endfor %}
 {%- else %}
-.nodeset v(xdut.xbank.released)=1.8 v(xdut.xbank.held)=0 v(xdut.xbank.arm)=0 v(xdut.xbank.flag)=0 v(xdut.bank)=0.5
+.nodeset v(xdut.xbank.released)=1.8 v(xdut.xbank.kick)=0 v(xdut.bank)=0.35 v(xdut.xbank.vcasr)=0.35 v(xdut.iref)=0.9
 {%- endif %}
 {%- endmacro %}
 {%- macro eq20() %}

@@ -13,7 +13,11 @@ VM mid 0 0
 
 * signoff runs ngspice in HSPICE compatibility mode, where a dc sweep solves each point afresh, so
 * the points need not follow one another. A tera-ohm shunt on every node helps the comparators' nodes.
+* With ngspice's default gmin of 1e-12 S, its gmin stepping led one unequal point at ss_27 to a false
+* solution with x1 at 2.78 V. 1e-15 S finds the working one there and moved the figures of sf_m40,
+* fs_m40 and ff_85 by under 0.001 % of I_ref.
 .option rshunt=1e12
+.option gmin=1e-15
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2
 * EQUAL INPUTS

@@ -1,6 +1,6 @@
 # OR neuron
 
-The 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20), built from the regulated cells of `doc/or_neuron_cells.md`. This note covers the top level, its views and its first three benches. The neuron is not laid out yet, so `signoff` judges its rows on the schematic.
+The 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low power hardware implementation", Section 5.1, eq. (20), built from the follower-driven branch and bank of `doc/or_neuron_cells.md`. This note covers the top level, its views and its first three benches. The neuron is not laid out yet, so `signoff` judges its rows on the schematic.
 
 ## Ports
 
@@ -25,7 +25,7 @@ The sizes state V_Y and a compliance range of 0.8 to 1.0 V (`[load]` in `designs
 - **Dump holders.** `y_dump` and `co_dump` are held at V_R,n by an NMOS follower on a replica of the bank's V_R,n stack, with a constant sink of 13 and 5 quarters of I_ref (design review, N17).
 - **Power-down.** With `en` low the local bias, the saturation diode, the holders' gate and the dump nodes go to vss and `co` to vdd. The cells clamp their own nodes.
 
-The quarter references are chains of two bank fingers widened by the tool from 5.5 to 5.7 um, which puts the comparators' thresholds within 1.2 % of I_ref at nine corners (design review, N16).
+The quarter references are chains of two bank fingers widened by the tool from 1.5 to 1.54 um. On the follower bank the branch comparator's rising threshold sits within 1 % of I_ref at tt_27, ff_85 and ss_m40 (`tests/test_threshold.py`) and within 0.45 % at four corners in the review deck (`doc/or_neuron_cells.md`). The nine-corner figure of design review N16, 1.2 %, was the regulated bank's with 5.7 um chains.
 
 ## Views
 
@@ -51,17 +51,17 @@ signoff runs ngspice in HSPICE compatibility mode, where each point of a dc swee
 
 ## Results on the schematic
 
-From `signoff run signoff/or_neuron.toml` on this machine, 15 corners, before the benches had seeds, except the power-down row, which comes from `signoff sim` after its bench was mended. The seeds only change where the solver starts. `.ci/run` on a fresh clone of a91ecfa, with seeds at 27 C, printed the same mc_error and stretch figures.
+From `signoff sim signoff/or_neuron.toml static --schematic`, `montecarlo --schematic` and `powerdown --schematic` on the sizes committed with this note, with the follower-driven branch and the follower bank. The figures of the regulated cells, from earlier runs, are in the history of this note.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| `static_error` | 1 % of I_ref | 0.369 % | ss_m40 |
-| `supply_current` | 40 uA | 32.84 uA | fs_85 |
-| `mc_error`, 3σ of 20 samples | 4 % of I_ref | 5.06 %, unmet | tt_m40 |
-| `powerdown_current` | 100 nA | 0.48 nA | tt_27 |
-| `input_pin_voltage`, project, printed only | 1.5 V | 0.959 V | fs_m40 |
-| `static_error_100n`, stretch | 1 % | 3.89 %, unmet | ff_85 |
-| `static_error_10n`, stretch | 1 % | 14.8 %, unmet | ff_85 |
+| `static_error` | 1 % of I_ref | 0.072 % | sf_m40 |
+| `supply_current` | 40 uA | 41.13 uA, unmet | fs_m40 |
+| `mc_error`, 3σ of 20 samples | 4 % of I_ref | 7.00 %, unmet | tt_m40 |
+| `powerdown_current` | 100 nA | 0.54 nA | sf_27 |
+| `input_pin_voltage`, project | 1.5 V | 1.4975 V | fs_m40 |
+| `static_error_100n`, stretch | 1 % | 0.83 % | ss_m40 |
+| `static_error_10n`, stretch | 1 % | 245 %, unmet | tt_27 |
 
 The planted fault `mirror_w_halved` halves `or_branch.output_copy.w` in `sizes.toml`, and `signoff run` caught it in `spec:static_error`.
 
@@ -69,4 +69,3 @@ The planted fault `mirror_w_halved` halves `or_branch.output_copy.w` in `sizes.t
 
 - The layout of the whole neuron, and with it every row on the extracted netlist. The nodesets name inner nets of the schematic, which an extracted netlist names differently.
 - The `decision` and `wake` benches and the CACE datasheet (step 4).
-- `input_pin_voltage` gates nothing until the layout exists, because the locked pending list has no row for it.

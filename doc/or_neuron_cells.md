@@ -4,7 +4,7 @@ These are the first two cells of the 4-input OR neuron of "Łukasiewicz fuzzy lo
 
 ## or_branch
 
-One follower-driven input branch, the form that `swathsizer size` chose on the speed-matching frontier (`doc/sizing.md`). The neuron joins the pins `x<i>` and `w<i>` on `sum`. An nfet_01v8 follower in a p-well of its own inside deep n-well, its body on its source, drives the gate line `line` from `sum`, and a sink of eight 0.5/2 µm fingers on a bias diode pulls about 2 µA through it. The input device, its output copy, the comparator copy and the OR-sum copy sit on `line`, each under a cascode at its own density on `vcas`, so their drains match. A series 140 kΩ xhigh_po resistor and a 0.25 pF nfet gate from `sum` to vss damp the loop. The branch makes its own cascode gate from a quarter bank copy into a cascode replica over a copy of the input device. Two PMOS copies on the bank gate give the comparator reference (two bank unit fingers, a whole reference) and the OR-sum reference (a quarter chain), and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and hysteresis are those of the regulated cell, with the hysteresis chain shortened to five segments for the full comparator copy.
+One follower-driven input branch, the form that `swathsizer size` chose on the speed-matching frontier (`doc/sizing.md`). The neuron joins the pins `x<i>` and `w<i>` on `sum`. An nfet_01v8 follower in a p-well of its own inside deep n-well, its body on its source, drives the gate line `line` from `sum`, and a sink of eight 0.5/2 µm fingers on a bias diode pulls about 2 µA through it. The input device, its output copy, the comparator copy and the OR-sum copy sit on `line`, each under a cascode at its own density on `vcas`, so their drains match. A series 140 kΩ xhigh_po resistor and a 0.25 pF nfet gate from `sum` to vss damp the loop. The branch makes its own cascode gate from a narrow bank copy into a cascode replica over a copy of the input device, and the follower's sink bias from another. Two PMOS copies on the bank gate give the comparator reference (two bank unit fingers, a whole reference) and the OR-sum reference (a quarter chain), and the output reference comes from `or_refbank` through `ref`. The steering, clamps, make-before-break drives and hysteresis are those of the regulated cell, with the hysteresis chain shortened to five segments for the full comparator copy.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -30,8 +30,9 @@ One follower-driven input branch, the form that `swathsizer size` chose on the s
 | sink (and its bias diode, one finger) | nfet_01v8 | 0.5 | 2 | 8 | 1 |
 | damping_resistor | res_xhigh_po_0p35 | 0.35 | 19.02 | 1 | 1 |
 | damping_capacitor | nfet_01v8 gate | 5.69 | 5.69 | 1 | 1 |
-| comparator_reference | pfet_01v8 | 5.5 | 20 | 2 | 1 |
-| references (OR-sum, bias and cascode-gate copies) | pfet_01v8 | 5.7 | 20 | 1 | 2 |
+| comparator_reference | pfet_01v8 | 1.5 | 20 | 2 | 1 |
+| references (the OR-sum reference) | pfet_01v8 | 1.54 | 20 | 1 | 2 |
+| bias_copy (the sink's and the cascode gate's bias) | pfet_01v8 | 0.6 | 20 | 1 | 1 |
 
 The frontier chose a matched device of 3/10 µm × 2 in one finger, quarter copies by width, 120 kΩ and a follower of one 40/0.5 µm finger. Three things changed on the way to the cell, each from a run on the drawn netlist:
 
@@ -45,64 +46,65 @@ The `step` bench (`benches/or_branch/step.sp`) holds the branch in power-down wi
 
 | Corner | settle, schematic (ns) | settle, extracted (ns) | slowest extracted step | wake from vss, extracted (ns) | pin at 2 I_ref (V) |
 |---|---|---|---|---|---|
-| tt_m40 | 274 | 880 | 0 to 9 | 1037 | 1.438 |
-| tt_27 | 269 | 789 | 0 to 9 | 993 | 1.374 |
-| tt_85 | 296 | 729 | 0 to 9 | 801 | 1.321 |
-| ss_m40 | 279 | 924 | 0 to 9 | 1073 | 1.479 |
-| ss_27 | 271 | 814 | 0 to 9 | 1003 | 1.416 |
-| ss_85 | 300 | 741 | 0 to 9 | 829 | 1.364 |
-| ff_m40 | 272 | 841 | 0 to 9 | 1004 | 1.397 |
-| ff_27 | 269 | 766 | 0 to 9 | 970 | 1.331 |
-| ff_85 | 297 | 717 | 0 to 9 | 778 | 1.277 |
-| sf_m40 | 276 | 917 | 0 to 9 | 980 | 1.376 |
-| sf_27 | 267 | 827 | 0 to 9 | 915 | 1.311 |
-| sf_85 | 297 | 765 | 0 to 9 | 779 | 1.258 |
-| fs_m40 | 290 | 843 | 0 to 9 | 1087 | 1.500 |
-| fs_27 | 296 | 753 | 9 to 7 | 1064 | 1.436 |
-| fs_85 | 315 | 690 | 0 to 9 | 825 | 1.383 |
+| tt_m40 | 269 | 931 | 0 to 9 | 1020 | 1.440 |
+| tt_27 | 266 | 830 | 0 to 9 | 866 | 1.375 |
+| tt_85 | 294 | 767 | 0 to 9 | 777 | 1.322 |
+| ss_m40 | 267 | 974 | 0 to 9 | 1042 | 1.480 |
+| ss_27 | 269 | 856 | 0 to 9 | 803 | 1.416 |
+| ss_85 | 304 | 782 | 0 to 9 | 824 | 1.363 |
+| ff_m40 | 267 | 892 | 0 to 9 | 1079 | 1.400 |
+| ff_27 | 261 | 805 | 0 to 9 | 833 | 1.334 |
+| ff_85 | 290 | 753 | 0 to 9 | 743 | 1.280 |
+| sf_m40 | 278 | 954 | 0 to 9 | 1017 | 1.377 |
+| sf_27 | 266 | 858 | 0 to 9 | 747 | 1.312 |
+| sf_85 | 297 | 796 | 0 to 9 | 763 | 1.258 |
+| fs_m40 | 292 | 900 | 0 to 9 | 1024 | 1.503 |
+| fs_27 | 304 | 797 | 0 to 9 | 989 | 1.438 |
+| fs_85 | 319 | 733 | 0 to 9 | 794 | 1.385 |
 
-The pin column is the extracted run's. The ratio row (at most 0.1 %) is met at every corner, worst 0.014 % on the schematic and 0.015 % extracted, both at fs_m40. The settling row (at most 350 ns) is met on the schematic, worst 315 ns at fs_85, and missed on the extracted cell at every corner, 690 to 924 ns. The steps that do not cross I_ref (9 to 16 and 16 to 9) take 204 to 385 ns extracted, and the step to 0 reaches the comparator's fall in 158 to 183 ns. The steps across I_ref and from 0, which flip the comparator, take 515 to 924 ns. The kick row `decision_settling_bank_kick` reads 0.116 % at tt_27 on the schematic and 0.27 to 0.48 % on the extracted cells, worst at fs_m40, against its 0.25 % (signoff sim of the kick bench, design review, N26).
+The pin column is the extracted run's. The ratio row (at most 0.1 %) is met at every corner, worst 0.014 % on the schematic (ss_m40) and 0.015 % extracted (fs_m40). The settling row (at most 350 ns) is met on the schematic, worst 319 ns at fs_85, and missed on the extracted cell at every corner, 733 to 974 ns. The steps that do not cross I_ref (9 to 16 and 16 to 9) take 202 to 325 ns extracted, and the step to 0 reaches the comparator's fall in 150 to 174 ns. The steps across I_ref and from 0, which flip the comparator, take 638 to 974 ns. The extracted pin at 2 I_ref reads 1.507 V at fs_m40 in this bench, where the static bench's `input_pin_voltage` figure is on the schematic. The kick row `decision_settling_bank_kick` reads 0.15 to 0.67 % on the schematic and 0.14 to 0.37 % on the extracted cells, worst at fs_m40 in both, against its 0.25 % (signoff sim of the kick bench, design review, N26 and N28). These runs are on the follower bank, and the figures of the branch on the regulated bank are in the history of this note.
 
-The tool's model of the drawn branch (the frontier's follower model with the drawn devices, `tests/test_drawn_predict.py`) holds the wake within 7 % at ss_m40 and ff_85 and the steps to and from 2 I_ref within 9 % at ss_m40. It reads the small steps 3.6 and 4.9 times fast, the step from 0 2.3 and 2.5 times fast, and the steps to and from 2 I_ref at ff_85 1.6 times fast. These are listed misses of that test.
+The tool's model of the drawn branch (the frontier's follower model with the drawn devices, `tests/test_drawn_predict.py`) holds the wake within 11 % at ss_m40 and ff_85 and the steps to and from 2 I_ref within 8 % at ss_m40. It reads the small steps 5.2 and 3.7 times fast, the step from 0 2.6 and 2.4 times fast, and the steps to and from 2 I_ref at ff_85 1.4 times fast. These are listed misses of that test.
 
 ### Comparator switching band
 
-`benches/review/comparator_band.sp` sweeps x + w up from 0.95 I_ref and back down, each sweep continued from its last point, with the branch on the bank and an ideal I_ref, and prints where `s_a` crosses half the supply (`benches/review/run benches/review/comparator_band.sp tt -40 tt 27 ss -40 ff 85`, schematic netlists):
+`benches/review/comparator_band.sp` sweeps x + w up from 0.95 I_ref and back down, each sweep continued from its last point, with the branch on the bank and an ideal I_ref, and prints where `s_a` crosses half the supply (`benches/review/run benches/review/comparator_band.sp tt -40 tt 27 ss -40 ff 85`, schematic netlists, on the follower bank):
 
 | Corner | rising (% of I_ref) | falling (% of I_ref) | band (% of I_ref) |
 |---|---|---|---|
-| tt_m40 | 99.97 | 99.28 | 0.70 |
-| tt_27 | 99.97 | 99.33 | 0.65 |
-| ss_m40 | 99.88 | 99.28 | 0.60 |
-| ff_85 | 99.92 | 99.33 | 0.60 |
+| tt_m40 | 100.43 | 99.78 | 0.65 |
+| tt_27 | 100.32 | 99.68 | 0.65 |
+| ss_m40 | 100.42 | 99.63 | 0.79 |
+| ff_85 | 100.27 | 99.63 | 0.65 |
 
-Both thresholds sit within 0.75 % of I_ref below I_ref at these corners without mismatch. No mismatch run of the band was made here.
+Both thresholds sit within 0.45 % of I_ref of I_ref at these corners without mismatch. With the regulated bank they sat 0.03 to 0.72 % below it (rising 99.88 to 99.97 %, falling 99.28 to 99.33 %). The cause of the shift of about 0.5 % was not traced. No mismatch run of the band was made here.
 
 ### Branch settling: recorded attempts
 
-The row `branch_settling` is met on the schematic and missed on the extracted cell, and stays in `signoff/pending` with its best extracted figure, 690 ns at fs_85.
+The row `branch_settling` is met on the schematic and missed on the extracted cell, and stays in `signoff/pending` with its best extracted figure, 733 ns at fs_85 on the follower bank.
 
 1. The frontier's point as chosen, quarter copies by width: the OR comparator missed eq. (20) by up to 44 % of I_ref on the schematic (above), so the cell was not laid out in that form.
 2. OR-sum quarter of eight 3/10 µm segments: 505 to 622 ns on the schematic at the 15 corners (signoff sim of the step bench).
-3. Two half-width fingers, the OR-sum quarter one finger in four segments, 140 kΩ: 267 to 315 ns on the schematic and 690 to 924 ns extracted. Removing the extracted capacitors of the branch one group at a time in the tt_27 deck (runs made while writing this note, not kept) gave 789 ns with all of them, 593 ns without the 6.4 fF from `ca` to `sum`, 390 ns without every capacitor on `ca` (about 45 fF), and 272 ns without any. The comparator node swings rail to rail at each decision, and its wiring slows that swing and couples it into the input node and the comparator copy on the line.
+3. Two half-width fingers, the OR-sum quarter one finger in four segments, 140 kΩ: 267 to 315 ns on the schematic and 690 to 924 ns extracted, on the regulated bank. Removing the extracted capacitors of the branch one group at a time in the tt_27 deck (runs made while writing this note, not kept) gave 789 ns with all of them, 593 ns without the 6.4 fF from `ca` to `sum`, 390 ns without every capacitor on `ca` (about 45 fF), and 272 ns without any. The comparator node swings rail to rail at each decision, and its wiring slows that swing and couples it into the input node and the comparator copy on the line.
 4. Probes of the comparator in the same tt_27 deck (not kept): `clamp_low` raised from V_R,n to 1.1, 1.2 and 1.3 V gave 679 and 748 ns and, at 1.3 V, a comparator that no longer flips. With `clamp_low` on `vcas` and the first inverter turned round (0.42/4 µm nfet, 0.42/1 µm pfet) the worst step took 549 ns, and 321 ns once the capacitors from `y`, `no` and `od` to other nets were removed as well. Those are about 1.6 fF from `y` to the OR-sum steering's gate nodes, which put a 0.5 µA spike of a few ns on `y` at each decision. That inverter's trip runs from 0.65 to 0.97 V over the corners (ngspice DC sweeps), too near the raised clamp, so `s_a` resolved slowly at tt_27 and would not flip at the sf corners, and the change was not kept.
 
 Untried: a layout that keeps `y` and the output path away from the steering's gate nodes and keeps `ca` short, a level shift between `ca` and its inverter so that the clamp can stay above the comparator cascode, and the comparator copy off the fast line.
 
 ### The neuron with this branch
 
-The neuron's benches on the schematic with this branch and today's bank (`signoff sim signoff/or_neuron.toml static --schematic` and `montecarlo --schematic`):
+The neuron's benches on the schematic with this branch and the follower bank (`signoff sim signoff/or_neuron.toml static --schematic`, `montecarlo --schematic` and `powerdown --schematic`):
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
-| `static_error` | 1 % of I_ref | 0.579 % | fs_m40 | met |
-| `supply_current` | 40 µA | 41.99 µA | fs_85, 40.45 µA at best (sf_m40) | missed |
-| `mc_error` | 4 % of I_ref | 5.36 % | tt_m40, 3 sigma of 20 samples | missed |
-| `input_pin_voltage` | 1.5 V | 1.4947 V | fs_m40 | met |
-| `static_error_100n` (stretch) | 1 % of I_ref | 0.547 % | ff_85 | met |
-| `static_error_10n` (stretch) | 1 % of I_ref | 2411 % | ff_85, 3.37 % at best (ss_m40) | missed |
+| `static_error` | 1 % of I_ref | 0.072 % | sf_m40 | met |
+| `supply_current` | 40 µA | 41.13 µA | fs_m40, 39.05 µA at best (sf_m40), 9 corners over | missed |
+| `mc_error` | 4 % of I_ref | 7.00 % | tt_m40, 3 sigma of 20 samples | missed |
+| `input_pin_voltage` | 1.5 V | 1.4975 V | fs_m40 | met |
+| `powerdown_current` | 100 nA | 0.54 nA | sf_27 | met |
+| `static_error_100n` (stretch) | 1 % of I_ref | 0.83 % | ss_m40 | met |
+| `static_error_10n` (stretch) | 1 % of I_ref | 245 % | tt_27, 0.46 % at best (ss_m40) | missed |
 
-The static error is largest at −40 °C (0.46 to 0.58 %) and under 0.25 % elsewhere, since the OR-sum quarter reads up to 2 % high there. The supply is 1.5 to 2 µA over the row at every corner (design review, N25).
+With the regulated bank the same benches read 0.579 % of static error (fs_m40), 40.45 to 41.99 µA of supply and 5.36 % of 3 sigma. The follower bank's 3/20 µm units are the frontier's choice for the wake and supply rows, and its pair sigma of 0.536 % against the regulated bank's two 5.5/20 µm fingers moves the 3 sigma from 5.36 to 7.00 %, where the frontier predicted 6.54 % (design review, N13 and N22). The static error falls from 0.58 to 0.07 %. With the regulated bank the OR-sum quarter read up to 2 % high at −40 °C, which was not checked again against the follower bank's fingers. The supply is 0.9 to 1.1 µA over the row at 9 corners and met at 6 (design review, N25). The 10 nA stretch point turned with the static bench's gmin (0.31 % at tt_27 with ngspice's default gmin, 245 % with 1e-15 S), so its figure there is not a measure of the design.
 
 ### The regulated branch, as measured
 
@@ -236,6 +238,98 @@ The bound is the input device's transit frequency at the plan's mismatch (design
 
 ## or_refbank
 
+The follower bank. An NMOS follower drives the PMOS gate line from the input node `iref`, where the I_ref source meets the input device, so the loop's dominant pole is the input node with a series R-C to `vss`, and the line is a follower's output. The input device is one unit of exactly the references' structure under a cascode like theirs, and every unit's drain sits at one voltage under its cascode on `vcasr`, one more follower finger at the line's voltage. A kick armed by `en` pulls the line and `vcasr` down until the input node passes an inverter's trip, and a latch then holds it off. The bank makes the branches' V_R,n and their comparators' cascode gate `vcasp` from the line, with no other reference.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `iref` | current out | I_ref is sunk from it, the loop's input node |
+| `bank` | bias out | the PMOS gate line, to the branches' and the neuron's reference copies and bias copies |
+| `r1` to `r4` | current out | output references, one unit per branch |
+| `t` | current out | saturation-path copy |
+| `vrn` | bias out | V_R,n, the branches' `clamp_low` |
+| `vcasp` | bias out | gate of the comparators' PMOS cascodes, and the branches' `clamp_high` |
+| `en` | digital in | high to operate |
+| `vdd`, `vss` | supply | 1.8 V |
+
+| Devices | Group in sizes.toml | Size (µm) | Instances |
+|---|---|---|---|
+| input device, references, saturation copy | `unit` | pfet 1.5/20, two fingers a unit | 6 units, with 4 dummies |
+| their cascodes, on `vcasr` | `cascode` | pfet 20/0.5 | 6 |
+| follower, its body on the line in deep n-well | `follower` | 2.5/0.5 | 4 fingers |
+| cascode gate's follower, its body on `vcasr` | `follower` | 2.5/0.5 | 1 |
+| sinks and their bias diode, a quarter of I_ref each | `sink` | 0.5/2 | 12, 3, 1 and 1 for `vcasp` |
+| damping resistor, `iref` to `damp` | `damping_resistor` | xhigh_po 0.35 x 13.59, three in series | 3 |
+| damping capacitor, a gate to `vss` | `damping_capacitor` | 7.19/7.19 | 1 |
+| bias copies for the sinks and V_R,n | `bias_copy` | pfet 0.6/20 | 2 |
+| V_R,n stack | `casn_replica`, `vrn_low` | 0.5/2 over 0.5/20 | 1 and 1 |
+| comparators' cascode gate diode | `casp_diode` | pfet 0.5/20, two in series | 2 |
+| kick pulls on the line and on `vcasr` | `kick` | 1/0.5 | 2 and 2 in series |
+| kick's trip inverter and buffer on `iref` | `kick_inverter_n`, `kick_inverter_p` | 0.42/1 | 2 and 2 |
+| latch, enable inverter, power-down | `logic_n`, `logic_p`, `powerdown_n`, `powerdown_p` | 0.42/0.6, pfet 0.84/0.6 | 5 and 5, 3 and 3 |
+
+The unit is the frontier's 3/20 µm (`doc/sizing.md`), drawn as two fingers of half its width so that a quarter reference is one finger in two segments. The follower is the frontier's 10/0.5 µm at 3 µA, drawn as four fingers so that the cascode gate's follower is one more at the same density. The netlist holds 75 transistors and 3 resistors with 685 µm² of gate, 480 µm² of it in the matched units with their dummies (`build/netlist/or_refbank.spice` from the committed sizes).
+
+### Loop, cascodes and biases
+
+The loop runs from `iref` through the follower to the line and back through the input device into `iref`. The input node has no capacitor of its own. The series R-C of 300 kΩ and 0.4 pF puts a zero below the pole of the follower against the line, which carries 16.5 units of gate with four branches and the neuron's devices on it. The R-C trades the small-signal damping against the wake (design review, N29).
+
+The units' cascode gate `vcasr` is one follower finger at the follower's density, so it sits at the line's voltage, and every unit's drain a cascode's V_SG above it, 0.38 to 0.63 V below `vdd` over the corners. That leaves the input cascode saturated under the input node, which sits a follower's V_GS above the line, 0.15 to 0.48 V below the input cascode's source. The comparators' cascode gate `vcasp` is a separate diode at many times a unit's density, 0.08 to 0.13 V, so that a comparator node's swing reaches neither the units' cascodes nor the input node, and a comparator reference keeps its drain below its cascode's source (N28).
+
+The follower's sinks are fingers of a bias diode fed by a narrow bias copy on the line, so their current grows as the line falls. The bias copies need not match, and single narrow units load the line a fifth as much as a chain of unit fingers would (N27). A 0.6/20 µm copy reads 0.25 to 0.27 µA against a unit at 1 µA over seven corners, where 0.75/20 µm read 0.29 to 0.31 µA and put 2.5 to 4.6 µA more on the neuron's supply (ngspice operating points and the static bench on the schematic, runs made while drawing the cell).
+
+### Kick and power-down
+
+With `en` low the line, `vcasr` and `vcasp` are pulled to `vdd`, which turns the units, their cascodes and the comparators' high clamps off, and `iref`, the sinks' bias and V_R,n go to `vss`. When `en` rises, two devices in series pull the line down and two more hold `vcasr` at `vss`, so the input node sees the input device at once. When the input node passes the trip of an inverter on it, a NOR latch releases the kick and holds it off until `en` falls. Without the kick the bank stays in its zero state (`benches/review/bank_no_kick.sp` below). The kick lets go once, and a second zero state after it is a moderate risk (N30).
+
+### Results
+
+The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power-down while I_ref ramps from 0 to 1 µA in 100 ns, from a bench NMOS mirror. The line and `vcasp` carry four `or_branch` cells, whose inputs ramp to mid-scale with I_ref, and the neuron's own devices on them. Each reference is held at V_Y = 0.9 V through a 0 V source. The bench times the release of the kick and the last moment any reference is outside 0.25 % of its value in a separate operating point, and reads the ratio and the supply in that operating point and the supply with `en` low. Extracted cells, `signoff sim signoff/or_neuron.toml bank_wake` on the committed sizes:
+
+| Corner | Kick released (ns) | Wake (ns) | At 1.5 µs (% of I_ref) | Ratio (%) | Power-down (nA) | Supply (µA) |
+|---|---|---|---|---|---|---|
+| tt_m40 | 230 | 1093 | 99.99 | 0.0045 | 0.107 | 10.58 |
+| tt_27 | 250 | 1165 | 100.00 | 0.0034 | 0.109 | 10.65 |
+| tt_85 | 267 | 1221 | 100.02 | 0.0037 | 0.166 | 10.80 |
+| ss_m40 | 257 | 1236 | 99.98 | 0.0060 | 0.107 | 10.33 |
+| ss_27 | 277 | 1284 | 99.99 | 0.0045 | 0.108 | 10.40 |
+| ss_85 | 295 | 1321 | 100.01 | 0.0047 | 0.148 | 10.53 |
+| ff_m40 | 206 | 861 | 100.00 | 0.0029 | 0.107 | 10.82 |
+| ff_27 | 226 | 869 | 100.00 | 0.0022 | 0.110 | 10.89 |
+| ff_85 | 242 | 1077 | 100.01 | 0.0026 | 0.196 | 11.06 |
+| sf_m40 | 251 | 1236 | 99.97 | 0.0033 | 0.107 | 10.39 |
+| sf_27 | 266 | 1260 | 99.99 | 0.0025 | 0.113 | 10.50 |
+| sf_85 | 279 | 1284 | 100.02 | 0.0010 | 0.244 | 10.68 |
+| fs_m40 | 214 | 903 | 100.01 | 0.0102 | 0.107 | 10.76 |
+| fs_27 | 238 | 904 | 100.01 | 0.0082 | 0.107 | 10.79 |
+| fs_85 | 258 | 1109 | 100.01 | 0.0080 | 0.136 | 10.91 |
+
+- `bank_wake` (at most 1.5 µs) is met at every corner, 861 ns at best (ff_m40) and 1321 ns at worst (ss_85), 12 % inside the row.
+- `bank_ratio` (at most 0.1 %) is met, worst 0.010 % at fs_m40.
+- `bank_powerdown_na` (at most 20 nA at the five 27 °C corners) is met, worst 0.11 nA at sf_27. At 85 °C it reads up to 0.24 nA.
+- The kick lets go 206 to 295 ns after `en`, slowest at ss_85.
+- The bank draws 10.3 to 11.1 µA from `vdd` with `en` high, the six units' 6 µA included, so its loops and biases draw 4.3 to 5.1 µA, where the tool counts 4.5 µA.
+
+The tool's model of the bank as drawn predicts 1070 ns at ss_m40 and 1030 ns at ff_85, against the bench's 1236 and 1077 ns, 13 and 4 % fast (`tests/test_drawn_predict.py`, design review N27). At the sizing corners the model reads 1.03 to 1.07 µs (`doc/sizing.md`), where the bench spreads from 861 to 1321 ns over the 15 corners, since the model has no branch whose comparator kicks the line during the wake.
+
+### Review decks
+
+`benches/review/run` on the schematic netlists at tt_m40, tt_27, ss_m40 and ff_85, with the four branches and the neuron's devices on the lines as in the `bank_wake` bench:
+
+| Corner | 10 % step, settle to 0.25 % (ns) | overshoot (% of the step) | 10 nA, settle (µs) | 10 nA, overshoot (%) | no kick, reference at 5 µs (% of I_ref) | no kick, line at 5 µs (V) |
+|---|---|---|---|---|---|---|
+| tt_m40 | 351 | 7.9 | 67.6 | 73 | 0.00009 | 1.795 |
+| tt_27 | 473 | 8.4 | 73.8 | 70 | 0.00008 | 1.793 |
+| ss_m40 | 401 | 8.4 | 67.6 | 72 | 0.00009 | 1.795 |
+| ff_85 | 533 | 9.1 | 83.2 | 71 | 0.00008 | 1.793 |
+
+- `benches/review/bank_step.sp` steps I_ref by +10 % and back and by −10 % and back, 4 µs apart. Every step settles to 0.25 % within 533 ns after an overshoot of 7.9 to 9.1 % of the step, which for a second-order response is a damping factor near 0.6, one visible overshoot. The deck does not measure the excursions after the first.
+- `benches/review/bank_step_10n.sp` does the same at the 10 nA stretch point, 400 µs apart. There the bank rings, with an overshoot of 70 to 73 % of the step. The damping resistor is fixed while the follower's and the units' transconductances fall a hundred times with I_ref, which we take to be the cause without a run that shows it. A resistor that tracks I_ref, as the regulated cells' did (R7), is the untried fix.
+- `benches/review/bank_no_kick.sp` wakes a copy of the built bank without the kick's pull-downs. At every corner the line stays within 8 mV of `vdd` and the references at 1e-6 of I_ref for the whole 10 µs window. Nothing else leaves the zero state: the follower's gate starts at `vss` and its sink's bias comes from the line, so the kick is what starts the bank.
+
+### The regulated bank, as measured
+
+The regulated bank left the neuron and CI when the follower bank was drawn. Its text and figures below are those of its own runs, and its review decks are in the history (design review, N27).
+
 The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate of the bank's input device, and the PMOS gate line that carries every reference of the neuron hangs behind R_z, as in the branch. The input device is one unit under one cascode, exactly the structure of each 1:1 reference (design review, N1), and every unit's drain sits at one voltage under its own cascode on `vcasp`. A start-up armed by `en` takes the bank out of its zero-current state. The bank also makes V_R,n, V_R,p, the cascode gates and the OTA biases of the branches and of itself from I_ref, with no other reference.
 
 | Pin | Direction | Description |
@@ -274,7 +368,7 @@ The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate o
 
 The netlist holds 87 devices with 2369 µm² of gate: 1760 µm² in the matched units with their dummies, 96 µm² in the cascodes, 80 µm² in the input capacitor and 433 µm² in the OTA, the biases and the start-up (`build/netlist/or_refbank.spice` from the committed sizes).
 
-### Loop and biases
+#### Loop and biases
 
 The loop runs from `iref` through the OTA to the input device's gate (`fast`) and back through the input device into `iref`. As in the branch, R_z from `fast` to the gate line gives the zero with the line and its pole with the input device's gate. R_z is one finger of a replica fed from a local PMOS mirror on the NMOS bias, so it follows I_ref. The gate line carries about 3400 µm² of gate with four branches on it, about 19 pF by hand at two thirds of C_ox. The OTA is a PMOS pair on two tails copied from the gate line and degenerated by one triode device.
 
@@ -293,11 +387,11 @@ The supply includes the 6 µA of the input device and the five references, so th
 
 At the stretch currents the worst reference is 0.0011 to 0.0044 % off I_ref at 100 nA and 0.005 to 0.054 % at 10 nA, worst at ff_85 (`benches/review/run benches/review/bank_low_current.sp tt -40 tt 27 ss -40 ff 85`). These are operating points. At 10 nA the bank's broken loop keeps only 0.2, 0.5, −0.4 and −2.0° at the four corners (`benches/review/run benches/review/bank_loop_10n.sp tt -40 tt 27 ss -40 ff 85`), so the bank is not stable there (design review, N14). The loop at 100 nA and the wake at either stretch current were not run.
 
-### Start-up and power-down
+#### Start-up and power-down
 
 With `en` high, a NOR latch arms the start-up. Two pull-downs take the gate line and `vcasp` towards `vss` until a bank copy of about two and a half units sources more than a weak sink of four long devices takes, about I_ref/4 at tt. The latch then releases the pulls and switches the sink off, so the start-up draws nothing until `en` falls. With `en` low, the gate line, `fast`, `iref`, `vcasp` and V_R,p are pulled to `vdd`, and the NMOS bias, `vcasn`, V_R,n, the zero's gate and the detector node to `vss`.
 
-### Results
+#### Results
 
 The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power-down while I_ref ramps from 0 to 1 µA in 100 ns, from a bench NMOS mirror. It carries the gate load of four branches and holds each reference at V_Y through a 0 V source. It times the release of the start-up and the last moment any reference is outside 0.25 % of its value in a separate operating point, and reads the ratio and the supply in that operating point, and the supply with `en` low. Extracted cell, `signoff run signoff/or_neuron.toml`:
 
@@ -327,7 +421,7 @@ The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power
 
 The kick row `decision_settling_bank_kick` runs one branch on this bank with its biases, 0.148 to 0.171 % against its 0.25 %, worst at ss_m40.
 
-### Bank wake: three recorded attempts
+#### Bank wake: three recorded attempts
 
 The row `bank_wake` stays in `signoff/pending` with its best figure.
 
@@ -341,28 +435,27 @@ The bound is the input device's transit frequency (design review, N9). Its drain
 
 `layout/rows.tcl` draws a cell as a stack of bands. A band is a lower and an upper row of segments with a routing channel between them. A segment is a run of device groups inside one guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and an array is a segment whose groups fill both rows of a band, so that its ring encloses the channel. A group is one call of Magic's SKY130 generator, fingers on shared diffusion, so that the cell script chooses the net of every strip and every gate. Every terminal drops a via to metal2 and a stub into its band's channel, where each net has a metal3 track, and a net in several bands joins its tracks with a metal4 spine. Each port is labelled on metal3 in the top cell.
 
-`or_branch` is folded into four bands. The bottom band holds the NMOS array of the input device, its three copies and the cascode-gate replica, the second the PMOS array on the bank gate, the third the comparator, both steering blocks, the power-down switches and the follower's sink facing the damping resistor and capacitor, the follower in its deep n-well and the five cascodes, and the top band the hysteresis chain. Each matched device has its segments split between the two rows of its array at mirrored places, with a dummy at both ends of every row. The follower sits in a `line` p-tap ring inside deep n-well, whose n-well ring is tapped to vdd, and is drawn as 16 fingers of 5 µm. `or_refbank` is folded into four bands. The bottom two hold the bank array and the six cascodes, the third the NMOS biases and the zero facing the OTA and the PMOS bias copies, and the top band the start-up and the power-down switches. A matched finger longer than one 20 µm segment would be drawn as its segments side by side on one diffusion; the committed sizes have none.
+`or_branch` is folded into four bands. The bottom band holds the NMOS array of the input device, its three copies and the cascode-gate replica, the second the PMOS array on the bank gate with the two single bias copies beside it, the third the comparator, both steering blocks, the power-down switches and the follower's sink facing the damping resistor and capacitor, the follower in its deep n-well and the five cascodes, and the top band the hysteresis chain. Each matched device has its segments split between the two rows of its array at mirrored places, with a dummy at both ends of every row. The follower sits in a `line` p-tap ring inside deep n-well, whose n-well ring is tapped to vdd, and is drawn as 16 fingers of 5 µm.
+
+`or_refbank` is folded into bands as well. The bank array is two rows of a dummy, R1 R2 I T R3 R4 and a dummy, the upper row the lower one turned end for end, so each unit's two fingers are mirrored about the array's centre. Units share their source strips in pairs. The six cascodes sit in a row of their own above it, each as eight fingers of 2.5 µm. The follower and the cascode gate's follower sit in two deep n-well islands, since their bodies are different nets, with the sinks' row between them. The V_R,n stack, the damping resistor and capacitor, the bias copies, the `vcasp` diode, the kick and its latch and the power-down switches fill the upper bands.
 
 | Array | Lower row | Upper row |
 |---|---|---|
-| bank (`unit`), lower band | dummy, I R1, R2, dummy | dummy, R3 R4, T, dummy |
-| bank (`unit`), upper band | dummy, T, R4 R3, dummy | dummy, R2, R1 I, dummy |
+| bank (`unit`) | dummy, R1 R2, I T, R3 R4, dummy | dummy, R4 R3, T I, R2 R1, dummy |
 
-The bank's array is four rows in two bands. Each unit has one finger in a row of the lower band and one in the row of the upper band mirrored about the centre of the four, so all six units have the array's centroid.
+| Cell | Size (µm) | Area (µm²) | Aspect |
+|---|---|---|---|
+| or_branch | 143.3 x 78.2 | 11204 | 1.83 |
+| or_refbank | 172.8 x 62.2 | 10754 | 2.78 |
 
-| Cell | Size (µm) | Area (µm²) | Gate area (µm²) | Wiring (fF) |
-|---|---|---|---|---|
-| or_branch | 143.4 x 90.1 | 12898 | 1627, of which 242 on the gate line | not run |
-| or_refbank | 196.4 x 110.9 | 21773 | 2369, of which 1760 matched with dummies | 1760 |
-
-Sizes are the GDS bounding boxes and gate areas the netlists' sums of W·L. The area of `or_branch` is the figure of `signoff run signoff/or_neuron.toml --only drc,lvs` on the sizes committed with this note, where both cells pass drc and lvs, and its wiring was not read here. The `or_refbank` row is that of the regulated bank's earlier whole run, which its unchanged layout keeps. `or_branch` has an aspect ratio of 1.59 and `or_refbank` 1.77, which `tests/test_layout.py` holds under 3:1. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
+Sizes are the GDS bounding boxes of `signoff run signoff/or_neuron.toml --only drc,lvs,pex` on the sizes committed with this note, where both cells pass drc, lvs and extraction. The bank's width is its array's, two rows of eight fingers at L = 20 µm, so the 3:1 limit asks at least 57.6 µm of height and the cell takes 62.2 µm. Its extraction holds 59 fF of wiring on `iref`, 19 fF of it to `vcasr` and 10.7 fF to the line, both of which follow `iref` through a follower. `tests/test_layout.py` holds both cells under 3:1, the bank's fingers mirrored about its array's centre with dummies at the row ends, and each follower in a deep n-well of its own. The area is far from the 3000 µm² stretch row of the whole neuron, which the review expected to stay unmet (finding 4).
 
 ## Known gaps
 
-- `bank_wake` is missed by six to nine times at every corner (design review, N9 and N10), and the extracted branch misses `branch_settling` by two to 2.6 times through its comparator node (N24).
+- The extracted branch misses `branch_settling` by 2.1 to 2.8 times through its comparator node (design review, N24), and a decision kicks the bank's references by up to 0.37 % against 0.25 % (N26, N28).
+- The follower bank meets `bank_wake` with 12 % to spare at its worst corner. Its kick lets go once, and a second zero state after it is possible in principle (N30).
+- At I_ref = 10 nA the bank rings: a 10 % step overshoots by 70 to 73 % and settles in 68 to 83 µs (`benches/review/bank_step_10n.sp`). The damping resistor is fixed while the loop's transconductances fall with I_ref, which was not tested as the cause. The follower-driven branch has no loop figure at 10 nA.
 - The comparator's hysteresis, a chain of five 0.5/20 µm nfets on the bias diode, has its own band (design review, N16 and `doc/or_neuron.md`).
-- The neuron with the follower-driven branch misses `supply_current` by 1.5 to 2 µA on the schematic (N25), and the frontier prices quarter copies by width, which the cell cannot draw (N23).
-- The bank at 10 nA and 100 nA has operating points only. Its loop margin and wake were run at 1 µA alone.
+- The neuron misses `supply_current` by up to 1.1 µA on the schematic (N25), and the frontier prices quarter copies by width, which the cell cannot draw (N23).
 - The output pair's destination is held at V_R,n in the benches. With `y` at 0.6 V the ratio missed its row at five hot or slow corners on the stand-in biases (design review, R6). The sizes now state V_Y = 0.9 V and a range of 0.8 to 1.0 V, which the neuron's static bench holds at both ends.
-- The sizes miss the mismatch row: the frontier predicts a 3 sigma of 6.54 % at tt_m40 and the schematic's 20 samples give 5.36 % against the 4 % row (design review, N13 and N22).
-- At I_ref = 10 nA the bank's broken loop keeps −2.0 to 0.5° (design review, N14). The follower-driven branch has no loop margin figure at 10 nA, and its review decks at the stretch point left with the regulated branch.
+- The sizes miss the mismatch row: the frontier predicts a 3 sigma of 6.54 % at tt_m40 and the schematic's 20 samples give 7.00 % against the 4 % row (design review, N13 and N22).

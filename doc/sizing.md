@@ -3,7 +3,7 @@
 
 `swathsizer size requirements/or_neuron.toml` chose the **regulated** candidate in its own search. Figures are the tool's predictions at the sizing corners, from the characterisation tables in `data/sky130/` and the Pelgrom fit.
 
-The cells take the **follower** branch that the frontier chose (the last section), with the drawn values of the requirement file's `[drawn]` table, on the bank of this search. The tables below are the regulated search's.
+The cells take the **follower** branch and the follower bank that the frontier chose (the last two sections), with the drawn values of the requirement file's `[drawn]` and `[drawn.bank]` tables. The tables below are the regulated search's.
 
 ## Matched devices
 
@@ -211,3 +211,16 @@ No combination meets both rows of these pairs. The closest takes the smaller of 
 | mc_error and bank_wake | follower 3/10 x 2, comparator copy 0.25, follower 2 uA with bank 6/20 x 2, 1.8 pF, 6 uA | 4.842 % of I_ref and 2312 ns |
 
 The decision row's path is the branch's edge, then the comparator node's slew from a clamp to the inverter's trip on the comparator copy's overdrive, an eighth of I_ref times the copy's share (31 nA for a quarter copy). The steering pair and `y` on its held load are not counted, and the s_OR comparator on `co` is taken as fast as the branch's.
+
+## Drawn bank
+
+The bank is drawn in the follower form that the frontier chose, with the damping and fixed groups of the requirement file's `[drawn.bank]` table. The tool predicts it with the frontier's follower bank model, given the series R-C on the input node with the gate capacitor's charge from the tables, the sink fed from a bias copy on the line, 130 fF on the input node and 16.5 units of gate on the line, the neuron's as drawn. The wake is timed as the `bank_wake` bench times it.
+
+| Corner | predicted wake (ns) | line at I_ref (V) |
+|---|---|---|
+| tt_m40 | 1070 | 0.305 |
+| tt_27 | 1046 | 0.355 |
+| ss_m40 | 1070 | 0.289 |
+| ff_85 | 1030 | 0.419 |
+
+With the drawn bank's loops (4.50 uA: the follower and the cascode gate's follower finger, and three bias copies) in place of the frontier's bank follower and its bias, the supply row reads 39.09 uA against 38.34 uA at the frontier's choice.
