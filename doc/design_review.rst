@@ -394,7 +394,7 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
    * - N28
      - With the comparators' cascodes and high clamps on the units' cascode gate, near the line's 0.3 V, a comparator node at its high clamp pulled its reference's drain into triode. Each decision then moved a bank reference by 0.59 to 1.09 % of I_ref on the schematic (``signoff sim`` of the kick bench at the 15 corners).
      - serious
-     - Two cascode gates. The units' gate ``vcasr`` is one more follower finger at the follower's density, so every unit's drain sits a cascode's V_SG above the line, and the input cascode stays saturated under the input node. The comparators' gate ``vcasp`` is a diode at many times a unit's density (0.08 to 0.13 V), as the regulated bank made it, so a comparator reference keeps its drain below its cascode's source. The kick row then reads 0.17 to 0.76 % on the schematic and 0.14 to 0.37 % on the extracted cells, worst at fs_m40, against 0.27 to 0.48 % with the regulated bank. In the probe's fs_m40 deck 3.5 pF more on the line gave 0.29 % but woke in 1417 ns at ss_85 on the schematic, and 1 pF on the branch's ``vcas`` gave 0.17 %, but that node charges from a quarter of I_ref at wake. The row stays unmet (N26).
+     - Two cascode gates. The units' gate ``vcasr`` is one more follower finger at the follower's density, so every unit's drain sits a cascode's V_SG above the line, and the input cascode stays saturated under the input node. The comparators' gate ``vcasp`` is a diode at many times a unit's density (0.13 V at fs_m40 in the extracted step bench), as the regulated bank made it, so a comparator reference keeps its drain below its cascode's source. With the drawn cells the kick row reads 0.15 to 0.67 % on the schematic and 0.14 to 0.37 % on the extracted cells, worst at fs_m40 in both, against 0.27 to 0.48 % extracted with the regulated bank. In the probe's fs_m40 deck 3.5 pF more on the line gave 0.29 % but woke in 1417 ns at ss_85 on the schematic, and 1 pF on the branch's ``vcas`` gave 0.17 %, but that node charges from a quarter of I_ref at wake. The row stays unmet (N26).
      - The kick bench on the extracted cells in ``signoff run``.
    * - N29
      - The damping R-C sets both the small-signal response and the wake, in opposite directions. On the probe's grid at tt_27 and ff_85 (steps) and ss_85 and tt_m40 (wake, schematic), 300 kΩ with 0.2 pF woke in 783 to 970 ns but a 10 % step of I_ref overshot by 36 to 37 %. 0.5 pF left no overshoot but woke in 1294 to 1355 ns, and 150 kΩ with 0.8 pF in 1373 to 1464 ns.
@@ -406,3 +406,8 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
      - moderate
      - None yet. The extracted bank at the 15 corners stands within 0.03 % of I_ref at 1.5 µs, so it did not happen there. A kick that arms again while the line stands high, or a sink bias that does not come from the line, would remove the state.
      - The ``bank_wake`` bench prints ``early_pct`` and fails a bank below a tenth of I_ref at 1.5 µs.
+   * - N31
+     - At the 10 nA stretch point the follower bank rings: a 10 % step of I_ref overshoots by 70 to 73 % and settles to 0.25 % in 68 to 83 µs at tt_m40, tt_27, ss_m40 and ff_85, where at 1 µA it overshoots by 7.9 to 9.1 % (``benches/review/bank_step_10n.sp`` and ``bank_step.sp``, schematic).
+     - moderate
+     - None yet. The damping resistor is fixed while the follower's and the units' transconductances fall with I_ref, which we take to be the cause without a run that shows it. A resistor that tracks I_ref, as R7 asked of the regulated cells, is the untried fix. The stretch rows gate nothing.
+     - ``benches/review/bank_step_10n.sp`` at the four sizing corners.

@@ -273,9 +273,9 @@ The unit is the frontier's 3/20 µm (`doc/sizing.md`), drawn as two fingers of h
 
 The loop runs from `iref` through the follower to the line and back through the input device into `iref`. The input node has no capacitor of its own. The series R-C of 300 kΩ and 0.4 pF puts a zero below the pole of the follower against the line, which carries 16.5 units of gate with four branches and the neuron's devices on it. The R-C trades the small-signal damping against the wake (design review, N29).
 
-The units' cascode gate `vcasr` is one follower finger at the follower's density, so it sits at the line's voltage, and every unit's drain a cascode's V_SG above it, 0.38 to 0.63 V below `vdd` over the corners. That leaves the input cascode saturated under the input node, which sits a follower's V_GS above the line, 0.15 to 0.48 V below the input cascode's source. The comparators' cascode gate `vcasp` is a separate diode at many times a unit's density, 0.08 to 0.13 V, so that a comparator node's swing reaches neither the units' cascodes nor the input node, and a comparator reference keeps its drain below its cascode's source (N28).
+The units' cascode gate `vcasr` is one follower finger at the follower's density, so it sits at the line's voltage, and every unit's drain a cascode's V_SG above it, 0.38 to 0.63 V below `vdd` over the corners. That leaves the input cascode saturated under the input node, which sits a follower's V_GS above the line, 0.15 to 0.48 V below the input cascode's source. Both ranges are operating points of device probes made while designing the cell, at seven corners, and not kept. The comparators' cascode gate `vcasp` is a separate diode at many times a unit's density, 0.13 V at fs_m40 in the extracted step bench, so that a comparator node's swing reaches neither the units' cascodes nor the input node, and a comparator reference keeps its drain below its cascode's source (N28).
 
-The follower's sinks are fingers of a bias diode fed by a narrow bias copy on the line, so their current grows as the line falls. The bias copies need not match, and single narrow units load the line a fifth as much as a chain of unit fingers would (N27). A 0.6/20 µm copy reads 0.25 to 0.27 µA against a unit at 1 µA over seven corners, where 0.75/20 µm read 0.29 to 0.31 µA and put 2.5 to 4.6 µA more on the neuron's supply (ngspice operating points and the static bench on the schematic, runs made while drawing the cell).
+The follower's sinks are fingers of a bias diode fed by a narrow bias copy on the line, so their current grows as the line falls. The bias copies need not match, and single narrow units load the line a fifth as much as a chain of unit fingers would (N27). A 0.6/20 µm copy reads 0.25 to 0.27 µA against a unit at 1 µA over seven corners, where 0.75/20 µm read 0.29 to 0.31 µA (ngspice operating points), and the neuron's static bench on the schematic drew 42.4 to 44.6 µA with 0.75/20 µm copies against 39.0 to 41.1 µA with 0.6/20 µm (signoff sim, runs made while drawing the cell).
 
 ### Kick and power-down
 
@@ -328,7 +328,7 @@ The tool's model of the bank as drawn predicts 1070 ns at ss_m40 and 1030 ns at 
 
 ### The regulated bank, as measured
 
-The regulated bank left the neuron and CI when the follower bank was drawn. Its text and figures below are those of its own runs, and its review decks are in the history (design review, N27).
+The regulated bank left the neuron and CI when the follower bank was drawn. Its text and figures below are those of its own runs, and its review decks and `tests/test_predict.py` are in the history (design review, N27).
 
 The regulated reference bank. An OTA holds `iref` at V_R,p by driving the gate of the bank's input device, and the PMOS gate line that carries every reference of the neuron hangs behind R_z, as in the branch. The input device is one unit under one cascode, exactly the structure of each 1:1 reference (design review, N1), and every unit's drain sits at one voltage under its own cascode on `vcasp`. A start-up armed by `en` takes the bank out of its zero-current state. The bank also makes V_R,n, V_R,p, the cascode gates and the OTA biases of the branches and of itself from I_ref, with no other reference.
 
