@@ -390,7 +390,7 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
      - The frontier priced the bank with six units on its line and a plain capacitor on the input node. The drawn neuron puts 27 units of gate area there, since every quarter chain has a unit's area (the comparator and OR-sum references and two bias copies in each branch, three devices in the neuron and two bias copies in the bank). With the frontier's 0.23 pF the probe woke in 2.3 to 2.8 µs at tt_27, ss_m40, ff_85 and fs_85 and rang.
      - serious
      - The bias copies, which need not match, are single narrow units (pfet 0.6/20), which brings the line to 16.5 units. A series R-C on the input node replaces the capacitor. The tool's model of the bank as drawn takes the R-C with the gate capacitor's charge from the tables, the sink fed from a bias copy on the line, the I_ref source leaving saturation near vss, 130 fF on the input node and the drawn line (``sizing.drawn_bank_model``).
-     - ``tests/test_drawn_predict.py`` holds the model's wake to the extracted ``bank_wake`` bench within 20 % at ss_m40 (1070 against 1236 ns) and ff_85 (1030 against 1077 ns), and shows that the model without its damping misses. The bench spreads from 861 to 1321 ns over the 15 corners where the model reads 1.03 to 1.07 µs at the sizing corners, since the model has no branch whose comparator kicks the line during the wake.
+     - ``tests/test_drawn_predict.py`` holds the model's wake to the extracted ``bank_wake`` bench within 20 % at ss_m40 (1070 against 1235 ns) and ff_85 (1030 against 1068 ns), and shows that the model without its damping misses. The bench spreads from 863 to 1319 ns over the 15 corners where the model reads 1.03 to 1.07 µs at the sizing corners, since the model has no branch whose comparator kicks the line during the wake.
    * - N28
      - With the comparators' cascodes and high clamps on the units' cascode gate, near the line's 0.3 V, a comparator node at its high clamp pulled its reference's drain into triode. Each decision then moved a bank reference by 0.59 to 1.09 % of I_ref on the schematic (``signoff sim`` of the kick bench at the 15 corners).
      - serious
@@ -399,7 +399,7 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
    * - N29
      - The damping R-C sets both the small-signal response and the wake, in opposite directions. On the probe's grid at tt_27 and ff_85 (steps) and ss_85 and tt_m40 (wake, schematic), 300 kΩ with 0.2 pF woke in 783 to 970 ns but a 10 % step of I_ref overshot by 36 to 37 %. 0.5 pF left no overshoot but woke in 1294 to 1355 ns, and 150 kΩ with 0.8 pF in 1373 to 1464 ns.
      - moderate
-     - 300 kΩ with 0.4 pF: one overshoot of about 7 % and a wake within 1018 ns there. With the bias copies at a quarter of I_ref the review decks read one overshoot of 7.9 to 9.1 % (``doc/or_neuron_cells.md``), and the extracted bank wakes in 861 to 1321 ns, worst at ss_85.
+     - 300 kΩ with 0.4 pF: one overshoot of about 7 % and a wake within 1018 ns there. With the bias copies at a quarter of I_ref the review decks read one overshoot of 7.8 to 9.0 % (``doc/or_neuron_cells.md``), and the extracted bank wakes in 863 to 1319 ns, worst at ss_85.
      - ``benches/review/bank_step.sp`` and ``bank_step_10n.sp`` at tt_m40, tt_27, ss_m40 and ff_85 (``doc/or_neuron_cells.md``). The ``bank_wake`` bench at 15 corners.
    * - N30
      - The kick lets go once. If the line then overshoots far enough to turn the bias copies off, the follower's sink stops and the line can stay high in a second zero state, with the kick latched off. The tool's model fell into it at ss_m40 and tt_m40 with only the bench's 50 fF on the input node.
@@ -407,7 +407,7 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
      - None yet. The extracted bank at the 15 corners stands within 0.03 % of I_ref at 1.5 µs, so it did not happen there. A kick that arms again while the line stands high, or a sink bias that does not come from the line, would remove the state.
      - The ``bank_wake`` bench prints ``early_pct`` and fails a bank below a tenth of I_ref at 1.5 µs.
    * - N31
-     - At the 10 nA stretch point the follower bank rings: a 10 % step of I_ref overshoots by 70 to 73 % and settles to 0.25 % in 68 to 83 µs at tt_m40, tt_27, ss_m40 and ff_85, where at 1 µA it overshoots by 7.9 to 9.1 % (``benches/review/bank_step_10n.sp`` and ``bank_step.sp``, schematic).
+     - At the 10 nA stretch point the follower bank rings: a 10 % step of I_ref overshoots by 70 to 73 % and settles to 0.25 % in 68 to 83 µs at tt_m40, tt_27, ss_m40 and ff_85, where at 1 µA it overshoots by 7.8 to 9.0 % (``benches/review/bank_step_10n.sp`` and ``bank_step.sp``, schematic).
      - moderate
      - None yet. The damping resistor is fixed while the follower's and the units' transconductances fall with I_ref, which we take to be the cause without a run that shows it. A resistor that tracks I_ref, as R7 asked of the regulated cells, is the untried fix. The stretch rows gate nothing.
      - ``benches/review/bank_step_10n.sp`` at the four sizing corners.

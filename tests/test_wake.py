@@ -1,4 +1,6 @@
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -199,3 +201,31 @@ def test_a_deck_without_a_bank_fails(tmp_path):
     deck = f"* no bank\n{library()}.param vdd = 1.8\n.param iref = {IREF}\n{BRANCH}" + WAKE.split("\n", 1)[1]
     with pytest.raises(RuntimeError):
         run(tmp_path / "none", deck, FIGURES)
+
+
+# THE NEURON'S DEVICES ON THE BANK'S LINES
+
+NEURON_DEVICES = {"XNB": "bias_copy", "XNH": "bias_copy", "XNC_1": "references", "XNC_2": "references", "XNK": "cascode"}
+BANK_DECKS = ["benches/or_refbank/wake.sp", "benches/review/bank_step.sp", "benches/review/bank_step_10n.sp",
+              "benches/review/bank_no_kick.sp"]
+
+
+def neuron_devices(text):
+    return {name: (float(w), float(l)) for name, w, l in
+            re.findall(r"^(XN[A-Z]+(?:_\d)?) .* W=([0-9.]+) L=([0-9.]+)$", text, re.M)}
+
+
+@pytest.mark.parametrize("deck", BANK_DECKS)
+def test_bench_devices_on_the_lines_are_the_neuron_s(deck):
+    neuron = tomllib.loads((REPO / "designs/or_neuron/sizes.toml").read_text())["or_neuron"]
+    found = neuron_devices((REPO / deck).read_text())
+    assert set(found) == set(NEURON_DEVICES)
+    for name, group in NEURON_DEVICES.items():
+        assert found[name] == (neuron[group]["w"], neuron[group]["l"]), name
+
+
+def test_a_stale_bench_device_shows():
+    text = WAKE.replace("XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.6 L=20",
+                        "XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.75 L=20")
+    assert neuron_devices(text)["XNB"] == (0.75, 20.0)
+    assert neuron_devices(text)["XNB"] != neuron_devices(WAKE)["XNB"]

@@ -56,8 +56,8 @@ XB4 sum4 hold hold hold hold hold g s_a4 s_ab4 bank vcas4 vcasp vrn vcasp en en_
 
 * THE NEURON'S OWN DEVICES ON THE LINES
 * or_neuron.bias_copy twice, or_neuron.references and or_neuron.cascode, as sizes.toml gives them
-XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.75 L=20
-XNH hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.75 L=20
+XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.6 L=20
+XNH hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.6 L=20
 XNC_1 nc_1 bank bench bench sky130_fd_pr__pfet_01v8 W=1.54 L=20
 XNC_2 nc bank nc_1 bench sky130_fd_pr__pfet_01v8 W=1.54 L=20
 XNK hold vcasp nc bench sky130_fd_pr__pfet_01v8 W=1 L=1

@@ -40,8 +40,8 @@ XB2 sum2 hold hold hold hold hold g s_a2 s_ab2 bank vcas2 vcasp vrn vcasp en en_
 XB3 sum3 hold hold hold hold hold g s_a3 s_ab3 bank vcas3 vcasp vrn vcasp en en_b bench vss or_branch
 XB4 sum4 hold hold hold hold hold g s_a4 s_ab4 bank vcas4 vcasp vrn vcasp en en_b bench vss or_branch
 * the neuron's two bias copies, its OR comparator's quarter reference and that reference's cascode
-XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.75 L=20
-XNH hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.75 L=20
+XNB hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.6 L=20
+XNH hold bank bench bench sky130_fd_pr__pfet_01v8 W=0.6 L=20
 XNC_1 nc_1 bank bench bench sky130_fd_pr__pfet_01v8 W=1.54 L=20
 XNC_2 nc bank nc_1 bench sky130_fd_pr__pfet_01v8 W=1.54 L=20
 XNK hold vcasp nc bench sky130_fd_pr__pfet_01v8 W=1 L=1

@@ -287,42 +287,42 @@ The `bank_wake` bench (`benches/or_refbank/wake.sp`) raises `en` from full power
 
 | Corner | Kick released (ns) | Wake (ns) | At 1.5 µs (% of I_ref) | Ratio (%) | Power-down (nA) | Supply (µA) |
 |---|---|---|---|---|---|---|
-| tt_m40 | 230 | 1093 | 99.99 | 0.0045 | 0.107 | 10.58 |
-| tt_27 | 250 | 1165 | 100.00 | 0.0034 | 0.109 | 10.65 |
-| tt_85 | 267 | 1221 | 100.02 | 0.0037 | 0.166 | 10.80 |
-| ss_m40 | 257 | 1236 | 99.98 | 0.0060 | 0.107 | 10.33 |
+| tt_m40 | 230 | 1092 | 99.99 | 0.0045 | 0.107 | 10.58 |
+| tt_27 | 250 | 1161 | 100.00 | 0.0034 | 0.109 | 10.65 |
+| tt_85 | 266 | 1218 | 100.02 | 0.0037 | 0.166 | 10.80 |
+| ss_m40 | 256 | 1235 | 99.98 | 0.0060 | 0.107 | 10.33 |
 | ss_27 | 277 | 1284 | 99.99 | 0.0045 | 0.108 | 10.40 |
-| ss_85 | 295 | 1321 | 100.01 | 0.0047 | 0.148 | 10.53 |
-| ff_m40 | 206 | 861 | 100.00 | 0.0029 | 0.107 | 10.82 |
+| ss_85 | 294 | 1319 | 100.01 | 0.0047 | 0.148 | 10.53 |
+| ff_m40 | 205 | 863 | 100.00 | 0.0029 | 0.107 | 10.82 |
 | ff_27 | 226 | 869 | 100.00 | 0.0022 | 0.110 | 10.89 |
-| ff_85 | 242 | 1077 | 100.01 | 0.0026 | 0.196 | 11.06 |
-| sf_m40 | 251 | 1236 | 99.97 | 0.0033 | 0.107 | 10.39 |
+| ff_85 | 241 | 1068 | 100.01 | 0.0026 | 0.196 | 11.06 |
+| sf_m40 | 251 | 1234 | 99.97 | 0.0033 | 0.107 | 10.39 |
 | sf_27 | 266 | 1260 | 99.99 | 0.0025 | 0.113 | 10.50 |
-| sf_85 | 279 | 1284 | 100.02 | 0.0010 | 0.244 | 10.68 |
+| sf_85 | 279 | 1281 | 100.02 | 0.0010 | 0.244 | 10.68 |
 | fs_m40 | 214 | 903 | 100.01 | 0.0102 | 0.107 | 10.76 |
-| fs_27 | 238 | 904 | 100.01 | 0.0082 | 0.107 | 10.79 |
-| fs_85 | 258 | 1109 | 100.01 | 0.0080 | 0.136 | 10.91 |
+| fs_27 | 238 | 905 | 100.01 | 0.0082 | 0.107 | 10.79 |
+| fs_85 | 257 | 1100 | 100.01 | 0.0080 | 0.136 | 10.91 |
 
-- `bank_wake` (at most 1.5 µs) is met at every corner, 861 ns at best (ff_m40) and 1321 ns at worst (ss_85), 12 % inside the row.
+- `bank_wake` (at most 1.5 µs) is met at every corner, 863 ns at best (ff_m40) and 1319 ns at worst (ss_85), 12 % inside the row.
 - `bank_ratio` (at most 0.1 %) is met, worst 0.010 % at fs_m40.
 - `bank_powerdown_na` (at most 20 nA at the five 27 °C corners) is met, worst 0.11 nA at sf_27. At 85 °C it reads up to 0.24 nA.
 - The kick lets go 206 to 295 ns after `en`, slowest at ss_85.
 - The bank draws 10.3 to 11.1 µA from `vdd` with `en` high, the six units' 6 µA included, so its loops and biases draw 4.3 to 5.1 µA, where the tool counts 4.5 µA.
 
-The tool's model of the bank as drawn predicts 1070 ns at ss_m40 and 1030 ns at ff_85, against the bench's 1236 and 1077 ns, 13 and 4 % fast (`tests/test_drawn_predict.py`, design review N27). At the sizing corners the model reads 1.03 to 1.07 µs (`doc/sizing.md`), where the bench spreads from 861 to 1321 ns over the 15 corners, since the model has no branch whose comparator kicks the line during the wake.
+The tool's model of the bank as drawn predicts 1070 ns at ss_m40 and 1030 ns at ff_85, against the bench's 1235 and 1068 ns, 13 and 4 % fast (`tests/test_drawn_predict.py`, design review N27). At the sizing corners the model reads 1.03 to 1.07 µs (`doc/sizing.md`), where the bench spreads from 863 to 1319 ns over the 15 corners, since the model has no branch whose comparator kicks the line during the wake.
 
 ### Review decks
 
-`benches/review/run` on the schematic netlists at tt_m40, tt_27, ss_m40 and ff_85, with the four branches and the neuron's devices on the lines as in the `bank_wake` bench:
+`benches/review/run` on the schematic netlists at tt_m40, tt_27, ss_m40 and ff_85, with the four branches and the neuron's devices on the lines as in the `bank_wake` bench. The 10 nA and no-kick columns ran while those decks still gave the neuron's two bias copies 0.75/20 µm where its sizes give 0.6/20 µm, and were not run again. The 1 µA steps ran again with 0.6/20 µm and moved by under 5 ns and 0.1 % of overshoot:
 
 | Corner | 10 % step, settle to 0.25 % (ns) | overshoot (% of the step) | 10 nA, settle (µs) | 10 nA, overshoot (%) | no kick, reference at 5 µs (% of I_ref) | no kick, line at 5 µs (V) |
 |---|---|---|---|---|---|---|
-| tt_m40 | 351 | 7.9 | 67.6 | 73 | 0.00009 | 1.795 |
-| tt_27 | 473 | 8.4 | 73.8 | 70 | 0.00008 | 1.793 |
-| ss_m40 | 401 | 8.4 | 67.6 | 72 | 0.00009 | 1.795 |
-| ff_85 | 533 | 9.1 | 83.2 | 71 | 0.00008 | 1.793 |
+| tt_m40 | 347 | 7.8 | 67.6 | 73 | 0.00009 | 1.795 |
+| tt_27 | 469 | 8.3 | 73.8 | 70 | 0.00008 | 1.793 |
+| ss_m40 | 397 | 8.3 | 67.6 | 72 | 0.00009 | 1.795 |
+| ff_85 | 531 | 9.0 | 83.2 | 71 | 0.00008 | 1.793 |
 
-- `benches/review/bank_step.sp` steps I_ref by +10 % and back and by −10 % and back, 4 µs apart. Every step settles to 0.25 % within 533 ns after an overshoot of 7.9 to 9.1 % of the step, which for a second-order response is a damping factor near 0.6, one visible overshoot. The deck does not measure the excursions after the first.
+- `benches/review/bank_step.sp` steps I_ref by +10 % and back and by −10 % and back, 4 µs apart. Every step settles to 0.25 % within 531 ns after an overshoot of 7.8 to 9.0 % of the step, which for a second-order response is a damping factor near 0.6, one visible overshoot. The deck does not measure the excursions after the first.
 - `benches/review/bank_step_10n.sp` does the same at the 10 nA stretch point, 400 µs apart. There the bank rings, with an overshoot of 70 to 73 % of the step. The damping resistor is fixed while the follower's and the units' transconductances fall a hundred times with I_ref, which we take to be the cause without a run that shows it. A resistor that tracks I_ref, as the regulated cells' did (R7), is the untried fix.
 - `benches/review/bank_no_kick.sp` wakes a copy of the built bank without the kick's pull-downs. At every corner the line stays within 8 mV of `vdd` and the references at 1e-6 of I_ref for the whole 10 µs window. Nothing else leaves the zero state: the follower's gate starts at `vss` and its sink's bias comes from the line, so the kick is what starts the bank.
 
