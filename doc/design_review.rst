@@ -404,7 +404,7 @@ The regulated bank left the neuron and CI when the follower bank was drawn. Its 
    * - N30
      - The kick lets go once. If the line then overshoots far enough to turn the bias copies off, the follower's sink stops and the line can stay high in a second zero state, with the kick latched off. The tool's model fell into it at ss_m40 and tt_m40 with only the bench's 50 fF on the input node.
      - moderate
-     - None yet. The extracted bank at the 15 corners stands within 0.03 % of I_ref at 1.5 µs, so it did not happen there. A kick that arms again while the line stands high, or a sink bias that does not come from the line, would remove the state.
+     - None yet. The extracted bank at the 15 corners stands within 0.03 % of I_ref at 1.5 µs with I_ref ramping in from the ``en`` edge, but an I_ref that starts after the kick has let go reaches the state. The neuron's ports ask for I_ref when ``en`` rises. A kick that arms again while the line stands high, or a sink bias that does not come from the line, would remove the state.
      - The ``bank_wake`` bench prints ``early_pct`` and fails a bank below a tenth of I_ref at 1.5 µs.
    * - N31
      - At the 10 nA stretch point the follower bank rings: a 10 % step of I_ref overshoots by 70 to 73 % and settles to 0.25 % in 68 to 83 µs at tt_m40, tt_27, ss_m40 and ff_85, where at 1 µA it overshoots by 7.8 to 9.0 % (``benches/review/bank_step_10n.sp`` and ``bank_step.sp``, schematic).

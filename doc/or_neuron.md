@@ -8,10 +8,10 @@ The 4-input OR neuron of "Łukasiewicz fuzzy logic networks and their ultra low 
 |---|---|---|
 | `x1` to `x4` | current in | input truth values, 0 to I_ref, sourced into the pin |
 | `w1` to `w4` | current in | weights, 0 to I_ref, sourced into the pin |
-| `iref` | current out | I_ref, sunk from the pin |
+| `iref` | current out | I_ref, sunk from the pin. I_ref must be flowing when `en` rises, or ramp in with it as in the bank's wake bench (0 to I_ref in 100 ns from the `en` edge). An I_ref that starts later can find the kick already released, and the bank then wakes from its zero state (design review, N30) far slower than the enable-to-valid row. The wake figures hold for at most 50 fF of wiring and source capacitance outside the pin, as that bench holds. Much more slows the wake past the enable-to-valid row. |
 | `y` | current in | output, 0 to I_ref, sunk by the neuron from a node held at V_Y = 0.9 V with at most 100 fF |
 | `en` | digital in | 1.8 V logic, high to operate |
-| `vdd`, `vss` | supply | 1.8 V |
+| `vdd`, `vss` | supply | 1.8 V. The rows are run at 1.8 V only, and a supply 10 % low misses the static row at the slow, cold corner. |
 
 The sizes state V_Y and a compliance range of 0.8 to 1.0 V (`[load]` in `designs/or_neuron/sizes.toml`).
 
@@ -68,4 +68,4 @@ The planted fault `mirror_w_halved` halves `or_branch.output_copy.w` in `sizes.t
 ## Not done yet
 
 - The layout of the whole neuron, and with it every row on the extracted netlist. The nodesets name inner nets of the schematic, which an extracted netlist names differently.
-- The `decision` and `wake` benches and the CACE datasheet (step 4).
+- The `decision` and `wake` benches and the CACE datasheet (step 4). The decision row is unmet already, since the extracted branch alone settles in 733 to 974 ns in its step bench (`doc/or_neuron_cells.md`), over the 500 ns row.

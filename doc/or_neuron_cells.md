@@ -279,7 +279,7 @@ The follower's sinks are fingers of a bias diode fed by a narrow bias copy on th
 
 ### Kick and power-down
 
-With `en` low the line, `vcasr` and `vcasp` are pulled to `vdd`, which turns the units, their cascodes and the comparators' high clamps off, and `iref`, the sinks' bias and V_R,n go to `vss`. When `en` rises, two devices in series pull the line down and two more hold `vcasr` at `vss`, so the input node sees the input device at once. When the input node passes the trip of an inverter on it, a NOR latch releases the kick and holds it off until `en` falls. Without the kick the bank stays in its zero state (`benches/review/bank_no_kick.sp` below). The kick lets go once, and a second zero state after it is a moderate risk (N30).
+With `en` low the line, `vcasr` and `vcasp` are pulled to `vdd`, which turns the units, their cascodes and the comparators' high clamps off, and `iref`, the sinks' bias and V_R,n go to `vss`. When `en` rises, two devices in series pull the line down and two more hold `vcasr` at `vss`, so the input node sees the input device at once. When the input node passes the trip of an inverter on it, a NOR latch releases the kick and holds it off until `en` falls. Without the kick the bank stays in its zero state (`benches/review/bank_no_kick.sp` below). The kick lets go once, when the input node passes the trip, and the input device's own current can take it there before any I_ref flows. I_ref must therefore be flowing when `en` rises, or ramp in with it as in the `bank_wake` bench. An I_ref that starts later finds the kick released, and the bank then wakes from a second zero state far slower than the enable-to-valid row (N30).
 
 ### Results
 
@@ -453,7 +453,7 @@ Sizes are the GDS bounding boxes of `signoff run signoff/or_neuron.toml --only d
 ## Known gaps
 
 - The extracted branch misses `branch_settling` by 2.1 to 2.8 times through its comparator node (design review, N24), and a decision kicks the bank's references by up to 0.37 % against 0.25 % (N26, N28).
-- The follower bank meets `bank_wake` with 12 % to spare at its worst corner. Its kick lets go once, and a second zero state after it is possible in principle (N30).
+- The follower bank meets `bank_wake` with 12 % to spare at its worst corner. Its kick lets go once, and an I_ref that starts after `en` leaves the bank to wake from a second zero state (N30).
 - At I_ref = 10 nA the bank rings: a 10 % step overshoots by 70 to 73 % and settles in 68 to 83 µs (`benches/review/bank_step_10n.sp`). The damping resistor is fixed while the loop's transconductances fall with I_ref, which was not tested as the cause. The follower-driven branch has no loop figure at 10 nA.
 - The comparator's hysteresis, a chain of five 0.5/20 µm nfets on the bias diode, has its own band (design review, N16 and `doc/or_neuron.md`).
 - The neuron misses `supply_current` by up to 1.1 µA on the schematic (N25), and the frontier prices quarter copies by width, which the cell cannot draw (N23).
