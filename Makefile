@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/or_neuron.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/rows.tcl layout/toml.tcl layout/draw.tcl
 
-.PHONY: all sizing netlists layouts decks size test characterise clean
+.PHONY: all sizing netlists layouts decks size test characterise constraints clean
 .DELETE_ON_ERROR:
 
 all: sizing netlists layouts decks
@@ -28,10 +28,20 @@ layouts: $(LAYOUTS)
 decks: $(DECKS)
 
 # PYTHON ENVIRONMENT
-$(SWATHSIZER): pyproject.toml
+# The releases are pinned in constraints.txt, since signoff holds the committed sizing report to a
+# rebuilt one and a new release of the solver libraries can move a figure of it by a step of its grid.
+$(SWATHSIZER): pyproject.toml constraints.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
 	touch $@
+
+# Rewrites the pins from a fresh environment of the newest releases
+constraints:
+	rm -rf build/freeze
+	python3 -m venv build/freeze
+	build/freeze/bin/pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+	(echo '# written by make constraints, the releases of a fresh environment'; \
+		build/freeze/bin/pip freeze --exclude-editable) > constraints.txt
 
 # NETLISTS
 $(NETLISTS) &: $(SIZES) $(wildcard swathsizer/*.py swathsizer/templates/*.j2) $(SWATHSIZER)
@@ -95,8 +105,8 @@ size: $(SIZING_OUT)
 # The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which only this target installs.
 PLOT_STAMP := $(VENV)/.plot
 
-$(PLOT_STAMP): pyproject.toml $(SWATHSIZER)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+$(PLOT_STAMP): pyproject.toml constraints.txt $(SWATHSIZER)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test,plot]'
 	touch $@
 
 characterise: $(SWATHSIZER) $(PLOT_STAMP)
