@@ -102,7 +102,8 @@ size: $(SIZING_OUT)
 	cp $(SIZING)/sizing.md $(SIZING)/sizing_frontier.svg doc/
 
 # CHARACTERISATION
-# The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which only this target installs.
+# The full sweeps and mismatch runs, outside CI. The plot needs matplotlib, which this target names
+# although spicelib already pulls it in.
 PLOT_STAMP := $(VENV)/.plot
 
 $(PLOT_STAMP): pyproject.toml constraints.txt $(SWATHSIZER)

@@ -20,4 +20,4 @@ The project needs the `signoff` command on PATH, with Magic, Netgen, ngspice, xs
 
 ## Packages
 
-`.ci/run` installs these Debian packages: make, python3, python3-venv. `make` installs these Python packages from PyPI into `.venv`: numpy, scipy, pandas, jinja2 and spicelib (the tool's dependencies) and pytest (the tests). `make characterise` adds matplotlib for the report's plot. Their releases, and those of the packages they pull in, are pinned in `constraints.txt`, since `signoff` holds the committed sizing report to a rebuilt one and a new release can move its figures. `make constraints` writes the file again from a fresh environment of the newest releases, after which `make size` and a commit of what it copied.
+`.ci/run` installs these Debian packages: make, python3, python3-venv. `make` installs these Python packages from PyPI into `.venv`: numpy, scipy, pandas, jinja2 and spicelib (the tool's dependencies) and pytest (the tests). spicelib pulls in matplotlib, which `make characterise` needs for the report's plot. Their releases, and those of the packages they pull in, are pinned in `constraints.txt`, since `signoff` holds the committed sizing report to a rebuilt one and a new release can move its figures. `make constraints` writes the file again from a fresh environment of the newest releases, after which `make size` and a commit of what it copied.
